@@ -1,0 +1,36 @@
+# wetrail: build and check.
+#   make build     compile the floating-gate load (va/fgcell.va) with OpenVAF into build/
+#   make test      the measurement code's own tests
+#   make signoff   `signoff run` on each configuration in signoff/ (minutes; see README)
+#   make check     all of the above, then the pending list: the command that CI runs
+#   make cycle     the main job: the cycle bench at the typical corner
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: build test signoff check cycle clean
+
+build: build/fgcell.osdi
+
+build/fgcell.osdi: va/fgcell.va
+	mkdir -p build
+	openvaf $< -o $@
+
+test: build
+	python3 -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test
+	@echo "== signoff/pending (rows not met and parts not built yet)"
+	@cat signoff/pending
+	$(MAKE) signoff
+
+cycle: build
+	signoff sim signoff/wetrail.toml cycle --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+cycle: the whole wetrail circuit through enable, regulation, disable and the tracked ramp
+* EN1 and EN2 rise at 1 us; regulation window 22 to 28 us; both fall at 30 us; ramp window 30 to
+* 55 us. Load on each rail: one dual-injector floating-gate cell (va/fgcell.va, control gate at 0)
+* plus a 100 nA bench sink. Trim at code 4 on both rails.
+* Prints (ngspice): vti1_avg, vti2_avg (V), vti1_pp, vti2_pp (mV), idd_ua (mean VDDH plus VDDL
+* current in the regulation window). Prints (benches/post/cycle.py, from cycle.dat): settle1_us,
+* settle2_us, delta0_mv, track_dev (mV), ramp1_us, ramp2_us, ramp_us, tap2_min (V), burst1_max,
+* burst2_max (transfers), and the device stress figures.
+.include ../spice/wetrail.spice
+
+* supplies through a small source resistance; their currents are the supply current
+vh   vddh_s 0 {vdd}
+rh   vddh_s vddh 0.5
+vl   vddl_s 0 {vlogic}
+rl   vddl_s vddl 0.5
+
+* 20 MHz clock, 1 ns edges through 1 kOhm; enables up at 1 us, down at 30 us
+vck  clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
+rck  clk_s clk 1k
+ven1 en1_s 0 pulse(0 {vlogic} 1u 1n 1n 29u 100u)
+ren1 en1_s en1 1k
+ven2 en2_s 0 pulse(0 {vlogic} 1u 1n 1n 29u 100u)
+ren2 en2_s en2 1k
+* 1.2 V reference through 1 kOhm
+vref vref_s 0 1.2
+rref vref_s vref 1k
+* trim code 4 (100) on both rails
+vt1  thi_s 0 {vlogic}
+rtp2 thi_s trimp2 1k
+rtn2 thi_s trimn2 1k
+rtp1 trimp1 0 1k
+rtp0 trimp0 0 1k
+rtn1 trimn1 0 1k
+rtn0 trimn0 0 1k
+
+xdut vti1 vti2 vddh vddl 0 clk en1 en2 vref trimp2 trimp1 trimp0 trimn2 trimn1 trimn0 wetrail
+
+* the load: one floating-gate cell across the rails (read transistor on its own 1 V source),
+* and a 100 nA sink on each rail that falls to zero within about 50 mV of 0 V, as a real load
+* does, so that the bench itself never pushes a rail past 0 V
+.model fgc fgcell
+nfg  vti1 vti2 0 fgd 0 fgc
+vfgd fgd_s 0 1.0
+rfgd fgd_s fgd 10k
+bld1 vti1 0 i = 100n * tanh(v(vti1) / 0.05)
+bld2 0 vti2 i = -100n * tanh(v(vti2) / 0.05)
+
+* supply charge: each supply's current integrated on a 1 nF bench capacitor (1 V per nC),
+* exact whatever the output grid
+fqh 0 qh vh 1
+cqh qh 0 1n
+rqh qh 0 1e18
+fql 0 ql vl 1
+cql ql 0 1n
+rql ql 0 1e18
+
+* every node on a 2 ns grid, for the device ratings and the figures of benches/post/cycle.py
+.option interp
+.control
+save all
+tran 2n 55u
+meas tran vti1_avg avg v(vti1) from=22u to=28u
+meas tran vti2_avg avg v(vti2) from=22u to=28u
+meas tran vti1_ppv pp v(vti1) from=22u to=28u
+meas tran vti2_ppv pp v(vti2) from=22u to=28u
+meas tran qh22 find v(qh) at=22u
+meas tran qh28 find v(qh) at=28u
+meas tran ql22 find v(ql) at=22u
+meas tran ql28 find v(ql) at=28u
+let vti1_pp = vti1_ppv * 1000
+let vti2_pp = vti2_ppv * 1000
+let idd_ua = -((qh28 - qh22) + (ql28 - ql22)) * 1n / 6u * 1e6
+print vti1_pp vti2_pp idd_ua
+write cycle.raw
+.endc
+.end

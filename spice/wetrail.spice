@@ -1,0 +1,58 @@
+* wetrail: dual-polarity regulated charge pump, +6.0 V / -6.0 V from VDDH, with a matched
+* tracking discharge. The top level: included by the benches, never listed as a cell, so that a
+* drawn leaf's extracted netlist replaces its schematic.
+*
+* Ports: rails VTI1 (+6 V) and VTI2 (-6 V); supplies VDDH (3.0 to 3.6 V, pumps, level shifters,
+* dividers' trim switches, discharge) and VDDL (1.62 to 1.98 V, comparators and clock gates);
+* AVSS (substrate); CLK (20 MHz, VDDL level); EN1, EN2 (VDDL level, one a rail); VREF (1.2 V);
+* trim codes TRIMP<2:0> and TRIMN<2:0> (VDDL level; code 4 = 100 is nominal, each step 0.5% of
+* the level, codes 0..7 give -2% .. +1.5%).
+.subckt wetrail VTI1 VTI2 VDDH VDDL AVSS CLK EN1 EN2 VREF TRIMP2 TRIMP1 TRIMP0 TRIMN2 TRIMN1 TRIMN0
+
+* ---- positive rail: comparator -> clock gate -> level shifters -> pump -> rail -> divider
+xcmpp  TAP1 VREF CLK NEED1 VDDL AVSS cmp_p
+xckp   CLK EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
+xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
+xlsb1  CKB1L CKB1 CKB1B VDDL VDDH AVSS lvlsh
+xpp    VTI1 VDDH AVSS CKA1 CKB1 ppump
+xrp    VTI1 AVSS cres
+xdp    VTI1 TAP1 AVSS VDDH TP2 TP1 TP0 div_p
+xltp2  TRIMP2 TP2 TP2B VDDL VDDH AVSS lvlsh
+xltp1  TRIMP1 TP1 TP1B VDDL VDDH AVSS lvlsh
+xltp0  TRIMP0 TP0 TP0B VDDL VDDH AVSS lvlsh
+
+* ---- negative rail, the mirror image; the divider's top stays on VREF in every mode
+xcmpn  TAP2 AVSS CLK NEED2 VDDL AVSS cmp_n
+xckn   CLK EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
+xlsa2  CKA2L CKA2 CKA2B VDDL VDDH AVSS lvlsh
+xlsb2  CKB2L CKB2 CKB2B VDDL VDDH AVSS lvlsh
+xnp    VTI2 VDDH AVSS CKA2 CKB2 npump_core
+xrn    VTI2 AVSS cres
+xdn    VTI2 TAP2 VREF AVSS VDDH TN2 TN1 TN0 div_n
+xltn2  TRIMN2 TN2 TN2B VDDL VDDH AVSS lvlsh
+xltn1  TRIMN1 TN1 TN1B VDDL VDDH AVSS lvlsh
+xltn0  TRIMN0 TN0 TN0B VDDL VDDH AVSS lvlsh
+
+* ---- tracking discharge: each enable's complement at VDDH level switches its rail's leg
+xlse1  EN1 EN1H DIS1 VDDL VDDH AVSS lvlsh
+xlse2  EN2 EN2H DIS2 VDDL VDDH AVSS lvlsh
+xtd    VTI1 VTI2 VDDH VREF AVSS DIS1 DIS2 tdis
+
+* ---- estimated wiring between the blocks (about 300 um of metal2 each, 0.1 fF/um; the rails
+* and VREF run about 600 um across the macro)
+cw3  NEED1 AVSS 20f
+cw4  NEED2 AVSS 20f
+cw5  CKA1 AVSS 30f
+cw6  CKB1 AVSS 30f
+cw7  CKA2 AVSS 30f
+cw8  CKB2 AVSS 30f
+cw9  DIS1 AVSS 30f
+cw10 DIS2 AVSS 30f
+cw11 VTI1 AVSS 60f
+cw12 VTI2 AVSS 60f
+cw13 VREF AVSS 60f
+cw14 CKA1L AVSS 10f
+cw15 CKB1L AVSS 10f
+cw16 CKA2L AVSS 10f
+cw17 CKB2L AVSS 10f
+.ends wetrail
