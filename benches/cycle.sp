@@ -1,6 +1,6 @@
 cycle: the whole wetrail circuit through enable, regulation, disable and the tracked ramp
-* EN1 and EN2 rise at 1 us; regulation window 22 to 28 us; both fall at 30 us; ramp window 30 to
-* 55 us. Load on each rail: one dual-injector floating-gate cell (va/fgcell.va, control gate at 0)
+* EN1 and EN2 rise at 1 us; regulation window 21 to 24 us (the settling row's 20 us limit lies
+* before it); both fall at 24 us; ramp window 24 to 40 us (the planned ramp is 7 to 14 us). Load on each rail: one dual-injector floating-gate cell (va/fgcell.va, control gate at 0)
 * plus a 100 nA bench sink. Trim at code 4 on both rails.
 * Prints (ngspice): vti1_avg, vti2_avg (V), vti1_pp, vti2_pp (mV), idd_ua (mean VDDH plus VDDL
 * current in the regulation window). Prints (benches/post/cycle.py, from cycle.dat): settle1_us,
@@ -14,12 +14,12 @@ rh   vddh_s vddh 0.5
 vl   vddl_s 0 {vlogic}
 rl   vddl_s vddl 0.5
 
-* 20 MHz clock, 1 ns edges through 1 kOhm; enables up at 1 us, down at 30 us
+* 20 MHz clock, 1 ns edges through 1 kOhm; enables up at 1 us, down at 24 us
 vck  clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
 rck  clk_s clk 1k
-ven1 en1_s 0 pulse(0 {vlogic} 1u 1n 1n 29u 100u)
+ven1 en1_s 0 pulse(0 {vlogic} 1u 1n 1n 23u 100u)
 ren1 en1_s en1 1k
-ven2 en2_s 0 pulse(0 {vlogic} 1u 1n 1n 29u 100u)
+ven2 en2_s 0 pulse(0 {vlogic} 1u 1n 1n 23u 100u)
 ren2 en2_s en2 1k
 * 1.2 V reference through 1 kOhm
 vref vref_s 0 1.2
@@ -53,23 +53,24 @@ rqh qh 0 1e18
 fql 0 ql vl 1
 cql ql 0 1n
 rql ql 0 1e18
+.ic v(qh)=0 v(ql)=0
 
 * every node on a 2 ns grid, for the device ratings and the figures of benches/post/cycle.py
 .option interp
 .control
 save all
-tran 2n 55u
-meas tran vti1_avg avg v(vti1) from=22u to=28u
-meas tran vti2_avg avg v(vti2) from=22u to=28u
-meas tran vti1_ppv pp v(vti1) from=22u to=28u
-meas tran vti2_ppv pp v(vti2) from=22u to=28u
-meas tran qh22 find v(qh) at=22u
-meas tran qh28 find v(qh) at=28u
-meas tran ql22 find v(ql) at=22u
-meas tran ql28 find v(ql) at=28u
+tran 2n 40u 0 10n
+meas tran vti1_avg avg v(vti1) from=21u to=24u
+meas tran vti2_avg avg v(vti2) from=21u to=24u
+meas tran vti1_ppv pp v(vti1) from=21u to=24u
+meas tran vti2_ppv pp v(vti2) from=21u to=24u
+meas tran qh21 find v(qh) at=21u
+meas tran qh24 find v(qh) at=24u
+meas tran ql21 find v(ql) at=21u
+meas tran ql24 find v(ql) at=24u
 let vti1_pp = vti1_ppv * 1000
 let vti2_pp = vti2_ppv * 1000
-let idd_ua = -((qh28 - qh22) + (ql28 - ql22)) * 1n / 6u * 1e6
+let idd_ua = -((qh24 - qh21) + (ql24 - ql21)) * 1n / 3u * 1e6
 print vti1_pp vti2_pp idd_ua
 write cycle.raw
 .endc

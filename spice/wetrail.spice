@@ -9,12 +9,17 @@
 * the level, codes 0..7 give -2% .. +1.5%).
 .subckt wetrail VTI1 VTI2 VDDH VDDL AVSS CLK EN1 EN2 VREF TRIMP2 TRIMP1 TRIMP0 TRIMN2 TRIMN1 TRIMN0
 
+* ---- each rail's clock runs only while its enable is high: a disabled rail's comparator and
+* clock gate stand still (no supply current, no kickback on a tap that is ramping)
+xcg1   CLK EN1 AVSS AVSS VDDL VDDL CLK1 sky130_fd_sc_hd__and2_1
+xcg2   CLK EN2 AVSS AVSS VDDL VDDL CLK2 sky130_fd_sc_hd__and2_1
+
 * ---- positive rail: comparator -> clock gate -> level shifters -> pump -> rail -> divider
-xcmpp  TAP1 VREF CLK NEED1 VDDL AVSS cmp_p
-xckp   CLK EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
+xcmpp  TAP1 VREF CLK1 NEED1 VDDL AVSS cmp_p
+xckp   CLK1 EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
+* the pump takes both plate phases from CKA; its CKB pin gets the shifter's complement
 xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
-xlsb1  CKB1L CKB1 CKB1B VDDL VDDH AVSS lvlsh
-xpp    VTI1 VDDH AVSS CKA1 CKB1 ppump
+xpp    VTI1 VDDH AVSS CKA1 CKA1B ppump
 xrp    VTI1 AVSS cres
 xdp    VTI1 TAP1 AVSS VDDH TP2 TP1 TP0 div_p
 xltp2  TRIMP2 TP2 TP2B VDDL VDDH AVSS lvlsh
@@ -22,11 +27,10 @@ xltp1  TRIMP1 TP1 TP1B VDDL VDDH AVSS lvlsh
 xltp0  TRIMP0 TP0 TP0B VDDL VDDH AVSS lvlsh
 
 * ---- negative rail, the mirror image; the divider's top stays on VREF in every mode
-xcmpn  TAP2 AVSS CLK NEED2 VDDL AVSS cmp_n
-xckn   CLK EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
+xcmpn  TAP2 AVSS CLK2 NEED2 VDDL AVSS cmp_n
+xckn   CLK2 EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
 xlsa2  CKA2L CKA2 CKA2B VDDL VDDH AVSS lvlsh
-xlsb2  CKB2L CKB2 CKB2B VDDL VDDH AVSS lvlsh
-xnp    VTI2 VDDH AVSS CKA2 CKB2 npump_core
+xnp    VTI2 VDDH AVSS CKA2 CKA2B npump_core
 xrn    VTI2 AVSS cres
 xdn    VTI2 TAP2 VREF AVSS VDDH TN2 TN1 TN0 div_n
 xltn2  TRIMN2 TN2 TN2B VDDL VDDH AVSS lvlsh
@@ -43,16 +47,18 @@ xtd    VTI1 VTI2 VDDH VREF AVSS DIS1 DIS2 tdis
 cw3  NEED1 AVSS 20f
 cw4  NEED2 AVSS 20f
 cw5  CKA1 AVSS 30f
-cw6  CKB1 AVSS 30f
+cw6  CKA1B AVSS 30f
 cw7  CKA2 AVSS 30f
-cw8  CKB2 AVSS 30f
+cw8  CKA2B AVSS 30f
 cw9  DIS1 AVSS 30f
 cw10 DIS2 AVSS 30f
 cw11 VTI1 AVSS 60f
 cw12 VTI2 AVSS 60f
 cw13 VREF AVSS 60f
 cw14 CKA1L AVSS 10f
-cw15 CKB1L AVSS 10f
+cw15 CKB1L AVSS 2f
 cw16 CKA2L AVSS 10f
-cw17 CKB2L AVSS 10f
+cw17 CKB2L AVSS 2f
+cw18 CLK1 AVSS 20f
+cw19 CLK2 AVSS 20f
 .ends wetrail

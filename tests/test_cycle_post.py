@@ -13,16 +13,17 @@ import cycle  # noqa: E402
 from rawwriter import write_raw  # noqa: E402
 
 STEP = 1e-9
-T = np.arange(0.0, 55e-6 + STEP / 2, STEP)
+T = np.arange(0.0, cycle.END + STEP / 2, STEP)
+FALL = cycle.FALL
 
 
 def rail(level, tau, ramp, t=T):
     """0 until 1 us, exponential rise to level with time constant tau, held, then a linear ramp
-    from the level at 30 us to 0 V over 'ramp' seconds."""
+    from the level at the falling edge to 0 V over 'ramp' seconds."""
     v = np.where(t < 1e-6, 0.0, level * (1 - np.exp(-(t - 1e-6) / tau)))
-    held = level * (1 - math.exp(-29e-6 / tau))
-    down = np.clip(1 - (t - 30e-6) / ramp, 0.0, None) * held
-    return np.where(t < 30e-6, v, down)
+    held = level * (1 - math.exp(-(FALL - 1e-6) / tau))
+    down = np.clip(1 - (t - FALL) / ramp, 0.0, None) * held
+    return np.where(t < FALL, v, down)
 
 
 def clocks(bursts, t=T):
@@ -37,11 +38,11 @@ def clocks(bursts, t=T):
     return cka, ckb
 
 
-def columns(v1, v2, bursts1=((23e-6, 1),), bursts2=((23e-6, 1),)):
+def columns(v1, v2, bursts1=((21.5e-6, 1),), bursts2=((21.5e-6, 1),)):
     cka1, ckb1 = clocks(bursts1)
     cka2, ckb2 = clocks(bursts2)
-    return {"time": T, "v(vti1)": v1, "v(vti2)": v2, "v(xdut.tap2)": np.where(T < 30e-6, 0.0, 0.5),
-            "v(xdut.cka1)": cka1, "v(xdut.ckb1)": ckb1, "v(xdut.cka2)": cka2, "v(xdut.ckb2)": ckb2}
+    return {"time": T, "v(vti1)": v1, "v(vti2)": v2, "v(xdut.tap2)": np.where(T < FALL, 0.0, 0.5),
+            "v(xdut.cka1)": cka1, "v(xdut.cka1b)": ckb1, "v(xdut.cka2)": cka2, "v(xdut.cka2b)": ckb2}
 
 
 def test_settle_of_an_exponential():
@@ -49,7 +50,7 @@ def test_settle_of_an_exponential():
     # (the rail is still 0.06 % short of 6 V in the window at 3 us; the band follows the mean)
     out = cycle.figures(columns(rail(6.0, 2e-6, 10e-6), -rail(6.0, 3e-6, 10e-6)))
     assert out["settle1_us"] == pytest.approx(4.605 * 2, abs=0.05)
-    x = np.linspace(21, 27, 601)
+    x = np.linspace(cycle.REG[0] * 1e6 - 1, cycle.REG[1] * 1e6 - 1, 601)
     mean = 6 * (1 - np.mean(np.exp(-x / 3)))
     expected = -3 * math.log((0.01 * mean + 6 - mean) / 6)
     assert out["settle2_us"] == pytest.approx(expected, abs=0.05)
@@ -87,14 +88,14 @@ def test_worst_of_two_in_both_orders():
 
 def test_bursts_counted_per_rail_in_both_orders():
     v1, v2 = rail(6.0, 1e-6, 10e-6), -rail(6.0, 1e-6, 10e-6)
-    out = cycle.figures(columns(v1, v2, bursts1=((23e-6, 1), (24e-6, 2)), bursts2=((23e-6, 1),)))
+    out = cycle.figures(columns(v1, v2, bursts1=((21.5e-6, 1), (22.5e-6, 2)), bursts2=((21.5e-6, 1),)))
     assert (out["burst1_max"], out["burst2_max"]) == (4, 2)
-    out = cycle.figures(columns(v1, v2, bursts1=((23e-6, 1),), bursts2=((23e-6, 3), (25e-6, 1))))
+    out = cycle.figures(columns(v1, v2, bursts1=((21.5e-6, 1),), bursts2=((21.5e-6, 3), (23e-6, 1))))
     assert (out["burst1_max"], out["burst2_max"]) == (2, 6)
 
 
 def test_no_ramp_to_zero_prints_no_track_dev():
-    # the rails lose only 0.7 V by 55 us (no discharge): the ramp and tracking figures are absent
+    # the rails lose only 0.5 V by the end (no discharge): the ramp and tracking figures are absent
     slow = rail(6.0, 1e-6, 200e-6)
     out = cycle.figures(columns(slow, -slow * 0.98))
     assert math.isnan(out["ramp1_us"]) and math.isnan(out["track_dev"])
@@ -134,7 +135,7 @@ def test_main_prints_figures(tmp_path):
     done = run_main(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "track_dev = " in done.stdout and "settle1_us = " in done.stdout
-    # the reservoir units see the rails: 6 V at most (the exponential is 6 (1 - e^-29))
+    # the reservoir units see the rails: just under 6 V
     assert "vmim_max = 6" in done.stdout
 
 
@@ -159,6 +160,6 @@ def test_garbled_line_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     cols = columns(rail(6.0, 1e-6, 10e-6), -rail(6.0, 1e-6, 10e-6))
-    short = {name: values[T < 40e-6] for name, values in cols.items()}
+    short = {name: values[T < cycle.END - 5e-6] for name, values in cols.items()}
     write(tmp_path, short)
     assert run_main(tmp_path).returncode == 1

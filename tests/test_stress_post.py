@@ -54,8 +54,10 @@ def figures(tmp_path, columns):
 def test_known_answers(tmp_path):
     code, out = figures(tmp_path, base())
     assert code == 0, out
-    # xm1: d = 7, g = 1.5, s = b = 0: Vgd = 5.5, Vds = 7; xm2 (p): d = 1, g = 1.5, s = 3.3: Vgs 1.8
-    assert out["vgs_thick_max"] == pytest.approx(5.5)
+    # xm1: d = 7, g = 1.5, s = b = 0: Vgs 1.5, Vgd 5.5, Vds 7; xm2 (p): source 3.3 (the higher
+    # terminal), gate 0 at the start: Vgs 3.3
+    assert out["vgs_thick_max"] == pytest.approx(3.3)
+    assert out["vgd_thick_max"] == pytest.approx(5.5)
     assert out["vds_thick_max"] == pytest.approx(7.0)
     # xm3 thin: d = G (1.5), g = A (7.0): 7 V between its terminals
     assert out["vthin_max"] == pytest.approx(7.0)
@@ -74,6 +76,17 @@ def test_forward_bias_and_sign(tmp_path):
     cols["v(q)"] = [0, 3.9, 1.0, 0, 0]        # pfet drain 0.6 V above its n-well
     code, out = figures(tmp_path, cols)
     assert out["vfwd_max"] == pytest.approx(0.6)
+
+
+def test_source_is_the_lower_terminal_of_an_nmos(tmp_path):
+    # xm1 with its drain below its source: p = -0.2 (the lower terminal acts as source), g = 3
+    cols = base()
+    cols["v(p)"] = [0, 0, -0.2, 0, 0]
+    cols["v(xdut.xb.g)"] = [0, 0, 3.0, 0, 0]
+    cols["v(vdd)"] = 1.0
+    _, out = figures(tmp_path, cols)
+    assert out["vgs_thick_max"] == pytest.approx(3.2)
+    assert out["vgd_thick_max"] == pytest.approx(3.0)
 
 
 def test_worst_of_two_in_both_orders(tmp_path):

@@ -1,6 +1,8 @@
 """Figures of the cycle bench that ngspice's .meas can't give, from the run's cycle.raw.
 
 cycle.raw is written by benches/cycle.sp: every node, on a uniform 2 ns time grid (.option interp).
+The enables rise at 1 us; the regulation window is 21 to 24 us; both enables fall at 24 us; the
+ramp window is 24 to 40 us.
 Printed, one 'name = number' a line:
 
   settle1_us, settle2_us  last time before the falling edge that the rail is outside +-1% of its
@@ -13,8 +15,9 @@ Printed, one 'name = number' a line:
                           ramp time inside the planned 7 to 14 us: through no such ramp, the
                           tracking figure means nothing
   tap2_min                lowest TAP2 in the ramp window, V
-  burst1_max, burst2_max  most pump transfers (rising edges of CKA and CKB) in one burst in the
-                          regulation window; edges closer than 50 ns belong to one burst
+  burst1_max, burst2_max  most pump transfers in one burst in the regulation window: each pump
+                          takes its two plate phases from CKA and its complement, so a transfer
+                          is a rising edge of either; edges closer than 50 ns belong to one burst
   and the device ratings of benches/post/stress.py (vgs_thick_max, vds_thick_max, vthin_max,
   vfwd_max, vmim_max) over every kit device of the circuit
 
@@ -30,15 +33,15 @@ import stress
 from rawfile import BadInput, read_raw
 
 EN_RISE = 1e-6
-REG = (22e-6, 28e-6)
-FALL = 30e-6
-END = 55e-6
+REG = (21e-6, 24e-6)
+FALL = 24e-6
+END = 40e-6
 ZERO_BAND = 0.05
 RAMP_PLAN = (7.0, 14.0)
 BURST_GAP = 50e-9
 
-NEEDED = ["v(vti1)", "v(vti2)", "v(xdut.tap2)", "v(xdut.cka1)", "v(xdut.ckb1)",
-          "v(xdut.cka2)", "v(xdut.ckb2)"]
+NEEDED = ["v(vti1)", "v(vti2)", "v(xdut.tap2)", "v(xdut.cka1)", "v(xdut.cka1b)",
+          "v(xdut.cka2)", "v(xdut.cka2b)"]
 
 
 def window(t, lo, hi):
@@ -119,8 +122,8 @@ def figures(cols):
     ok = all(RAMP_PLAN[0] <= r <= RAMP_PLAN[1] for r in (r1, r2))
     out["track_dev"] = dev if ok else math.nan
     out["tap2_min"] = float(np.min(cols["v(xdut.tap2)"][window(t, FALL, END)]))
-    out["burst1_max"] = burst_max(t, cols["v(xdut.cka1)"], cols["v(xdut.ckb1)"])
-    out["burst2_max"] = burst_max(t, cols["v(xdut.cka2)"], cols["v(xdut.ckb2)"])
+    out["burst1_max"] = burst_max(t, cols["v(xdut.cka1)"], cols["v(xdut.cka1b)"])
+    out["burst2_max"] = burst_max(t, cols["v(xdut.cka2)"], cols["v(xdut.cka2b)"])
     return out
 
 

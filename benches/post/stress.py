@@ -5,7 +5,10 @@ the hierarchy under each instance of a project cell, and holds every kit device 
 node voltages that the deck saved in its raw file (every node: `save all`, `write BENCH.raw`).
 Printed, one 'name = number' a line (V):
 
-  vgs_thick_max  largest |Vgs| or |Vgd| on a g5v0d10v5 device (rating 5.5 V)
+  vgs_thick_max  largest |Vgs| on a g5v0d10v5 device, the source being the terminal that acts as
+                 one (the lower for an NMOS, the higher for a PMOS) (rating 5.5 V)
+  vgd_thick_max  largest |Vgd| on a g5v0d10v5 device, from the gate to the other terminal
+                 (its drain-extended rating, 10.5 V)
   vds_thick_max  largest |Vds|, |Vdb| or |Vsb| on a g5v0d10v5 device (rating 10.5 V)
   vthin_max      largest voltage between any two terminals of a 1.8 V device (rating 1.98 V)
   vfwd_max       largest forward bias of a MOS source or drain junction or a well diode
@@ -120,7 +123,7 @@ def voltage(raw, node):
 
 def stresses(found, raw):
     """{figure: (value, worst device)}."""
-    worst = {name: (-np.inf, "") for name in ("vgs_thick_max", "vds_thick_max", "vthin_max", "vfwd_max", "vmim_max")}
+    worst = {name: (-np.inf, "") for name in ("vgs_thick_max", "vgd_thick_max", "vds_thick_max", "vthin_max", "vfwd_max", "vmim_max")}
 
     def keep(figure, value, path):
         value = float(np.max(value))
@@ -130,12 +133,16 @@ def stresses(found, raw):
     for path, model, nodes in found:
         if THICK.match(model) or THIN.match(model):
             d, g, s, b = (voltage(raw, n) for n in nodes[:4])
-            if (THICK.match(model) or THIN.match(model))[1] == "n":
+            nmos = (THICK.match(model) or THIN.match(model))[1] == "n"
+            if nmos:
                 keep("vfwd_max", np.maximum(b - d, b - s), path)
+                source, drain = np.minimum(d, s), np.maximum(d, s)
             else:
                 keep("vfwd_max", np.maximum(d - b, s - b), path)
+                source, drain = np.maximum(d, s), np.minimum(d, s)
             if THICK.match(model):
-                keep("vgs_thick_max", np.maximum(np.abs(g - s), np.abs(g - d)), path)
+                keep("vgs_thick_max", np.abs(g - source), path)
+                keep("vgd_thick_max", np.abs(g - drain), path)
                 keep("vds_thick_max", np.maximum.reduce([np.abs(d - s), np.abs(d - b), np.abs(s - b)]), path)
             else:
                 pairs = [np.abs(x - y) for i, x in enumerate((d, g, s, b)) for y in (d, g, s, b)[i + 1:]]

@@ -1,0 +1,183 @@
+* npump_core: negative charge pump of VTI2. Ports: VOUT VDDH AVSS CKA CKB.
+* Three cross-coupled stages from AVSS, open circuit about -3 x alpha x VDDH. In stage k
+* (IN_k above, OUT_k below; IN_1 = AVSS, OUT_3 = VOUT):
+* - an NMOS pair passes the low node to OUT_k, each gated by the opposite node. Both sit in one
+*   isolated p-well tied to OUT_k (the stage's lower node), inside the deep n-well at AVSS.
+* - a PMOS pair returns the high node to IN_k. Its n-well can only sit at AVSS, so its source
+*   carries |IN_k| of body bias (|Vt| up to about 1.8 V at ss_cold in stage 3); the stage's own
+*   opposite node would give it only one stage gain (about 2 V at -5.94 V) of gate drive. Its gate
+*   is therefore driven by a small negative doubler hung from IN_k: gate nodes GA_k, GB_k on their
+*   own caps, clamped at IN_k by a cross-coupled PMOS pair, swing from IN_k to IN_k - alpha VDDH
+*   (about 2.5 V of drive at ss_cold). The gate node of the A-side PMOS rides on P2, so that PMOS
+*   conducts only while P1 holds A high.
+* Phases: P1 = CKA on the A caps, P2 = not CKA on the B caps, both from CKA, so that the plates
+* switch together: in a non-overlap gap with both plates low, a falling node would sit below OUT_k
+* for the gap's length and forward-bias its drain into the p-well. CKB is not used (its port
+* carries only its wire). Idle (CKA low): P1 low, P2 high, an ordinary half-cycle, so nothing
+* more reaches the rail.
+* MIM: a stage-k cap holds about |IN_k| + VDDH between plates (up to 10 V at open circuit,
+* ff_hot), so stages 2 and 3 use two equal caps in series, each twice the value, the midpoint held
+* in DC by a 3 MOhm res_xhigh_po to the node at the pair's mean (AVSS for stage 2, OUT1 for
+* stage 3); the keeper carries no DC current.
+* Flying capacitance about 2.2 x ppump's (165 fF a branch): from AVSS the pump has one stage of
+* gain less, and its charge per transfer at ff_hot is C x (|Voc| - 5.94) / 3.
+* Layout: stages in a row, each stage's NMOS pair in its own p-well in one deep n-well at AVSS.
+.subckt npump_core VOUT VDDH AVSS CKA CKB
+
+* ---------------- plate drivers (VDDH domain) ---------------------------------------------
+* first inverter: the allowed level-shifter load, Wn 2 / Wp 4, L 0.5
+xd1n  cab  CKA  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xd1p  cab  CKA  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15
+* P1: about 0.5 pF (A caps and GB caps); 6/12 um gives edges near 0.5 ns
+xd2n  p1   cab  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
+xd2p  p1   cab  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
+* P2 = not CKA: one minimum inverter more, so P2 trails P1 by about 0.1 ns
+xd3n  cbb  cab  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
+xd3p  cbb  cab  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xd4n  p2   cbb  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
+xd4p  p2   cbb  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
+
+* ---------------- stage 1: AVSS -> n1 ------------------------------------------------------
+* lower NMOS 1.5/0.5: about 150 fC a transfer, tens of uA for a few ns; small keeps alpha up
+xn1a  a1 b1 n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xn1b  b1 a1 n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+* upper PMOS 2/0.5, n-well at AVSS, gates from the doubler below
+xp1a  a1 ga1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xp1b  b1 gb1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+* gate doubler clamps: minimum PMOS, they only restore the gate nodes' charge
+xq1a  ga1 gb1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
+xq1b  gb1 ga1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
+* p-well of the NMOS pair (about 10 x 8 um) in the deep n-well at AVSS (about 24 x 16 um)
+* p-well to deep n-well junction as a capacitance estimate (see cj3w): 80 um2, 36 um
+cj1w  n1 AVSS 20f
+xj1s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
+* caps, at most VDDH between plates: main 9.1 x 9.1 um (165 fF: 1.5 x the first cut, which
+* reached only -6.83 V open circuit and 3.4 uA at -5.94 V at tt), gate 4.4 x 4.4 um (40 fF)
+xc1a  a1 p1 sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xc1b  b1 p2 sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xg1a  ga1 p2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xg1b  gb1 p1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+
+* ---------------- stage 2: n1 -> n2 --------------------------------------------------------
+xn2a  a2 b2 n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xn2b  b2 a2 n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xp2a  a2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xp2b  b2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xq2a  ga2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
+xq2b  gb2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
+* p-well to deep n-well junction as a capacitance estimate (see cj3w): 80 um2, 36 um
+cj2w  n2 AVSS 20f
+xj2s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
+* caps up to 7 V between plates: two in series, main 2 x 330 fF (12.7 um), gate 2 x 80 fF (6.2 um)
+xc2a1 a2 mc2a sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc2a2 mc2a p1 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc2b1 b2 mc2b sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc2b2 mc2b p2 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xg2a1 ga2 mg2a sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xg2a2 mg2a p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xg2b1 gb2 mg2b sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xg2b2 mg2b p1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+* midpoint keepers to AVSS, the pairs' mean: 3 MOhm (w 0.35, l 500 folded), time constant about 1 us
+xrc2a mc2a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrc2b mc2b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrg2a mg2a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrg2b mg2b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+
+* ---------------- stage 3: n2 -> VOUT ------------------------------------------------------
+* The last stage's p-well is not tied to VOUT but to the lower of a3 and b3 by a selector pair
+* (xs3a, xs3b), as ppump's n-wells follow their stage's high node. With the pump stopped and the
+* rail ramped up to 0 V, a p-well on VOUT would forward-bias into a3 and b3 and drag the whole
+* chain of flying capacitors up with the rail (35 pC more on VTI2 than on VTI1 in the ctot bench,
+* a 51% capacitance mismatch); on the lower pumped node it stays reverse-biased, the on switch
+* turns itself off within about a volt, and the stopped pump keeps its charge as ppump does.
+xn3a  a3 b3 VOUT pw3 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xn3b  b3 a3 VOUT pw3 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+* well selector: minimum NMOS, it only follows the lower node (leakage and ripple)
+xs3a  pw3 b3 a3 pw3 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.45 as=0.45 pd=2.7 ps=2.7 nrd=0.8 nrs=0.8
+xs3b  pw3 a3 b3 pw3 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.45 as=0.45 pd=2.7 ps=2.7 nrd=0.8 nrs=0.8
+xp3a  a3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xp3b  b3 gb3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xq3a  ga3 gb3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
+xq3b  gb3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
+* the p-well to deep n-well junctions as capacitance estimates (about 0.38 fF/um2 and 0.37 fF/um
+* at zero bias, about half that reverse-biased: 20 fF): the kit's pw2dn model has a series
+* resistance of 900e-12 Ohm, so in a transient its current comes out in 61 uA steps on a node
+* that ripples, and on a node fed through a high resistance it conducts in reverse
+* (docs/failures.md). Their leakage is not simulated.
+cj3w  pw3 AVSS 20f
+xj3s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
+* caps up to 10 V between plates: two in series, main 2 x 330 fF (12.7 um), gate 2 x 80 fF (6.2 um)
+xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc3a2 mc3a p1 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc3b1 b3 mc3b sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc3b2 mc3b p2 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xg3a1 ga3 mg3a sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xg3a2 mg3a p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xg3b1 gb3 mg3b sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xg3b2 mg3b p1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+* midpoint keepers to n1, the pairs' mean: 3 MOhm (w 0.35, l 500 folded), time constant about 1 us
+xrc3a mc3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrc3b mc3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrg3a mg3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrg3b mg3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+
+* ---------------- estimated parasitics --------------------------------------------------
+* MIM bottom plates (metal3 over field, 0.035 fF/um2): 83 um2 -> 2.9 fF, 161 um2 -> 5.6 fF, 19 um2 -> 0.7 fF,
+* 108 um2 -> 3.8 fF, 38 um2 -> 1.3 fF
+cb1a  p1 AVSS 2.9f
+cb1b  p2 AVSS 2.9f
+cb1c  p2 AVSS 0.7f
+cb1d  p1 AVSS 0.7f
+cb2a  mc2a AVSS 5.6f
+cb2b  mc2b AVSS 5.6f
+cb2c  mg2a AVSS 1.3f
+cb2d  mg2b AVSS 1.3f
+cb2e  p1 AVSS 5.6f
+cb2f  p2 AVSS 5.6f
+cb2g  p2 AVSS 1.3f
+cb2h  p1 AVSS 1.3f
+cb3a  mc3a AVSS 5.6f
+cb3b  mc3b AVSS 5.6f
+cb3c  mg3a AVSS 1.3f
+cb3d  mg3b AVSS 1.3f
+cb3e  p1 AVSS 5.6f
+cb3f  p2 AVSS 5.6f
+cb3g  p2 AVSS 1.3f
+cb3h  p1 AVSS 1.3f
+* wires, at about 0.1 fF/um of metal1/metal2
+* plate lines along the row of three stages, about 150 um each; inverter links about 10 um
+cwp1  p1 AVSS 15f
+cwp2  p2 AVSS 15f
+cwca  cab AVSS 1f
+cwcb  cbb AVSS 1f
+* pumped nodes, about 30 um each; gate nodes, about 20 um each
+cwa1  a1 AVSS 3f
+cwb1  b1 AVSS 3f
+cwga1 ga1 AVSS 2f
+cwgb1 gb1 AVSS 2f
+cwa2  a2 AVSS 3f
+cwb2  b2 AVSS 3f
+cwga2 ga2 AVSS 2f
+cwgb2 gb2 AVSS 2f
+cwa3  a3 AVSS 3f
+cwb3  b3 AVSS 3f
+cwga3 ga3 AVSS 2f
+cwgb3 gb3 AVSS 2f
+* stage outputs between stages, about 40 um
+cwn1  n1 AVSS 4f
+cwn2  n2 AVSS 4f
+* cap midpoints with their keeper runs, about 20 um
+cwmc2a mc2a AVSS 2f
+cwmc2b mc2b AVSS 2f
+cwmg2a mg2a AVSS 2f
+cwmg2b mg2b AVSS 2f
+cwmc3a mc3a AVSS 2f
+cwmc3b mc3b AVSS 2f
+cwmg3a mg3a AVSS 2f
+cwmg3b mg3b AVSS 2f
+* ports: VOUT to the reservoir about 50 um, clock inputs about 20 um, VDDH strap about 100 um
+cwvo  VOUT AVSS 5f
+cwcka CKA AVSS 2f
+cwckb CKB AVSS 2f
+cwvd  VDDH AVSS 10f
+.ends npump_core
