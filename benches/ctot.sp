@@ -37,6 +37,9 @@ rr1  r1_s vti1 100
 vr2  r2_s 0 pwl(0 -6 2u -6 3u 0)
 rr2  r2_s vti2 100
 
+* noopiter: the operating point goes straight to gmin stepping; a plain Newton start overflows
+* a res_xhigh_po body expression (an error that voids the run) before it recovers
+.option noopiter
 .control
 save i(vr1) i(vr2)
 tran 1n 3.5u

@@ -3,9 +3,12 @@ cycle: the whole wetrail circuit through enable, regulation, disable and the tra
 * before it); both fall at 24 us; ramp window 24 to 40 us (the planned ramp is 7 to 14 us). Load on each rail: one dual-injector floating-gate cell (va/fgcell.va, control gate at 0)
 * plus a 100 nA bench sink. Trim at code 4 on both rails.
 * Prints (ngspice): vti1_avg, vti2_avg (V), vti1_pp, vti2_pp (mV), idd_ua (mean VDDH plus VDDL
-* current in the regulation window). Prints (benches/post/cycle.py, from cycle.dat): settle1_us,
+* current in the regulation window). Prints (benches/post/cycle.py, from cycle.raw): settle1_us,
 * settle2_us, delta0_mv, track_dev (mV), ramp1_us, ramp2_us, ramp_us, tap2_min (V), burst1_max,
-* burst2_max (transfers), and the device stress figures.
+* burst2_max (transfers).
+* Not printed here: the device ratings (benches/post/stress.py needs every node; saved at full
+* resolution for this run they do not fit in memory, and ngspice's output interpolation onto a
+* coarse grid gave spikes of over 100 V on switching nodes that no device sees).
 .include ../spice/wetrail.spice
 
 * supplies through a small source resistance; their currents are the supply current
@@ -55,10 +58,12 @@ cql ql 0 1n
 rql ql 0 1e18
 .ic v(qh)=0 v(ql)=0
 
-* every node on a 2 ns grid, for the device ratings and the figures of benches/post/cycle.py
-.option interp
+* noopiter: the operating point goes straight to gmin stepping; a plain Newton start overflows
+* a res_xhigh_po body expression (an error that voids the run) before it recovers
+.option noopiter
 .control
-save all
+* only what the figures need, at full time resolution
+save v(vti1) v(vti2) v(xdut.tap2) v(xdut.cka1) v(xdut.cka1b) v(xdut.cka2) v(xdut.cka2b) v(qh) v(ql)
 tran 2n 40u 0 10n
 meas tran vti1_avg avg v(vti1) from=21u to=24u
 meas tran vti2_avg avg v(vti2) from=21u to=24u

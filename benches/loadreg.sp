@@ -38,6 +38,9 @@ bld2 0 vti2 i = -1u * v(step) * tanh(v(vti2) / 0.05)
 
 .ic v(vti1)=5.95 v(vti2)=-5.95 v(xdut.xrp.m)=2.975 v(xdut.xrn.m)=-2.975
 
+* noopiter: the operating point goes straight to gmin stepping; a plain Newton start overflows
+* a res_xhigh_po body expression (an error that voids the run) before it recovers
+.option noopiter
 .control
 save v(vti1) v(vti2)
 tran 0.5n 16u

@@ -135,8 +135,6 @@ def test_main_prints_figures(tmp_path):
     done = run_main(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "track_dev = " in done.stdout and "settle1_us = " in done.stdout
-    # the reservoir units see the rails: just under 6 V
-    assert "vmim_max = 6" in done.stdout
 
 
 def test_missing_file_fails(tmp_path):

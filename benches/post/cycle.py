@@ -1,6 +1,6 @@
 """Figures of the cycle bench that ngspice's .meas can't give, from the run's cycle.raw.
 
-cycle.raw is written by benches/cycle.sp: every node, on a uniform 2 ns time grid (.option interp).
+cycle.raw is written by benches/cycle.sp: the rails, TAP2, the pump clocks, at full resolution.
 The enables rise at 1 us; the regulation window is 21 to 24 us; both enables fall at 24 us; the
 ramp window is 24 to 40 us.
 Printed, one 'name = number' a line:
@@ -18,8 +18,6 @@ Printed, one 'name = number' a line:
   burst1_max, burst2_max  most pump transfers in one burst in the regulation window: each pump
                           takes its two plate phases from CKA and its complement, so a transfer
                           is a rising edge of either; edges closer than 50 ns belong to one burst
-  and the device ratings of benches/post/stress.py (vgs_thick_max, vds_thick_max, vthin_max,
-  vfwd_max, vmim_max) over every kit device of the circuit
 
 Any missing column, unparsed line or empty window is an error (exit 1), never a zero.
 """
@@ -29,7 +27,6 @@ import sys
 
 import numpy as np
 
-import stress
 from rawfile import BadInput, read_raw
 
 EN_RISE = 1e-6
@@ -141,7 +138,7 @@ def main(folder):
                   file=sys.stderr)
             continue
         print(f"{name} = {value:.6g}")
-    return stress.main(folder, "cycle")
+    return 0
 
 
 if __name__ == "__main__":

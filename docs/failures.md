@@ -34,13 +34,68 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
 
 ## Kit models in this ngspice
 
-9. **The kit's p-well to deep n-well junction (sky130_fd_pr__model__parasitic__diode_pw2dn)
-   conducts in reverse** when its anode is driven below its cathode through a resistance: fed from
-   -6 V through 1 MOhm it settles at -0.32 V carrying 5.7 uA (the model card has ikr = 0, which
-   ngspice reports as "IKR too small - model effect disabled"). With it on VTI2 the rail moved by
-   volts. Fix: in tdis, both the VTI2 output's junction and its twin on VTI1 are entered as equal
-   capacitance estimates instead of the kit diode; their leakage is not simulated (stated in
-   README under what is not modelled).
+9. **The kit's p-well to deep n-well junction (sky130_fd_pr__model__parasitic__diode_pw2dn) gives
+   wrong currents in this ngspice.** Its card has a series resistance of 900e-12 Ohm, so in a
+   transient its current comes out in steps of about 61 uA on a node that ripples (one npump held
+   at -5.94 V gave -20 to +33 uA depending on the time step), and fed from -6 V through 1 MOhm it
+   settles at -0.32 V carrying 5.7 uA. It also stalled ppump's transients with neither terminal on
+   ground, and made the pump bench at ff_hot and the ctot bench at ff_hot run past 30 minutes.
+   Fix: every p-well to deep n-well junction (tdis's VTI2 output and its twin on VTI1, npump's
+   three p-wells) is entered as a capacitance estimate, and ppump's NMOS bodies are at AVSS with
+   the body effect checked; the junctions' leakage is not simulated (README, what is not
+   modelled). With the estimates the pump bench runs at ff_hot in under a minute and npump's open
+   circuit reads -8.30 V at tt instead of -7.46 V.
+
+## Pumps
+
+13. **Low alpha (0.65) in the first ppump.** 2/4 um switches added about 40 fF to each top plate,
+    and 10 MOhm midpoint keepers' poly-to-substrate capacitance loaded each midpoint. Fix: switches
+    1/1.5 um, keepers 3 MOhm; open circuit at tt from 9.55 V to 10.8 V.
+14. **The non-overlap gap forward-biased junctions.** With both plates low, a falling pumped node
+    sits below its well (npump), and the PMOS pairs conduct backwards from a stage's output (ppump).
+    Fix: both pumps take both plate phases from CKA, so the plates switch together; clkctl's
+    non-overlap generator and one level shifter a rail were removed with it.
+15. **A stopped npump gave its charge to VTI2.** With the clocks idle and VTI2 ramped up to 0 V,
+    the last stage's p-well, tied to VOUT, forward-biased into the pumped nodes and dragged the
+    chain of flying capacitors up with the rail: the ctot bench at tt read 69.5 pC on VTI1 against
+    104.8 pC on VTI2 (51%). Fix: that p-well follows the lower pumped node through a selector pair,
+    as ppump's n-wells follow the higher; ctot then read 69.5 against 70.1 pC (0.93%) at tt and
+    0.91% at ss_cold.
+16. **npump reached only -6.83 V open circuit at tt.** Fix (first step): its flying capacitors
+    were raised 1.5 times (165 fF a branch), at the cost of charge per transfer; with the junction
+    estimates of entry 9 the pump bench reads -8.30 / -7.74 / -8.80 V at tt / ss_cold / ff_hot.
+17. **The pump bench took 27 minutes at tt and over an hour at ss_cold** (charging from 0 V for
+    14 us). Fix: one 1 us transient holds copies of each pump at 0, 2, 4 and 5.94 V and open
+    circuit, started near steady state by .ic, and integrates C dV / (I - I_load) over the
+    piecewise-linear I(V): about 50 s a corner. Its first draft drifted because the series-cap
+    midpoints started at their keeper level; they now start at the keeper level plus half their
+    plates' offset.
+
+## Dividers and comparators
+
+18. **Divider unit area.** Units of 70 to 130 um2 give 0.45 to 0.6% ratio error at 3 sigma with the
+    kit's coefficient. Fix: 380 um2 units (0.26% at 3 sigma).
+19. **Equal compensation capacitors** left the tap 6% short after a step, through each section
+    node's capacitance to substrate. Fix: capacitors that grow toward VTI, set by transient.
+20. **Latch kickback through the preamplifier**: the latch swung the preamp outputs by 0.4 V, 6 to
+    8 mV spikes and +1.8 / -2.3 mV offsets at the tap. Fix: switches that join the latch inputs
+    only during reset, with hold capacitors; then a switch driven from the inverted clock conducted
+    before reset and kicked the preamp by 130 mV, fixed by separate gate signals with slow closing
+    edges.
+21. **SR latch hysteresis** (+-0.7 mV) from unequal loading of the latch outputs. Fix: two equal
+    inverters before the SR latch.
+22. **Floating latch inputs** dropped 0.6 V at evaluation and cmp_n stopped deciding. Fix: MOS hold
+    capacitors (26 fF) and a tail-node reset.
+23. **Latch offset** sigma 1.8 to 1.9 mV with small latch devices. Fix: larger latch devices and
+    more cmp_p preamp gain: 0.86 / 1.36 mV over ten samples at tt (bench cmp, before the divider
+    pieces were merged).
+24. **Preamp current at ff_hot** 2.04 / 2.44 uA. Fix: larger bias and load resistors (1.81 / 1.85).
+25. **cmp_n preamp headroom**: with loads to ground the PMOS pair sat in triode. Fix: the loads
+    meet at a shared NMOS diode.
+26. **div_n's tap settles slowly at ss_cold** (2.5 us against 1 us, bench tapstep): its quasi-static
+    error moves about 0.9 mV between corners against a 1 mV band, and cmp_n's input gate (about
+    0.85 pF) is a large, corner-dependent share of the tap capacitance. Not fixed: row
+    tap_settle_n stands in signoff/pending.
 
 ## Clock control and level shifters
 
