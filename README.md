@@ -48,7 +48,51 @@ Parts not built yet, with the rules they are held to (each stands in signoff/pen
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/wetrail.toml` (configuration
+signoff/wetrail.toml, kind models, all blocks simulated from their schematic netlists with
+estimated wire loads; no block is drawn yet), the run that .ci/run made on a clean clone. The
+worst value over the corners tt, ss_cold and ff_hot is given, or over ten fixed-seed mismatch
+samples at tt for the _mm rows; "met" means signoff judged the row met, "pending" that it stands
+in signoff/pending.
+
+| row | limit | figure (bench, worst corner) | state |
+|---|---|---|---|
+| main_tt (track_dev at tt) | <= 250 mV | 122.6 mV (cycle, tt) | met |
+| vti1 / vti1_mm | 5.82 to 6.18 V | 5.920 V (cycle, ff_hot) / 5.901 V (cycle, tt sample 5) | met |
+| vti2 / vti2_mm | -6.18 to -5.82 V | -5.839 V (cycle, ss_cold) / -5.863 V (cycle, tt sample 5) | met |
+| ripple1 | <= 60 mV | 61.35 mV (cycle, ff_hot); 36.4 at tt, 19.7 at ss_cold | pending |
+| ripple2 | <= 60 mV, extracted npump core | 79.4 mV (cycle, tt, schematic) | pending |
+| loadreg1 / loadreg2 | <= 1% | 0.196% (loadreg, ff_hot) / 0.081% (loadreg, ss_cold) | met |
+| track / track_mm | <= 250 mV | 138.4 mV (cycle, ff_hot) / 201.9 mV (cycle, tt sample 8) | met |
+| settle1 / settle2 | <= 20 us | 17.18 us (cycle, ss_cold) / 19.50 us (cycle, ff_hot) | met |
+| idd | <= 60 uA at tt | 23.4 uA (cycle, tt) | met |
+| model_settle, search_*, flow_* | | not built | pending |
+| ramp1 / ramp2 (own) | 7 to 14 us | 7.03 to 13.07 us / 7.13 to 13.10 us (cycle) | met |
+| delta0 (own) | -150 to 150 mV | 94.7 mV (cycle, ss_cold) | met |
+| tap2_min (own, R1) | >= -0.1 V | -0.005 V (cycle, tt) | met |
+| ctot_match (own, R9) | <= 1% | 0.984% (ctot, ff_hot) | met |
+| tdis_track (own) | <= 145 mV | 27.2 mV (tdis, tt) | met |
+| tdis_skew (own) | -20 to 20 ns | -14 ns (tdis, ss_cold) | met |
+| tdis_imatch (own) | <= 1.5% at 3 sigma | 3.50% (tdis, tt, ten samples) | pending |
+| tdis_vend1 / tdis_vend2 (own) | -10 to 10 mV | -0.002 mV / 8.55 mV (tdis, ff_hot) | met |
+| tdis_leak (own) | <= 1 nA | 0.040 nA (tdis, ff_hot) | met |
+| lvlsh_delay / lvlsh_duty (own) | <= 5 ns / <= 5% | 0.87 ns / 1.03% (lvlsh, ss_cold) | met |
+| cmp_offset_p / cmp_offset_n (own) | sigma <= 1.5 mV | 1.03 mV / 0.88 mV (cmp, tt, ten samples) | met |
+| cmp_kick_p / cmp_kick_n (own) | <= 0.5 mV | 0.044 mV / 0.257 mV (cmp, ff_hot) | met |
+| cmp_tdec_p / cmp_tdec_n (own) | <= 5 ns | 1.84 ns / 2.63 ns (cmp, ss_cold) | met |
+| cmp_ipre_p / cmp_ipre_n (own) | <= 2 uA | 1.81 uA / 1.85 uA (cmp, ff_hot) | met |
+| tap_settle_p / tap_settle_n (own) | <= 1 us | 0.13 us / 2.5 us (tapstep, ss_cold) | met / pending |
+| npump_voc (own, R10) | <= -7.5 V | -7.74 V (pump, ss_cold) | met |
+| ppump_imean / npump_imean (own, R11) | >= 6 uA | 4.91 uA / 10.28 uA (pump, ss_cold) | pending / met |
+| ppump_qxfer / npump_qxfer (own) | <= 120 fC | 134.2 fC / 161.2 fC (pump, ff_hot) | pending |
+
+The planted fault tests/faults/tdis_dummy_leg_off.patch (the dummy leg's output left off VTI1)
+fails row tdis_track, as the faults check requires (249 mV against 27 mV at tt, from
+`signoff sim` on a patched copy).
+
+The whole-circuit device ratings (|Vgs|, |Vgd|, |Vds|, 1.98 V on thin oxide, 5 V on MIM, no
+forward junction) are not measured in the cycle bench yet (signoff/pending, key
+cycle-device-ratings); benches/post/stress.py and its tests exist for them.
 
 ## Running it
 
@@ -69,7 +113,17 @@ runs the benches at the specification's corners and mismatch samples and holds e
 the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list.
 
-RUN_TIMES
+### Run times (R13)
+
+- One cycle run (40 us of transient, the whole circuit at tt, one ngspice thread): about 22
+  minutes of wall time while the machine ran eight such runs at once on its eight cores (CI's
+  signoff run of this configuration, bench cycle, corner tt, schematic netlists). The plan's
+  budget was 8 minutes: not met. The cost is about 590 transistors and 60 res_xhigh_po instances
+  evaluated at every time point, at about 60 time points a 50 ns clock period while the pumps run.
+- CI's whole run (.ci/run on a clean clone, 8 cores): about 43 minutes, against the plan's 30.
+  Thirteen cycle runs (three corners and ten mismatch samples) take two rounds of about 22
+  minutes each; the rows were not shortened, the bench was (regulation window 21 to 24 us, ramp
+  window 24 to 40 us).
 
 ## What is not modelled
 
