@@ -1,4 +1,7 @@
 lvlsh bench: clkctl driving two level shifters into the pump's clock inputs
+* Since both pumps take their two plate phases from CKA alone, clkctl no longer makes
+* non-overlapping clocks: CKB is CKA's complement, and nonovl_ns (the gap between the two
+* shifted clocks) reads negative by design; no row judges it.
 * CLK 20 MHz at VDDL through 1 kOhm, 1 ns edges; EN and NEED high through 1 kOhm.
 * clkctl makes CKA/CKB (VDDL); one lvlsh each turns them into PA/PAB and PB/PBB (VDDH).
 * Each lvlsh output carries the pump's clock input: one thick inverter Wn 2 um, Wp 4 um,

@@ -35,7 +35,7 @@ Leaf blocks, one file each in spice/: ppump, npump_core (the negative pump core,
 cres (10 pF reservoir: two 20 pF MIM halves in series, since a MIM is rated 5 V), div_p, div_n
 (res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step), cmp_p, cmp_n (preamplifier,
 StrongARM latch and SR latch, deciding on CLK's falling edge), clkctl (kit cells: latch clock gate
-and non-overlapping two-phase generator), lvlsh (VDDL to VDDH level shifter), tdis (the matched
+and clock buffers), lvlsh (VDDL to VDDH level shifter), tdis (the matched
 tracking discharge).
 
 Parts not built yet, with the rules they are held to (each stands in signoff/pending):

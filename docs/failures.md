@@ -102,8 +102,9 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
 10. **The two VDDH clocks overlapped by 0.5 ns at the pump** with two kit delay cells in the
     non-overlap loop (0.35 to 0.8 ns), because the level shifter's rise and fall delays differed.
     Fix: a stronger cross-coupled PMOS pair (2/0.5) evens the level shifter's edges, and three
-    dlygate4sd3 per side hold the non-overlap; bench lvlsh: nonovl 1.05 / 0.96 / 0.72 ns at tt /
-    ss_cold / ff_hot.
+    dlygate4sd3 per side held the non-overlap (bench lvlsh: 1.05 / 0.96 / 0.72 ns at tt /
+    ss_cold / ff_hot). The generator was later removed altogether when both pumps came to take
+    their two plate phases from CKA (entry 14).
 
 ## Whole circuit: simulation cost
 
