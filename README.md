@@ -50,7 +50,8 @@ Parts not built yet, with the rules they are held to (each stands in signoff/pen
 
 Every figure below is from one `signoff run signoff/wetrail.toml` (configuration
 signoff/wetrail.toml, kind models, all blocks simulated from their schematic netlists with
-estimated wire loads; no block is drawn yet), the run that .ci/run made on a clean clone. The
+estimated wire loads; no block is drawn yet), the run that .ci/run made on a clean clone of
+commit fa7d5da (the commits after it change only the pending list, docs and bench comments). The
 worst value over the corners tt, ss_cold and ff_hot is given, or over ten fixed-seed mismatch
 samples at tt for the _mm rows; "met" means signoff judged the row met, "pending" that it stands
 in signoff/pending.
