@@ -10,32 +10,38 @@
 *   own caps, clamped at IN_k by a cross-coupled PMOS pair, swing from IN_k to IN_k - alpha VDDH
 *   (about 2.5 V of drive at ss_cold). The gate node of the A-side PMOS rides on P2, so that PMOS
 *   conducts only while P1 holds A high.
-* Phases: P1 = CKA on the A caps, P2 = not CKA on the B caps, both from CKA, so that the plates
-* switch together: in a non-overlap gap with both plates low, a falling node would sit below OUT_k
-* for the gap's length and forward-bias its drain into the p-well. CKB is not used (its port
-* carries only its wire). Idle (CKA low): P1 low, P2 high, an ordinary half-cycle, so nothing
-* more reaches the rail.
+* Phases: P1 = CKA on the A caps, P2 = CKB on the B caps, from two matched driver chains, so that
+* the plates switch together. The loop toggles CKA once per passed clock (one transfer each, at
+* most 10 MHz of toggling from the 20 MHz clock); either idle level is an ordinary half-cycle, so
+* nothing more reaches the rail while the clock is held.
 * MIM: a stage-k cap holds about |IN_k| + VDDH between plates (up to 10 V at open circuit,
 * ff_hot), so stages 2 and 3 use two equal caps in series, each twice the value, the midpoint held
 * in DC by a 3 MOhm res_xhigh_po to the node at the pair's mean (AVSS for stage 2, OUT1 for
 * stage 3); the keeper carries no DC current.
-* Flying capacitance about 2.2 x ppump's (165 fF a branch): from AVSS the pump has one stage of
-* gain less, and its charge per transfer at ff_hot is C x (|Voc| - 5.94) / 3.
+* Flying capacitance 396 fF a branch in stage 1 and 2 x 792 fF in series in stages 2 and 3: the
+* pump toggles at most 10 MHz (one transfer a passed clock), so it needs about 2.4 times the
+* capacitance that a 20 MHz two-transfer clock needed for the same output resistance
+* N / (f C) (settle2), and from AVSS it has one stage of gain less than ppump. Its charge per
+* transfer at ff_hot is C x (|Voc| - 5.94) / 3.
 * Layout: stages in a row, each stage's NMOS pair in its own p-well in one deep n-well at AVSS.
 .subckt npump_core VOUT VDDH AVSS CKA CKB
 
 * ---------------- plate drivers (VDDH domain) ---------------------------------------------
-* first inverter: the allowed level-shifter load, Wn 2 / Wp 4, L 0.5
-xd1n  cab  CKA  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
-xd1p  cab  CKA  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15
-* P1: about 0.5 pF (A caps and GB caps); 6/12 um gives edges near 0.5 ns
-xd2n  p1   cab  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
-xd2p  p1   cab  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
-* P2 = not CKA: one minimum inverter more, so P2 trails P1 by about 0.1 ns
-xd3n  cbb  cab  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
-xd3p  cbb  cab  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
-xd4n  p2   cbb  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
-xd4p  p2   cbb  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
+* P1 and P2 come from two matched chains, P1 = CKA and P2 = CKB (the level shifter's true and
+* complementary outputs), each through the same two inverters, so that the plates switch together
+* at both edges: no gap with both plates low (a falling node would sit below its p-well) and no
+* overlap with both high (a pair would connect a rising node back to its input).
+* first inverters: 3/6 um, the level shifter's load, the same on both of its outputs
+xd1n  cab  CKA  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 nrd=0.2 nrs=0.2
+xd1p  cab  CKA  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
+xd3n  cbb  CKB  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 nrd=0.2 nrs=0.2
+xd3p  cbb  CKB  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
+* plate drivers: about 1.4 pF a plate line (main caps and gate caps); 12/24 um gives edges near
+* 1 ns, small against the 50 ns half-period of a 10 MHz toggle
+xd2n  p1   cab  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
+xd2p  p1   cab  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=14.4 as=14.4 pd=49.2 ps=49.2 nrd=0.025 nrs=0.025
+xd4n  p2   cbb  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
+xd4p  p2   cbb  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=14.4 as=14.4 pd=49.2 ps=49.2 nrd=0.025 nrs=0.025
 
 * ---------------- stage 1: AVSS -> n1 ------------------------------------------------------
 * lower NMOS 1.5/0.5: about 150 fC a transfer, tens of uA for a few ns; small keeps alpha up
@@ -51,10 +57,10 @@ xq1b  gb1 ga1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 p
 * p-well to deep n-well junction as a capacitance estimate (see cj3w): 80 um2, 36 um
 cj1w  n1 AVSS 20f
 xj1s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
-* caps, at most VDDH between plates: main 9.1 x 9.1 um (165 fF: 1.5 x the first cut, which
-* reached only -6.83 V open circuit and 3.4 uA at -5.94 V at tt), gate 4.4 x 4.4 um (40 fF)
-xc1a  a1 p1 sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
-xc1b  b1 p2 sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+* caps, at most VDDH between plates: main 14.07 x 14.07 um (396 fF, see the header), gate 4.4 x 4.4 um
+* (40 fF: it only swings a PMOS gate node)
+xc1a  a1 p1 sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07
+xc1b  b1 p2 sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07
 xg1a  ga1 p2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xg1b  gb1 p1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
@@ -68,11 +74,11 @@ xq2b  gb2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=
 * p-well to deep n-well junction as a capacitance estimate (see cj3w): 80 um2, 36 um
 cj2w  n2 AVSS 20f
 xj2s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
-* caps up to 7 V between plates: two in series, main 2 x 330 fF (12.7 um), gate 2 x 80 fF (6.2 um)
-xc2a1 a2 mc2a sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-xc2a2 mc2a p1 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-xc2b1 b2 mc2b sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-xc2b2 mc2b p2 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+* caps up to 7 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
+xc2a1 a2 mc2a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+xc2a2 mc2a p1 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+xc2b1 b2 mc2b sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+xc2b2 mc2b p2 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xg2a1 ga2 mg2a sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xg2a2 mg2a p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xg2b1 gb2 mg2b sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
@@ -106,11 +112,11 @@ xq3b  gb3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=
 * (docs/failures.md). Their leakage is not simulated.
 cj3w  pw3 AVSS 20f
 xj3s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
-* caps up to 10 V between plates: two in series, main 2 x 330 fF (12.7 um), gate 2 x 80 fF (6.2 um)
-xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-xc3a2 mc3a p1 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-xc3b1 b3 mc3b sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-xc3b2 mc3b p2 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+* caps up to 10 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
+xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+xc3a2 mc3a p1 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+xc3b1 b3 mc3b sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+xc3b2 mc3b p2 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xg3a1 ga3 mg3a sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xg3a2 mg3a p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xg3b1 gb3 mg3b sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
@@ -122,26 +128,26 @@ xrg3a mg3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrg3b mg3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
 * ---------------- estimated parasitics --------------------------------------------------
-* MIM bottom plates (metal3 over field, 0.035 fF/um2): 83 um2 -> 2.9 fF, 161 um2 -> 5.6 fF, 19 um2 -> 0.7 fF,
-* 108 um2 -> 3.8 fF, 38 um2 -> 1.3 fF
-cb1a  p1 AVSS 2.9f
-cb1b  p2 AVSS 2.9f
+* MIM bottom plates (metal3 over field, 0.035 fF/um2): 198 um2 -> 6.9 fF, 396 um2 -> 13.9 fF,
+* 19 um2 -> 0.7 fF, 38 um2 -> 1.3 fF
+cb1a  p1 AVSS 6.9f
+cb1b  p2 AVSS 6.9f
 cb1c  p2 AVSS 0.7f
 cb1d  p1 AVSS 0.7f
-cb2a  mc2a AVSS 5.6f
-cb2b  mc2b AVSS 5.6f
+cb2a  mc2a AVSS 13.9f
+cb2b  mc2b AVSS 13.9f
 cb2c  mg2a AVSS 1.3f
 cb2d  mg2b AVSS 1.3f
-cb2e  p1 AVSS 5.6f
-cb2f  p2 AVSS 5.6f
+cb2e  p1 AVSS 13.9f
+cb2f  p2 AVSS 13.9f
 cb2g  p2 AVSS 1.3f
 cb2h  p1 AVSS 1.3f
-cb3a  mc3a AVSS 5.6f
-cb3b  mc3b AVSS 5.6f
+cb3a  mc3a AVSS 13.9f
+cb3b  mc3b AVSS 13.9f
 cb3c  mg3a AVSS 1.3f
 cb3d  mg3b AVSS 1.3f
-cb3e  p1 AVSS 5.6f
-cb3f  p2 AVSS 5.6f
+cb3e  p1 AVSS 13.9f
+cb3f  p2 AVSS 13.9f
 cb3g  p2 AVSS 1.3f
 cb3h  p1 AVSS 1.3f
 * wires, at about 0.1 fF/um of metal1/metal2
