@@ -23,7 +23,8 @@
 * capacitance that a 20 MHz two-transfer clock needed for the same output resistance
 * N / (f C) (settle2), and from AVSS it has one stage of gain less than ppump. Its charge per
 * transfer at ff_hot is C x (|Voc| - 5.94) / 3.
-* Layout: stages in a row, each stage's NMOS pair in its own p-well in one deep n-well at AVSS.
+* Layout (layout/npump_core.py): stages in a row, each stage's NMOS pair in its own p-well in one
+* deep n-well at AVSS; every size below is repeated in the table at the top of that script.
 .subckt npump_core VOUT VDDH AVSS CKA CKB
 
 * ---------------- plate drivers (VDDH domain) ---------------------------------------------
@@ -53,10 +54,6 @@ xp1b  b1 gb1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5
 * gate doubler clamps: minimum PMOS, they only restore the gate nodes' charge
 xq1a  ga1 gb1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
 xq1b  gb1 ga1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-* p-well of the NMOS pair (about 10 x 8 um) in the deep n-well at AVSS (about 24 x 16 um)
-* p-well to deep n-well junction as a capacitance estimate (see cj3w): 80 um2, 36 um
-cj1w  n1 AVSS 20f
-xj1s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
 * caps, at most VDDH between plates: main 14.07 x 14.07 um (396 fF, see the header), gate 4.4 x 4.4 um
 * (40 fF: it only swings a PMOS gate node)
 xc1a  a1 p1 sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07
@@ -71,9 +68,6 @@ xp2a  a2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2
 xp2b  b2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 xq2a  ga2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
 xq2b  gb2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-* p-well to deep n-well junction as a capacitance estimate (see cj3w): 80 um2, 36 um
-cj2w  n2 AVSS 20f
-xj2s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
 * caps up to 7 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
 xc2a1 a2 mc2a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc2a2 mc2a p1 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
@@ -105,13 +99,13 @@ xp3a  a3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2
 xp3b  b3 gb3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 xq3a  ga3 gb3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
 xq3b  gb3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-* the p-well to deep n-well junctions as capacitance estimates (about 0.38 fF/um2 and 0.37 fF/um
-* at zero bias, about half that reverse-biased: 20 fF): the kit's pw2dn model has a series
-* resistance of 900e-12 Ohm, so in a transient its current comes out in 61 uA steps on a node
-* that ripples, and on a node fed through a high resistance it conducts in reverse
-* (docs/failures.md). Their leakage is not simulated.
-cj3w  pw3 AVSS 20f
-xj3s  AVSS AVSS sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80
+* The p-wells to the deep n-well (AVSS): no element here. Magic's extraction of the drawn core
+* gives each p-well (n1, n2, pw3) a linear capacitance to the deep n-well from the p-well's area
+* (0.12 fF/um2 in the kit's Magic rules; no sidewall term, no bias dependence) and no junction:
+* the kit's pw2dn diode is not extracted, nor the deep n-well's ps2dn diode to the substrate
+* (both terminals on AVSS). So the simulated netlist holds neither junction's leakage nor its
+* forward conduction; the pw2dn model misbehaves in this ngspice in any case (docs/failures.md,
+* entry 9).
 * caps up to 10 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
 xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc3a2 mc3a p1 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
@@ -127,63 +121,7 @@ xrc3b mc3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrg3a mg3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrg3b mg3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
-* ---------------- estimated parasitics --------------------------------------------------
-* MIM bottom plates (metal3 over field, 0.035 fF/um2): 198 um2 -> 6.9 fF, 396 um2 -> 13.9 fF,
-* 19 um2 -> 0.7 fF, 38 um2 -> 1.3 fF
-cb1a  p1 AVSS 6.9f
-cb1b  p2 AVSS 6.9f
-cb1c  p2 AVSS 0.7f
-cb1d  p1 AVSS 0.7f
-cb2a  mc2a AVSS 13.9f
-cb2b  mc2b AVSS 13.9f
-cb2c  mg2a AVSS 1.3f
-cb2d  mg2b AVSS 1.3f
-cb2e  p1 AVSS 13.9f
-cb2f  p2 AVSS 13.9f
-cb2g  p2 AVSS 1.3f
-cb2h  p1 AVSS 1.3f
-cb3a  mc3a AVSS 13.9f
-cb3b  mc3b AVSS 13.9f
-cb3c  mg3a AVSS 1.3f
-cb3d  mg3b AVSS 1.3f
-cb3e  p1 AVSS 13.9f
-cb3f  p2 AVSS 13.9f
-cb3g  p2 AVSS 1.3f
-cb3h  p1 AVSS 1.3f
-* wires, at about 0.1 fF/um of metal1/metal2
-* plate lines along the row of three stages, about 150 um each; inverter links about 10 um
-cwp1  p1 AVSS 15f
-cwp2  p2 AVSS 15f
-cwca  cab AVSS 1f
-cwcb  cbb AVSS 1f
-* pumped nodes, about 30 um each; gate nodes, about 20 um each
-cwa1  a1 AVSS 3f
-cwb1  b1 AVSS 3f
-cwga1 ga1 AVSS 2f
-cwgb1 gb1 AVSS 2f
-cwa2  a2 AVSS 3f
-cwb2  b2 AVSS 3f
-cwga2 ga2 AVSS 2f
-cwgb2 gb2 AVSS 2f
-cwa3  a3 AVSS 3f
-cwb3  b3 AVSS 3f
-cwga3 ga3 AVSS 2f
-cwgb3 gb3 AVSS 2f
-* stage outputs between stages, about 40 um
-cwn1  n1 AVSS 4f
-cwn2  n2 AVSS 4f
-* cap midpoints with their keeper runs, about 20 um
-cwmc2a mc2a AVSS 2f
-cwmc2b mc2b AVSS 2f
-cwmg2a mg2a AVSS 2f
-cwmg2b mg2b AVSS 2f
-cwmc3a mc3a AVSS 2f
-cwmc3b mc3b AVSS 2f
-cwmg3a mg3a AVSS 2f
-cwmg3b mg3b AVSS 2f
-* ports: VOUT to the reservoir about 50 um, clock inputs about 20 um, VDDH strap about 100 um
-cwvo  VOUT AVSS 5f
-cwcka CKA AVSS 2f
-cwckb CKB AVSS 2f
-cwvd  VDDH AVSS 10f
+* ---------------- parasitics --------------------------------------------------------------
+* The core is drawn (layout/npump_core.py) and simulated from its extraction (C only): wire loads,
+* MIM bottom plates and the wells come from the layout, so this schematic carries no estimates.
 .ends npump_core

@@ -119,3 +119,11 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     device whose terminals moved little) cut the run time but moved the tdis bench at tt from
     27 mV to 110 mV of departure and its start skew from -6 ns to 40 ns. Fix: not used. trtol=20,
     which gives the same tdis figures as the default (27.23 against 27.22 mV), is used instead.
+
+## Layout (npump_core)
+
+27. **Guard-ring contacts overlapped at the corners.** The first draw of layout/npump_core.py put
+    a licon array along each side of every tap ring over the full side, so the arrays of two
+    sides met in each corner: the kit's KLayout deck found 28 licon.2 (spacing), 8 licon.3 and 4
+    licon.1 (merged, non-rectangular cuts) errors. Fix: the arrays of the vertical sides stop
+    0.1 um short of the horizontal sides' tap; the deck and Magic's full rules then found none.
