@@ -5,7 +5,7 @@ cmp: cmp_p and cmp_n with their real dividers: offset with kickback, kickback, d
 * ratio, mismatch included, spends none of the range) and ramped slowly across the trip point in
 * the pumping direction (VTI1 up, VTI2 down) and back: 1.2 us each way, +-30 mV (+-36 mV on
 * VTI2), 0.5 mV at the tap a decision. VREF 1.2 V through 1 kOhm feeds cmp_p's INN and div_n's top, as in the product; cmp_n's
-* INN is AVSS. Each OUT drives the A input of a sky130_fd_sc_hd__and2_1 (clkctl's NEED input).
+* INN is AVSS. Each NP drives an sky130_fd_sc_hd__and2_1 input (clkctl's NEED input), and each OUT one more.
 *
 * Figures (all at the tap, input-referred):
 *  offset_p_mv, offset_n_mv: the tap's value at the two decisions that straddle OUT's last flip on
@@ -19,9 +19,13 @@ cmp: cmp_p and cmp_n with their real dividers: offset with kickback, kickback, d
 *    at tt over 1 us of steady clocking: 2 uV; the deck does not repeat that 2 us run.)
 *  level_p, level_n: the rail at which the tap reaches INN + offset, from the divider's own DC
 *    transfer at code 4 (two operating points), in V; lvl0_*, lvl7_* the same at codes 0 and 7.
-*  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing, the worse of
-*    two decisions with the tap stepped to 1 mV past the trip point, once each way; each step
-*    lands on a rising edge, 25 ns before the first decision that may read it.
+*  nflip_p, nflip_n: which decision after a tap step flips OUT (1: the first falling edge after
+*    the step), the worse of two steps, once each way: the tap held 5 mV on one side for several
+*    decisions, then stepped to 1 mV past the trip point 15 ns after a falling edge, where the
+*    loop's transfer lands, 35 ns before the next decision. More than 1 means that a transfer
+*    would pass unseen (the skip loop's burst grows).
+*  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing on those two
+*    decisions (1 mV overdrive), the worse; printed only when nflip is 1.
 *  ipre_p_ua, ipre_n_ua: each comparator's VDDL current averaged over the quiet part of the reset
 *    phase (5 to 22 ns after a rising edge): the latch and its logic draw nothing there, so it is the
 *    preamplifier with its bias.
@@ -46,19 +50,22 @@ vt0 t0 0 0
 * ---- positive rail: base + ramp + step, through 100 Ohm, on its reservoir
 vbp bp 0 6.0
 vrp rp bp pulse(-0.03 0.03 0.4u 1.2u 1.2u 1p 10u)
-vsp sp rp pulse(0 0 0 1n 1n 1u 2u)
+vsp sp rp pwl(0 0 1u 0)
 rsp sp vti1 100
 xdp vti1 tap1 0 vddh t2 t1 t0 div_p
-xcp tap1 vref clk outp vlp 0 cmp_p
+xcp tap1 vref clk outp npp vlp 0 cmp_p
 xgp outp vlg 0 0 vlg vlg gp sky130_fd_sc_hd__and2_1
+* NP feeds the clock gate (clkctl's NEED input, an and2)
+xgpp npp vlg 0 0 vlg vlg gpp sky130_fd_sc_hd__and2_1
 * ---- negative rail
 vbn bn 0 -6.0
 vrn rn bn pulse(0.036 -0.036 0.4u 1.2u 1.2u 1p 10u)
-vsn sn rn pulse(0 0 0 1n 1n 1u 2u)
+vsn sn rn pwl(0 0 1u 0)
 rsn sn vti2 100
 xdn vti2 tap2 vref 0 vddh t2 t1 t0 div_n
-xcn tap2 0 clk outn vln 0 cmp_n
+xcn tap2 0 clk outn npn vln 0 cmp_n
 xgn outn vlg 0 0 vlg vlg gn sky130_fd_sc_hd__and2_1
+xgnp npn vlg 0 0 vlg vlg gnp sky130_fd_sc_hd__and2_1
 
 * decisions of a latch from a few mV need a tight tolerance: with the default, large steps
 * across the clock edges flip some of them
@@ -186,44 +193,71 @@ if tfn > 0.4u
  end
 end
 
-* ---- run 2: rails at their trip points, the taps stepped to +-1 mV past it on rising edges
+* ---- run 2: rails at their trip points; each tap held 5 mV on the pumping side for several
+* decisions, then stepped to 1 mV past the trip point 15 ns after a falling edge (where the loop's
+* transfer lands: the pump toggles on the decision itself), so that the first decision after the
+* step has 35 ns to see it; later the same from 5 mV on the other side, the other way.
 if $okp + $okn = 2
   alter vbp dc = $lvp
   alter vbn dc = $lvn
   let x = 0.001/$ap
-  let xm = -x
-  set dp = "$&x"
-  set dpm = "$&xm"
+  set dp1 = "$&x"
+  let x = -0.005/$ap
+  set dp5 = "$&x"
+  let x = -0.001/$ap
+  set dpm1 = "$&x"
+  let x = 0.005/$ap
+  set dpm5 = "$&x"
   let x = 0.001/$an
-  let xm = -x
-  set dn = "$&x"
-  set dnm = "$&xm"
+  set dn1 = "$&x"
+  let x = -0.005/$an
+  set dn5 = "$&x"
+  let x = -0.001/$an
+  set dnm1 = "$&x"
+  let x = 0.005/$an
+  set dnm5 = "$&x"
   alter @vrp[pulse] = [ 0 0 0 1n 1n 10u 20u ]
   alter @vrn[pulse] = [ 0 0 0 1n 1n 10u 20u ]
-  alter @vsp[pulse] = [ $dpm $dp 100n 1n 1n 199n 400n ]
-  alter @vsn[pulse] = [ $dn $dnm 100n 1n 1n 199n 400n ]
-  tran 1n 500n
-  let tdec_p_ns = 0
-  let tdec_n_ns = 0
-  let k = 1
-  while k <= 2
-    let tp = 0
-    let tn = 0
-    meas tran tp when v(outp)=$half cross=$&k from=100n
-    meas tran tn when v(outn)=$half cross=$&k from=100n
-    let cp = 25.5n + 50n*floor((tp - 25.5n)/50n) - 3n
-    let cn = 25.5n + 50n*floor((tn - 25.5n)/50n) - 3n
-    meas tran fp when v(clk)=$half fall=1 from=$&cp
-    meas tran fn when v(clk)=$half fall=1 from=$&cn
-    if (tp - fp)*1e9 > tdec_p_ns
-      let tdec_p_ns = (tp - fp)*1e9
-    end
-    if (tn - fn)*1e9 > tdec_n_ns
-      let tdec_n_ns = (tn - fn)*1e9
-    end
-    let k = k + 1
+* VTI1: pumping side is below the trip point (tap low); VTI2: above it (tap high)
+  alter @vsp[pwl] = [ 0 $dp5 140n $dp5 141n $dp1 300n $dp1 301n $dpm5 490n $dpm5 491n $dpm1 700n $dpm1 ]
+  alter @vsn[pwl] = [ 0 $dnm5 140n $dnm5 141n $dnm1 300n $dnm1 301n $dn5 490n $dn5 491n $dn1 700n $dn1 ]
+  tran 1n 700n
+* decision index of the flip after each step (1: the first falling edge after it, at 175 ns and
+* 525 ns); its delay from that falling edge. The step is 1 mV past the trip point after 5 mV on
+* the other side: a preamp or hold path that has not settled within the 35 ns flips later.
+  let tp1 = 1u
+  let tp2 = 1u
+  let tn1 = 1u
+  let tn2 = 1u
+  meas tran tp1 when v(outp)=$half fall=1 from=141n
+  meas tran tp2 when v(outp)=$half rise=1 from=491n
+  meas tran tn1 when v(outn)=$half fall=1 from=141n
+  meas tran tn2 when v(outn)=$half rise=1 from=491n
+  let nflip_p = floor((tp1 - 125.5n)/50n)
+  let x = floor((tp2 - 475.5n)/50n)
+  if x > nflip_p
+    let nflip_p = x
   end
-  print tdec_p_ns tdec_n_ns
+  let nflip_n = floor((tn1 - 125.5n)/50n)
+  let x = floor((tn2 - 475.5n)/50n)
+  if x > nflip_n
+    let nflip_n = x
+  end
+  print nflip_p nflip_n
+  if nflip_p = 1
+    let tdec_p_ns = (tp1 - 175.5n)*1e9
+    if (tp2 - 525.5n)*1e9 > tdec_p_ns
+      let tdec_p_ns = (tp2 - 525.5n)*1e9
+    end
+    print tdec_p_ns
+  end
+  if nflip_n = 1
+    let tdec_n_ns = (tn1 - 175.5n)*1e9
+    if (tn2 - 525.5n)*1e9 > tdec_n_ns
+      let tdec_n_ns = (tn2 - 525.5n)*1e9
+    end
+    print tdec_n_ns
+  end
 end
 .endc
 .end

@@ -22,15 +22,18 @@ vsp sp 0 pwl(0 6.0 0.5u 6.0 0.501u 6.1)
 rsp sp vti1 100
 xresp vti1 0 cres
 xdp vti1 tap1 0 vddh t2 t1 t0 div_p
-xcp tap1 vref clk outp vl 0 cmp_p
+xcp tap1 vref clk outp npp vl 0 cmp_p
 xgp outp vl 0 0 vl vl gp sky130_fd_sc_hd__and2_1
+* NP feeds the clock gate (clkctl's NEED input, an and2)
+xgpp npp vl 0 0 vl vl gpp sky130_fd_sc_hd__and2_1
 * ---- negative rail
 vsn sn 0 pwl(0 -6.0 0.5u -6.0 0.501u -6.1)
 rsn sn vti2 100
 xresn vti2 0 cres
 xdn vti2 tap2 vref 0 vddh t2 t1 t0 div_n
-xcn tap2 0 clk outn vl 0 cmp_n
+xcn tap2 0 clk outn npn vl 0 cmp_n
 xgn outn vl 0 0 vl vl gn sky130_fd_sc_hd__and2_1
+xgnp npn vl 0 0 vl vl gnp sky130_fd_sc_hd__and2_1
 * decisions of a latch from a few mV need a tight tolerance
 .option reltol=1e-4
 

@@ -1,8 +1,11 @@
-* cmp_n: clocked comparator of the negative rail. Ports: INP INN CLK OUT VDDL AVSS.
+* cmp_n: clocked comparator of the negative rail. Ports: INP INN CLK OUT NP VDDL AVSS.
 * INP = TAP of div_n (0 V in regulation, a 4.2 MOhm source held by its compensation caps),
 * INN = AVSS. OUT = 1 when INP > INN (the tap is above AVSS: the rail is not yet negative enough).
-* Evaluates on the FALLING edge of CLK and resets while CLK is high; the SR latch holds OUT until
-* the next falling edge. All thin-oxide on VDDL.
+* NP pulses high from each "pump" decision to the next reset (the loop clock); OUT holds the last
+* decision as a level (observation and the comparator bench).
+* Evaluates on the FALLING edge of CLK and resets as soon as it has decided (self-timed), so its
+* inputs track the preamp for most of the clock; the SR latch holds OUT until the next decision.
+* All thin-oxide on VDDL.
 *  1. Preamplifier: PMOS pair (common mode 0 V; n-well at VDDL, whose back bias lifts the sources
 *     to about 1.15 V and leaves room for the loads) with poly-resistor loads that meet at one
 *     shared NMOS diode. The diode sets the outputs' common mode at VGS(n) + I RL / 2, which
@@ -14,7 +17,7 @@
 *  2. to 4. as in cmp_p: input switches and hold capacitors, the StrongARM latch (its inputs
 *     crossed, dn on the a side, so that INP > INN takes oa low), two equal inverters, a NOR SR
 *     latch and the output inverter.
-.subckt cmp_n INP INN CLK OUT VDDL AVSS
+.subckt cmp_n INP INN CLK OUT NP VDDL AVSS
 * ---- bias: about 0.2 uA at tt
 xrb VDDL nb AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=840   $ RB, about 6.2 MOhm (w 0.35, 840 um folded)
 xmb nb nb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ NMOS diode; long L
@@ -27,32 +30,57 @@ xmt3 tail pb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * ---- preamplifier: INP high starves xm1, so dp goes low and dn high
 xm1 dp INP tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair: 100 um2 for 0.83 mV sigma
 xm2 dn INN tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair, matched to xm1 (own instance)
-xrl1 dp cm AVSS sky130_fd_pr__res_xhigh_po w=0.5 l=380   $ RL about 1.76 MOhm, 0.4 V drop at tt; 190 um2: 0.1 mV at the input
-xrl2 dn cm AVSS sky130_fd_pr__res_xhigh_po w=0.5 l=380   $ RL, matched to xrl1
+xrl1 dp cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL about 1.76 MOhm, 0.4 V drop at tt; 190 um2: 0.1 mV at the input
+xrl2 dn cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL, matched to xrl1
 xmd cm cm AVSS AVSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181   $ shared NMOS diode: common-mode level only
 cwcm cm AVSS 1f   $ about 10 um
 cwpb pb AVSS 2f   $ about 20 um
-* ---- clocks. clkb = not CLK; clkl = clkb two stages later drives the latch (high = evaluate);
-* g = NOR(clkl, clkb) and p = NAND(CLK, clkd) close the input switches only inside the reset:
-* on a falling CLK edge they open one stage or more before clkl starts the evaluation; on a rising
-* edge their weak pull-up (g) and pull-down (p) close them about 0.5 ns after the reset is done,
-* so no decision's levels reach the preamp.
-xic1p clkb CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ first inverter: light load keeps it fast
+* ---- clocks, self-timed. The latch evaluates from CLK's falling edge only until it has decided,
+* then resets at once and the input switches rejoin la, lb to the preamp for the rest of the
+* clock (about 45 ns), so a transfer that lands just after a decision is fully on la, lb by the
+* next one (with the reset tied to CLK's rising edge they had only the 25 ns high phase).
+*  e1 = NOR(CLK, DL): high from the falling edge until DL (decided) or CLK rises.
+*  clkl = e1 through four inverters: the latch's clock (high = evaluate), about 12 fF of load.
+*  g = NOR(clkl, e1), with a weak pull-up, closes the NMOS switches once both are low, about
+*    0.5 ns after the reset; p = not g the PMOS switches. On a falling edge g falls one stage
+*    after e1, p two, both before clkl rises (four stages after e1).
+*  dsb = NOR(sa, sb) falls when either side has decided; DL, a NAND latch set by dsb and cleared
+*    by clkb (CLK high), holds the reset from the decision to the next rising edge: one decision
+*    a clock. A decision that never resolves ends, as before, when CLK rises.
+xic1p clkb CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ clkb = not CLK, clears DL and the need latch
 xic1n clkb CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xic2p clkd clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xic2n clkd clkb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xic3p clkl clkd VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ drives the tail and four reset gates, about 12 fF
-xic3n clkl clkd AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xig1 gm clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905   $ NOR2 for g; weak, long pull-up: g rises about 0.5 ns after the reset
-xig2 g clkb gm VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xe1p1 em CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ NOR2(CLK, DL): series PMOS twice as wide
+xe1p2 e1 DL em VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xe1n1 e1 CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe1n2 e1 DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe2p e2 e1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ delay stages: minimum inverters
+xe2n e2 e1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe3p e3 e2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xe3n e3 e2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe4p e4 e3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xe4n e4 e3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xic3p clkl e4 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ drives the tail and four reset gates, about 12 fF
+xic3n clkl e4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xig1 gm clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905   $ NOR2(clkl, e1) for g; weak, long pull-up: g rises about 0.5 ns after the reset
+xig2 g e1 gm VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xig3 g clkl AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xig4 g clkb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xip1 p CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ NAND2(CLK, clkd) for p, the PMOS switches gate: rises at once on a falling CLK
-xip2 p clkd VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xip3 p CLK pm AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905   $ weak, long pull-down: p falls about 0.5 ns after the reset
-xip4 pm clkd AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xig4 g e1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xip1 p g VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ p = not g: opens the PMOS switches one stage after g opens the NMOS
+xip2 p g AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xdd1 dm sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ dsb = NOR2(sa, sb): loads sa and sb alike
+xdd2 dsb sb dm VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdd3 dsb sa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xdd4 dsb sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xdl1 DL dsb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ DL = NAND(dsb, DLB)
+xdl2 DL DLB VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl3 DL dsb dx AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl4 dx DLB AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl5 DLB clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ DLB = NAND(clkb, DL)
+xdl6 DLB DL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl7 DLB clkb dy AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl8 dy DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ---- input switches: transmission gates (NMOS on g, PMOS on p), closed only while the latch
-* is reset. The latch then kicks only its own inputs la, lb (held by xca, xcb), which float
+* is reset (from just after each decision to the next falling edge). The latch then kicks only its own inputs la, lb (held by xca, xcb), which float
 * through the decision; the switches reconnect them once the reset has brought the latch back,
 * so a decision's swing never reaches the preamp and, through its pair, the tap.
 xtan dn g la AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ gate switch, minimum: its charge splits evenly, both sides alike
@@ -67,8 +95,8 @@ xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6
 * their charge from them as the tail turns on; 26 fF each (about 3x the input gate) keeps the
 * drop of la, lb near 0.15 V (0.6 V without them: at cmp_n's 1.0 V common mode the latch would
 * stall)
-xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ hold capacitor of la (inverted MOS), matched
-xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ hold capacitor of lb
+xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19   $ hold capacitor of la (inverted MOS), matched
+xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19   $ hold capacitor of lb
 xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
 xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
 xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2
@@ -93,6 +121,24 @@ xnb1 nbb sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnb2 q qb nbb VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xnb3 q sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xnb4 q qb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* ---- need pulse NP: a NAND latch set by npb = not sa (a "pump" decision) and cleared by clkb
+* (CLK high): NP is high from that decision, a few ns after CLK falls, to the next rising edge,
+* long enough to clock the loop's toggle flip-flop, though sa itself lasts only until the early
+* reset. sb carries an equal dummy inverter, so the latch sees the same load on both sides.
+xnp1p npb sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnp1n npb sa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xnd1p nbd sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ dummy: sb sees what sa sees
+xnd1n nbd sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xnl1 npl npb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ npl = NAND(npb, nplb)
+xnl2 npl nplb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl3 npl npb nx AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl4 nx nplb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl5 nplb clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ nplb = NAND(clkb, npl)
+xnl6 nplb npl VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl7 nplb clkb ny AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl8 ny npl AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnp2p NP nplb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ NP = not nplb: drives the clock gate's and2 input and about 50 um of wire
+xnp2n NP nplb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ---- output: OUT = not qb = q
 xo1p OUT qb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ drives one hd gate input (about 2 fF) and the wire
 xo1n OUT qb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
@@ -109,12 +155,10 @@ cwtail tail AVSS 2f   $ about 20 um
 cwdp dp AVSS 2f   $ preamp output to the latch, about 20 um
 cwdn dn AVSS 2f   $ about 20 um
 cwclkb clkb AVSS 2f   $ about 20 um
-cwclkd clkd AVSS 1f   $ about 10 um
 cwclkl clkl AVSS 2f   $ about 20 um
 cwg g AVSS 1.5f   $ about 15 um
 cwgm gm AVSS 0.5f   $ about 5 um
 cwp p AVSS 1.5f   $ about 15 um
-cwpm pm AVSS 0.5f   $ about 5 um
 cwsx sx AVSS 1f   $ about 10 um
 cwla la AVSS 1f   $ switch to latch input, about 10 um
 cwlb lb AVSS 1f   $ about 10 um
@@ -129,4 +173,22 @@ cwqb qb AVSS 1f   $ about 10 um
 cwna na AVSS 0.5f   $ about 5 um
 cwnbb nbb AVSS 0.5f   $ about 5 um
 cwqd qd AVSS 0.5f   $ about 5 um
+cwnpb npb AVSS 0.5f   $ about 5 um
+cwnp NP AVSS 5f   $ need pulse to the clock gate, about 50 um
+cwnbd nbd AVSS 0.5f   $ about 5 um
+cwe1 e1 AVSS 1.5f   $ about 15 um
+cwem em AVSS 0.5f   $ about 5 um
+cwe2 e2 AVSS 1f   $ about 10 um
+cwe3 e3 AVSS 1f   $ about 10 um
+cwe4 e4 AVSS 1f   $ about 10 um
+cwdm dm AVSS 0.5f   $ about 5 um
+cwddnb dsb AVSS 1f   $ about 10 um
+cwdln DL AVSS 1.5f   $ about 15 um
+cwdlnb DLB AVSS 1f   $ about 10 um
+cwdx dx AVSS 0.5f   $ about 5 um
+cwdy dy AVSS 0.5f   $ about 5 um
+cwnpl npl AVSS 1f   $ about 10 um
+cwnplb nplb AVSS 1f   $ about 10 um
+cwnx nx AVSS 0.5f   $ about 5 um
+cwny ny AVSS 0.5f   $ about 5 um
 .ends cmp_n

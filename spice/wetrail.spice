@@ -14,9 +14,11 @@
 xcg1   CLK EN1 AVSS AVSS VDDL VDDL CLK1 sky130_fd_sc_hd__and2_1
 xcg2   CLK EN2 AVSS AVSS VDDL VDDL CLK2 sky130_fd_sc_hd__and2_1
 
-* ---- positive rail: comparator -> clock gate -> level shifters -> pump -> rail -> divider
-xcmpp  TAP1 VREF CLK1 NEED1 VDDL AVSS cmp_p
-xckp   CLK1 EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
+* ---- positive rail: comparator -> toggle -> level shifter -> pump -> rail -> divider. Each "pump"
+* decision (NEED1, a pulse) turns the pump clock over once: one transfer a decision, seen by the
+* next one. CMP1 is the comparator's decision held as a level (observation only).
+xcmpp  TAP1 VREF CLK1 CMP1 NEED1 VDDL AVSS cmp_p
+xckp   EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
 * the pump takes both plate phases from CKA; its CKB pin gets the shifter's complement
 xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
 xpp    VTI1 VDDH AVSS CKA1 CKA1B ppump
@@ -27,8 +29,8 @@ xltp1  TRIMP1 TP1 TP1B VDDL VDDH AVSS lvlsh
 xltp0  TRIMP0 TP0 TP0B VDDL VDDH AVSS lvlsh
 
 * ---- negative rail, the mirror image; the divider's top stays on VREF in every mode
-xcmpn  TAP2 AVSS CLK2 NEED2 VDDL AVSS cmp_n
-xckn   CLK2 EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
+xcmpn  TAP2 AVSS CLK2 CMP2 NEED2 VDDL AVSS cmp_n
+xckn   EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
 xlsa2  CKA2L CKA2 CKA2B VDDL VDDH AVSS lvlsh
 xnp    VTI2 VDDH AVSS CKA2 CKA2B npump_core
 xrn    VTI2 AVSS cres
@@ -46,6 +48,8 @@ xtd    VTI1 VTI2 VDDH VREF AVSS DIS1 DIS2 tdis
 * and VREF run about 600 um across the macro)
 cw3  NEED1 AVSS 20f
 cw4  NEED2 AVSS 20f
+cw1  CMP1 AVSS 2f
+cw2  CMP2 AVSS 2f
 cw5  CKA1 AVSS 30f
 cw6  CKA1B AVSS 30f
 cw7  CKA2 AVSS 30f

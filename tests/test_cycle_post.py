@@ -27,15 +27,14 @@ def rail(level, tau, ramp, t=T):
 
 
 def clocks(bursts, t=T):
-    """CKA and CKB (0 / 3.3 V): each burst of n passed clocks starts at a given time; a passed
-    clock is CKA high for 25 ns (CKB low), so it gives two transfers (CKA and CKB rising)."""
+    """CKA and CKB (0 / 3.3 V): each burst of n passed decisions starts at a given time; each
+    passed decision turns CKA over once (the loop's toggle flip-flop), 50 ns after the last, and
+    CKB is its complement, so a burst of n decisions gives n transfers (rising edges of either)."""
     cka = np.zeros_like(t)
-    ckb = np.full_like(t, 3.3)
-    for start, clocks_passed in bursts:
-        for k in range(clocks_passed):
-            on = (t >= start + k * 50e-9) & (t < start + k * 50e-9 + 25e-9)
-            cka[on], ckb[on] = 3.3, 0.0
-    return cka, ckb
+    toggles = sorted(start + k * 50e-9 for start, passed in bursts for k in range(passed))
+    for when in toggles:
+        cka = np.where(t >= when, 3.3 - cka, cka)
+    return cka, 3.3 - cka
 
 
 def columns(v1, v2, bursts1=((21.5e-6, 1),), bursts2=((21.5e-6, 1),)):
@@ -89,9 +88,12 @@ def test_worst_of_two_in_both_orders():
 def test_bursts_counted_per_rail_in_both_orders():
     v1, v2 = rail(6.0, 1e-6, 10e-6), -rail(6.0, 1e-6, 10e-6)
     out = cycle.figures(columns(v1, v2, bursts1=((21.5e-6, 1), (22.5e-6, 2)), bursts2=((21.5e-6, 1),)))
-    assert (out["burst1_max"], out["burst2_max"]) == (4, 2)
+    assert (out["burst1_max"], out["burst2_max"]) == (2, 1)
     out = cycle.figures(columns(v1, v2, bursts1=((21.5e-6, 1),), bursts2=((21.5e-6, 3), (23e-6, 1))))
-    assert (out["burst1_max"], out["burst2_max"]) == (2, 6)
+    assert (out["burst1_max"], out["burst2_max"]) == (1, 3)
+    # decisions two clocks apart (100 ns) are separate bursts
+    out = cycle.figures(columns(v1, v2, bursts1=((21.5e-6, 1), (21.6e-6, 1)), bursts2=((21.5e-6, 2),)))
+    assert (out["burst1_max"], out["burst2_max"]) == (1, 2)
 
 
 def test_no_ramp_to_zero_prints_no_track_dev():

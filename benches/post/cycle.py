@@ -15,9 +15,10 @@ Printed, one 'name = number' a line:
                           ramp time inside the planned 7 to 14 us: through no such ramp, the
                           tracking figure means nothing
   tap2_min                lowest TAP2 in the ramp window, V
-  burst1_max, burst2_max  most pump transfers in one burst in the regulation window: each pump
-                          takes its two plate phases from CKA and its complement, so a transfer
-                          is a rising edge of either; edges closer than 50 ns belong to one burst
+  burst1_max, burst2_max  most pump transfers in one burst in the regulation window: the loop
+                          toggles CKA once for each passed clock, and the pump takes its plates
+                          from CKA and its complement, so a transfer is a rising edge of either;
+                          transfers closer than 75 ns (one and a half clocks) belong to one burst
 
 Any missing column, unparsed line or empty window is an error (exit 1), never a zero.
 """
@@ -35,7 +36,7 @@ FALL = 24e-6
 END = 40e-6
 ZERO_BAND = 0.05
 RAMP_PLAN = (7.0, 14.0)
-BURST_GAP = 50e-9
+BURST_GAP = 75e-9
 
 NEEDED = ["v(vti1)", "v(vti2)", "v(xdut.tap2)", "v(xdut.cka1)", "v(xdut.cka1b)",
           "v(xdut.cka2)", "v(xdut.cka2b)"]
