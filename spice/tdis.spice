@@ -21,11 +21,13 @@
 *   out of VTI1, so VTI1 loses the same current from the DIS edge on, start charge included.
 * ML2 splits leg 2's voltage (VDDH to VTI2 + VGS, up to 8.4 V) with MC2, so that no gate sees
 *   more than 5.5 V and neither device runs at more than about 4 V Vds (above that the kit's
-*   impact-ionisation current adds several % to the leg). Its gate GB is -3.3 V while leg 2
-*   runs, made by a PMOS pair MPG from AVSS that MZ2 (a 1:2 copy of MD2) pulls down; it is
-*   kicked to that level at the DIS2 edge through CK, and with DIS2 low it rests at -1 to -1.8 V
-*   with no more than junction leakage from VTI2. The same pair and copy (MPH, MZ1) take the
-*   same current out of VTI1 while leg 1 runs.
+*   impact-ionisation current adds several % to the leg; with ML2's gate on AVSS throughout,
+*   imatch read 15% in bench tdis at tt). Its gate GB is -I_Z x RG while leg 2 runs (-2.6 V),
+*   pulled by MZ2 (a 1:2 copy of MD2) through RG from AVSS, and AVSS while leg 2 is off (RG):
+*   defined in DC in both states. CK, driven by DIS2's inverse KB, kicks GB to its running
+*   level at the DIS2 edge; no p+ diffusion sits on GB, so the upward kick at the enable edge
+*   forward-biases nothing. The same resistor and copy (RH, MZ1) take the same current out of
+*   VTI1 while leg 1 runs.
 * Hold resistors RH1, RH2 (60 MOhm) hold each output gate at its own source while its leg is
 *   off, whatever the leakage into it, so both gates start from the same place; RH2 is drawn
 *   over the isolated p-well (body terminal on VTI2), so its body capacitance moves with VTI2.
@@ -99,17 +101,35 @@ xmd3 G3 G3 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=1.5 as=1.5 pd=6.
 xmo3 VTI1 G3 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=20 ad=1.5 as=1.5 pd=6.2 ps=6.2 nrd=0.24 nrs=0.24
 
 * ---- GB, the gate of ML2, and its twin on VTI1 --------------------------------------
-* MPGA/MPGB: two weak PMOS diodes from AVSS (wells on AVSS): about 3.3 V at 0.11 uA
-xmpga X X AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-xmpgb GB GB X AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-* MZ2: about half of MD2's W/L (0.11 uA), off with leg 2 (gate on G2)
-xmz2 GB G2 VTI2 VTI2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 nrd=1.43 nrs=1.43
-* CK, 98 fF (7 x 7 um): the CG2 edge (-2.1 V) takes GB to its running level at once
-xck GB CG2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* twin on VTI1: the same pair (wells on VTI1, same body bias) and copy of MD1
-xmpha Y Y VTI1 VTI1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-xmphb H H Y VTI1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-xmz1 H G1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 nrd=1.43 nrs=1.43
+* GB = -I_Z x R_G while leg 2 runs, AVSS while it is off: defined in DC in both states. MZ2 (a
+* 1:2 copy of MD2, off with leg 2) pulls I_Z = I_L / 2 through RG from AVSS while leg 2 runs
+* (-2.6 V at tt in bench tdis, a ratio of two res_xhigh_po times VREF), and RG holds GB at AVSS
+* while it is off. CK, from KB (DIS2 inverted, a full VDDH step), kicks GB down to about its running
+* level at the DIS2 edge, before the leg's current builds up, so that ML2's source M2 does not
+* move (and dump its charge into G2) once the ramp runs; at the enable edge it lifts GB by the
+* same step, which RG takes back to AVSS within a few us. No p+ diffusion sits on GB: its only
+* junction is MZ2's n+ drain in the p-well at VTI2, reverse-biased whenever VTI2 is below GB - 0.3 V,
+* which holds at every disable from a rail below -3 V (a disable before VTI2 has passed about
+* -3 V, i.e. an enable pulse too short to raise the rail, would take that junction forward
+* for the kick's charge, about 0.3 pC). Once VTI2 passes GB, GB follows it and I_Z falls
+* to zero at 0 V. CK sees at most VDDH (3.6 V at ff_hot) across it.
+xki1 KB DIS2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
+xki2 KB DIS2 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
+* CK 8 x 8 um (128 fF), bottom plate on KB: against GB's 55 fF (RG's body half, ML2's gate, MZ2's
+* drain, wire) a 3.3 V step of KB moves GB by about 2.3 V; RG x (CK + 65 fF) = 4 us
+xck GB KB sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* RG 21.9 MOhm (2975 um of 0.35 um), body on AVSS: GB -2.6 V at tt, -1.9 V at ss_cold (bench tdis)
+xrg AVSS GB AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=2975
+xmz2a GB G2 SZ21 VTI2 sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62 pd=3.28 ps=3.28 nrd=0.58 nrs=0.58
+xmz2b SZ21 G2 SZ22 VTI2 sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62 pd=3.28 ps=3.28 nrd=0.58 nrs=0.58
+xmz2c SZ22 G2 VTI2 VTI2 sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62 pd=3.28 ps=3.28 nrd=0.58 nrs=0.58
+* twin on VTI1: the same resistor from VTI1 to H and the same copy of MD1 to AVSS, so VTI1 loses
+* I_Z as VTI2 gains it, with the same voltage across the copy (rail magnitude + GB)
+* RH drawn over the twin's deep n-well (body VTI1), so that its body capacitance is not on VTI1
+xrh VTI1 H VTI1 sky130_fd_pr__res_xhigh_po w=0.35 l=2975
+xmz1a H G1 SZ11 AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62 pd=3.28 ps=3.28 nrd=0.58 nrs=0.58
+xmz1b SZ11 G1 SZ12 AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62 pd=3.28 ps=3.28 nrd=0.58 nrs=0.58
+xmz1c SZ12 G1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62 pd=3.28 ps=3.28 nrd=0.58 nrs=0.58
 
 * ---- well junctions ----------------------------------------------------------------------
 * Drawn with the layout: the isolated p-well of MO2/MD2/MZ2/RH2 (1200 um2, 144 um) in a deep
@@ -150,17 +170,20 @@ cwcg2 CG2 AVSS 3f
 cwg1 G1 AVSS 3f
 cwg2 G2 VTI2 3f
 cwg3 G3 AVSS 2f
-* GB network (30 um each) and its pair joints
+* GB network (30 um each) and the joints of the MZ stacks
 cwgb GB AVSS 3f
+cwkb KB AVSS 3f
+* CK's bottom plate (64 um2 at 0.035 fF/um2) is on KB
+cbck KB AVSS 2f
 cwh H AVSS 3f
-cwx X AVSS 1f
-cwy Y AVSS 1f
+cwsz21 SZ21 VTI2 1f
+cwsz22 SZ22 VTI2 1f
+cwsz11 SZ11 AVSS 1f
+cwsz12 SZ12 AVSS 1f
 * ports
 cwdis1 DIS1 AVSS 4f
 cwdis2 DIS2 AVSS 3f
 cwvref VREF AVSS 3f
 cwv1 VTI1 AVSS 8f
 cwv2 VTI2 AVSS 8f
-* CK's bottom plate (49 um2 at 0.035 fF/um2) is on CG2
-cbck CG2 AVSS 2f
 .ends tdis

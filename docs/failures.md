@@ -32,6 +32,32 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
 8. **g5v0d10v5 models stop at L = 20 um** ("could not find a valid modelname" for 75 um and
    110 um devices). Fix: longer devices are series stacks of at most 20 um.
 
+9a. **GB, the gate of leg 2's second cascode, was kicked above AVSS and floated while off (R16).**
+   Cause: GB was set only while leg 2 ran (a PMOS diode pair from AVSS pulled down by a copy of
+   MD2) and kicked by CK from CG2; with the leg off it floated on leakage, the enable edge lifted
+   it to +1.18 V (MPGB's p+ drain forward into its n-well at AVSS), and the next disable started
+   it from about -0.9 V. The old bench started from an operating point with DIS low and never
+   went through an enable, so it did not show it. Fix: GB is -I_Z x RG while the leg runs and
+   AVSS through RG while it is off (defined in DC in both states), no p+ diffusion sits on GB,
+   and CK is driven by DIS2's inverse (a full VDDH step) so that the disable kick lands near
+   the running level. Tried on the way (bench tdis at tt): ML2's gate on AVSS throughout gave
+   imatch 15% (impact ionisation at 6.5 V across a 1 um ML2; 7.5% with L = 10 um); RG alone with
+   no kick gave 148 ns of skew and 159 mV of departure, since ML2's source M2 then fell by
+   1.8 V after the edge and emptied its charge into G2. The bench now enables from 0 V first.
+   Bench tdis (new sequence), tt / ss_cold / ff_hot: trackdev 27.6 / 23.4 / 36.5 mV, skew -6 /
+   -18 / 0 ns, largest forward bias 0.096 / 0.132 / 0.110 V (edge overshoot of CG1 over VDDH,
+   MZ2's junction), largest MIM voltage 3.29 / 3.03 / 3.70 V (ss_cold from the same netlist run
+   by hand in the bench's deck).
+9b. **The output gates still hold their on-level long after an enable.** With DIS high at
+   power-up both legs run and G1, G2 sit about 1.15 V above their sources; after the enable
+   only the diodes' subthreshold current and RH1, RH2 (60 MOhm) discharge them, so 8.5 us later
+   they are still 0.79 V up (bench tdis at tt) and the outputs conduct a decaying current
+   while the pumps charge the rails. Both gates decay alike (skew -6 ns), but the ramp starts
+   from a state that depends on how long the enable lasted: the ramp reads 8.9 us at tt after
+   an 8.7 us enable against 10.2 us from a settled state. Not fixed: it needs a switch from
+   each output gate to its source while the leg is off, and G2's lives in the VTI2 domain, where
+   no signal but the leg current reaches.
+
 ## Kit models in this ngspice
 
 9. **The kit's p-well to deep n-well junction (sky130_fd_pr__model__parasitic__diode_pw2dn) gives
