@@ -74,9 +74,11 @@ in signoff/pending.
 | ctot_match (own, R9) | <= 1% | 0.984% (ctot, ff_hot) | met |
 | tdis_track (own) | <= 145 mV | 27.2 mV (tdis, tt) | met |
 | tdis_skew (own) | -20 to 20 ns | -14 ns (tdis, ss_cold) | met |
-| tdis_imatch (own) | <= 1.5% at 3 sigma | 3.50% (tdis, tt, ten samples) | pending |
+| tdis_imatch (own) | <= 1.5% at 3 sigma | 3.30% (tdis, tt, ten samples, bench with a real enable) | pending |
 | tdis_vend1 / tdis_vend2 (own) | -10 to 10 mV | -0.002 mV / 8.55 mV (tdis, ff_hot) | met |
 | tdis_leak (own) | <= 1 nA | 0.040 nA (tdis, ff_hot) | met |
+| tdis_fwd / tdis_mim (own, R16) | <= 0.25 V / <= 5 V | 0.132 V (tdis, ss_cold) / 3.70 V (tdis, ff_hot), over a real enable from 0 V and the ramp; measured on the R16 netlist after the run above | not yet in a clean-clone run |
+| tdis_vgs / tdis_vgd / tdis_vds (own) | <= 5.5 / 10.5 / 10.5 V | 3.61 / 5.46 / 8.91 V (tdis, ff_hot) | not yet in a clean-clone run |
 | lvlsh_delay / lvlsh_duty (own) | <= 5 ns / <= 5% | 0.87 ns / 1.03% (lvlsh, ss_cold) | met |
 | cmp_offset_p / cmp_offset_n (own) | sigma <= 1.5 mV | 1.03 mV / 0.88 mV (cmp, tt, ten samples) | met |
 | cmp_kick_p / cmp_kick_n (own) | <= 0.5 mV | 0.044 mV / 0.257 mV (cmp, ff_hot) | met |
