@@ -43,8 +43,8 @@ check: test
 	@cat signoff/pending
 	$(MAKE) signoff
 
-cycle: build
-	signoff sim signoff/wetrail.toml cycle --corner tt
+cycle: build layout
+	signoff sim signoff/wetrail.toml cycle --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
-pump: ppump and npump_core at 20 MHz: open circuit, output current against output voltage, charging time into the real load
-* Each pump is driven by non-overlapping VDDH-level clocks (1 ns edges through 1 kOhm, CKB high
-* while CKA is low, 2 ns gaps). One short transient holds five copies of each pump:
+pump: ppump and npump_core at the loop's fastest rate: open circuit, output current against output voltage, charging time into the real load
+* Each pump is driven as the level shifter drives it while the loop passes every decision: CKA
+* and CKB complementary VDDH-level square waves at 10 MHz (the toggle flip-flop turns CKA over once
+* a 20 MHz clock, so 20 million transfers a second), 1 ns edges through 1 kOhm. One short transient holds five copies of each pump:
 *  - open circuit, no load: voc_p, voc_n (V, signed), mean over the measuring window;
 *  - output held by a source through 1 kOhm at 0, 2, 4 and 5.94 V (negative pump: 0, -2, -4,
 *    -5.94 V): the mean output current I(V) at each (uA, as magnitudes). ip594_ua, in594_ua are
-*    I at +-5.94 V; qxfer_p_fc, qxfer_n_fc = that current / 40 MHz (fC, one transfer);
+*    I at +-5.94 V; qxfer_p_fc, qxfer_n_fc = that current / 20 MHz (fC, one transfer: the charge
+*    that one "pump" decision releases into the rail at the level);
 *  - the real load of each rail (cres, a res_xhigh_po divider stand-in, 100 nA) on a source that
 *    holds 0 V, ramps to +-5.94 V and holds there: its capacitance C (charge over the ramp less the
 *    resistive part) and its current IL(V) at 0 V and +-5.94 V, linear between them.
@@ -13,12 +15,16 @@ pump: ppump and npump_core at 20 MHz: open circuit, output current against outpu
 * imean_p_ua, imean_n_ua = C x 5.94 V / T, the mean current that charges the reservoir. 0 when
 * I(V) falls to IL(V) anywhere below 5.94 V (the rail would never get there).
 * Every pump copy starts near its steady state (.ic on the stage nodes: equal gain per stage,
-* each node at the level of its phase at t = 0, CKA low), so 0.4 us settles its inner nodes and
-* the mean is taken over the next 0.6 us (24 cycles, 48 transfers).
+* each node at the level of its phase at t = 0, CKA low), so 0.6 us settles its inner nodes and
+* the mean is taken over the next 0.8 us (8 cycles, 16 transfers).
+* Plates (R17): on the open-circuit copy of each pump, each plate line's 50 % crossings at the
+* edges of the last cycle: gap_p_ns, gap_n_ns = the longer time that both plates sit below half
+* of VDDH at one edge (0 when they cross the other way), ovl_p_ns, ovl_n_ns = the longer time that
+* both sit above it.
 
 vdd vddh 0 {vdd}
-vcka cka 0 pulse(0 {vdd} 1.5n 1n 1n 21n 50n)
-vckb ckb 0 pulse(0 {vdd} 26.5n 1n 1n 21n 50n)
+vcka cka 0 pulse(0 {vdd} 1.5n 1n 1n 49n 100n)
+vckb ckb 0 pulse({vdd} 0 1.5n 1n 1n 49n 100n)
 * VREF for the negative divider stand-in, through 1 kOhm
 vref vr0 0 1.2
 rref vr0 vref 1k
@@ -163,15 +169,15 @@ iln 0 ln 100n
 
 .control
 save i(vmp0) i(vmp2) i(vmp4) i(vmp6) i(vmn0) i(vmn2) i(vmn4) i(vmn6) i(vlp) i(vln)
-save v(vpo) v(vno) v(lp) v(ln)
-tran 0.5n 1u
+save v(vddh) v(vpo) v(vno) v(lp) v(ln) v(xpo.p1) v(xpo.p2) v(xno.p1) v(xno.p2)
+tran 0.5n 1.4u
 * Trapezoidal sums over the time points: dt and mid-point times of each step, and the weights of
-* each window: pumps 0.4 to 1 us; load at 0 V 0.05 to 0.2 us, ramp 0.2 to 0.6 us (settled 0.1 us
+* each window: pumps 0.6 to 1.4 us; load at 0 V 0.05 to 0.2 us, ramp 0.2 to 0.6 us (settled 0.1 us
 * after its end), at 5.94 V 0.7 to 1 us. Mean of x over window w: mean(w xm) / mean(w).
 let n = length(time)
 let dt = time[1,n-1] - time[0,n-2]
 let tm = (time[1,n-1] + time[0,n-2])/2
-let wp = dt*(tm gt 0.4u)
+let wp = dt*(tm gt 0.6u)
 let wl0 = dt*(tm gt 0.05u)*(tm lt 0.2u)
 let wr = dt*(tm gt 0.2u)*(tm lt 0.6u)
 let wl1 = dt*(tm gt 0.7u)
@@ -239,13 +245,34 @@ if nn0 > 0 and nn2 > 0 and nn4 > 0 and nn6 > 0
   let tcn = cn*(2/nn0*f1 + 2/nn2*f2 + 1.94/nn4*f3)
   let imean_n_ua = cn*5.94/tcn*1e6
 end
+* plates at the last cycle's two edges (CKA rises at 1.3015 us, falls at 1.3515 us): at the
+* rising edge P1 rises and P2 falls; both are low between P2's fall and P1's rise if P2 falls first
+let x = v(vddh)[0]/2
+set half = "$&x"
+meas tran r1po when v(xpo.p1)=$half rise=1 from=1.29u
+meas tran f2po when v(xpo.p2)=$half fall=1 from=1.29u
+meas tran f1po when v(xpo.p1)=$half fall=1 from=1.34u
+meas tran r2po when v(xpo.p2)=$half rise=1 from=1.34u
+meas tran r1no when v(xno.p1)=$half rise=1 from=1.29u
+meas tran f2no when v(xno.p2)=$half fall=1 from=1.29u
+meas tran f1no when v(xno.p1)=$half fall=1 from=1.34u
+meas tran r2no when v(xno.p2)=$half rise=1 from=1.34u
+let e1 = (r1po - f2po)*1e9
+let e2 = (r2po - f1po)*1e9
+let gap_p_ns = e1*(e1 gt 0) + (e2 - e1*(e1 gt 0))*(e2 gt e1*(e1 gt 0))
+let ovl_p_ns = -e1*(e1 lt 0) + (-e2 + e1*(e1 lt 0))*(-e2 gt -e1*(e1 lt 0))
+let e1 = (r1no - f2no)*1e9
+let e2 = (r2no - f1no)*1e9
+let gap_n_ns = e1*(e1 gt 0) + (e2 - e1*(e1 gt 0))*(e2 gt e1*(e1 gt 0))
+let ovl_n_ns = -e1*(e1 lt 0) + (-e2 + e1*(e1 lt 0))*(-e2 gt -e1*(e1 lt 0))
+print gap_p_ns ovl_p_ns gap_n_ns ovl_n_ns
 * figures
 let voc_p = vocp
 let voc_n = vocn
 let ip594_ua = ip6*1e6
 let in594_ua = in6*1e6
-let qxfer_p_fc = ip6/40e6*1e15
-let qxfer_n_fc = in6/40e6*1e15
+let qxfer_p_fc = ip6/20e6*1e15
+let qxfer_n_fc = in6/20e6*1e15
 print voc_p
 print voc_n
 print ip594_ua

@@ -36,9 +36,12 @@ STAGE_N_W, STAGE_P_W, CLAMP_W, SEL_W, GATE_L = 1.5, 2.0, 0.5, 0.75, 0.5
 # MIM caps (top plate first, as in the schematic): main and gate caps of each stage, side (w = l)
 CAP1, GCAP1 = 14.07, 4.4          # stage 1: single caps
 CAP23, GCAP23 = 19.9, 6.2         # stages 2 and 3: two equal caps in series
-# midpoint keepers: res_xhigh_po, w x l, drawn as RES_SEG straight segments in series
+# midpoint keepers: res_xhigh_po, w x l, each drawn as ONE device whose body meanders through
+# RES_SEG vertical runs joined by poly jogs (heads only at its two ends). Drawn as separate
+# straight segments in series, the extraction held 18 resistor instances a keeper (144 in all),
+# and each instance of the kit's res_xhigh_po costs about twenty MOS evaluations in ngspice.
 RES_W, RES_L, RES_SEG = 0.35, 500.0, 18
-RES_EXTRA = 0.0                   # length that the extraction adds to each segment (see make_res)
+RES_L_DRAWN = RES_L + 5.44        # Magic extracts a meander 5.44 um short of its centre line
 
 # ---------------- layers --------------------------------------------------------------------
 L = dict(nwell=(64, 20), dnw=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
@@ -232,26 +235,31 @@ RPITCH = 0.8
 
 
 def make_res(x0, ytop, a, b):
-    """RES_SEG vertical segments in series, heads joined by li alternately below and above;
-    both ends at the top. Each segment's body is RES_L / RES_SEG (less RES_EXTRA) long."""
-    body = RES_L / RES_SEG - RES_EXTRA
-    y1 = ytop - HEAD
-    y0 = y1 - body
+    """One res_xhigh_po whose body meanders down and up through RES_SEG vertical runs, joined by
+    poly jogs alternately at the bottom and the top; its two heads are at the top of the first
+    and the last run, HEAD long beyond the body's marker. The body's centre line is RES_L_DRAWN
+    long, so that the length Magic extracts (it counts the corners short) is the schematic's."""
+    run = (RES_L_DRAWN - (RES_SEG - 1) * RPITCH) / RES_SEG   # centre-line length of a run
+    y1 = ytop - HEAD                               # top of the body (heads above it)
+    yb = y1 - RES_W / 2 - run                      # centre line of the bottom jogs
     for i in range(RES_SEG):
         x = x0 + i * RPITCH
-        rect("poly", x, y0 - HEAD, x + RES_W, ytop)
-        rect("polyres", x - 0.1, y0, x + RES_W + 0.1, y1)
-        for yc in (ytop - HEAD / 2, y0 - HEAD / 2):
-            rect("licon", x + 0.08, yc - 1.0, x + 0.27, yc + 1.0)
-            rect("li", x, yc - 1.08, x + RES_W, yc + 1.08)
+        top_end = ytop if i in (0, RES_SEG - 1) else y1
+        rect("poly", x, yb - RES_W / 2, x + RES_W, top_end)
         if i < RES_SEG - 1:
-            yc = y0 - HEAD / 2 if i % 2 == 0 else ytop - HEAD / 2
-            rect("li", x, yc - 1.08, x + RPITCH + RES_W, yc - 0.5)
+            yj = yb - RES_W / 2 if i % 2 == 0 else y1 - RES_W
+            rect("poly", x, yj, x + RPITCH + RES_W, yj + RES_W)
+    rect("polyres", x0 - 0.1, yb - RES_W / 2 - 0.1, x0 + (RES_SEG - 1) * RPITCH + RES_W + 0.1, y1)
+    for x in (x0, x0 + (RES_SEG - 1) * RPITCH):
+        yc = ytop - HEAD / 2
+        rect("licon", x + 0.08, yc - 1.0, x + 0.27, yc + 1.0)
+        rect("li", x, yc - 1.08, x + RES_W, yc + 1.08)
     for x, net in ((x0, a), (x0 + (RES_SEG - 1) * RPITCH, b)):
         yc = ytop - 0.3
         rect("mcon", x + 0.09, yc - 0.085, x + 0.26, yc + 0.085)
         pin(net, x + RES_W / 2, yc - 0.16)
-    return x0 + (RES_SEG - 1) * RPITCH + RES_W, y0 - HEAD
+    # the block keeps the extent that the straight segments had (the rings are drawn around it)
+    return x0 + (RES_SEG - 1) * RPITCH + RES_W, y1 - RES_L / RES_SEG - HEAD
 
 
 RX0 = HV_X1 + 4.0

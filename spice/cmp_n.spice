@@ -32,7 +32,7 @@ xm1 dp INP tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=
 xm2 dn INN tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair, matched to xm1 (own instance)
 xrl1 dp cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL about 1.76 MOhm, 0.4 V drop at tt; 190 um2: 0.1 mV at the input
 xrl2 dn cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL, matched to xrl1
-xmd cm cm AVSS AVSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181   $ shared NMOS diode: common-mode level only
+xmd cm cm AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ shared NMOS diode: common-mode level only
 cwcm cm AVSS 1f   $ about 10 um
 cwpb pb AVSS 2f   $ about 20 um
 * ---- clocks, self-timed. The latch evaluates from CLK's falling edge only until it has decided,
@@ -95,8 +95,8 @@ xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6
 * their charge from them as the tail turns on; 26 fF each (about 3x the input gate) keeps the
 * drop of la, lb near 0.15 V (0.6 V without them: at cmp_n's 1.0 V common mode the latch would
 * stall)
-xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19   $ hold capacitor of la (inverted MOS), matched
-xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19   $ hold capacitor of lb
+xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
+xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
 xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
 xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
 xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2

@@ -29,8 +29,8 @@ xmt3 tail nb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * ---- preamplifier: INP high pulls dp low
 xm1 dp INP tail AVSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362   $ input pair: 32 um2 for 0.84 mV sigma; weak inversion at 0.39 uA
 xm2 dn INN tail AVSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362   $ input pair, matched to xm1 (own instance)
-xrl1 VDDL dp AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=125   $ RL about 1.68 MOhm, 0.45 V drop at tt; 182 um2: 0.4 % sigma, 0.15 mV at the input
-xrl2 VDDL dn AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=125   $ RL, matched to xrl1
+xrl1 VDDL dp AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=110   $ RL about 1.68 MOhm, 0.45 V drop at tt; 182 um2: 0.4 % sigma, 0.15 mV at the input
+xrl2 VDDL dn AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=110   $ RL, matched to xrl1
 * ---- clocks, self-timed. The latch evaluates from CLK's falling edge only until it has decided,
 * then resets at once and the input switches rejoin la, lb to the preamp for the rest of the
 * clock (about 45 ns), so a transfer that lands just after a decision is fully on la, lb by the
@@ -91,8 +91,8 @@ xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6
 * their charge from them as the tail turns on; 26 fF each (about 3x the input gate) keeps the
 * drop of la, lb near 0.15 V (0.6 V without them: at cmp_n's 1.0 V common mode the latch would
 * stall)
-xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19   $ hold capacitor of la (inverted MOS), matched
-xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19   $ hold capacitor of lb
+xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
+xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
 xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
 xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
 xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2

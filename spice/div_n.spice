@@ -71,8 +71,16 @@ xin0a T0L T0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd
 xip0b T0H T0L VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6   $ T0H = T0
 xin0b T0H T0L AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2   $ T0H = T0
 * ---- compensation (top plate c0 on the higher node)
-xc1 VREF TAP sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ 1.00 pF, across n25-n30
-cc1b TAP AVSS 17.5f   $ its bottom plate: 500 um2 of metal3 at 0.035 fF/um2
+* Tuned on the whole startup step, not a small one: the string's sections and these caps settle a
+* ratio error with time constants of 10 to 25 us, so an error in the instant ratio left from the
+* 0 to -6 V fall of start-up was still on TAP in the regulation window (-33 mV at 21 us, 3.3 % of
+* the level, at tt), and the loop both regulated short and crept toward its level for microseconds
+* (settle2). With the cap at VREF 25 % up (the comparator's input pair is a large share of TAP's
+* capacitance) and the cap at VTI 5 % down from the plain section sizing, TAP tracks its DC value
+* within -0.9 to -2.3 mV from 13 to 40 us after a 12 us ramp of VTI to -6 V (deck of the tapstep
+* bench's circuit, comparator in reset, tt).
+xc1 VREF TAP sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0   $ 1.25 pF, across n25-n30; see the note above
+cc1b TAP AVSS 21.9f   $ its bottom plate: 625 um2 of metal3 at 0.035 fF/um2
 xc2 TAP n20 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64   $ 1.64 pF, across n20-n25
 cc2b n20 AVSS 28.7f   $ its bottom plate: 820 um2 of metal3 at 0.035 fF/um2
 xc3 n20 n15 sky130_fd_pr__cap_mim_m3_1 w=32.8 l=32.8   $ 2.15 pF, across n15-n20
@@ -81,8 +89,8 @@ xc4 n15 n10 sky130_fd_pr__cap_mim_m3_1 w=38.21 l=38.21   $ 2.92 pF, across n10-n
 cc4b n10 AVSS 51.1f   $ its bottom plate: 1460 um2 of metal3 at 0.035 fF/um2
 xc5 n10 n5 sky130_fd_pr__cap_mim_m3_1 w=44.41 l=44.41   $ 3.94 pF, across n5-n10
 cc5b n5 AVSS 69.0f   $ its bottom plate: 1972 um2 of metal3 at 0.035 fF/um2
-xc6 n5 VTI sky130_fd_pr__cap_mim_m3_1 w=51.11 l=51.11   $ 5.22 pF, across n0-n5
-cc6b VTI AVSS 91.4f   $ its bottom plate: 2612 um2 of metal3 at 0.035 fF/um2
+xc6 n5 VTI sky130_fd_pr__cap_mim_m3_1 w=49.82 l=49.82   $ 4.96 pF, across n0-n5; see the note above
+cc6b VTI AVSS 86.8f   $ its bottom plate: 2482 um2 of metal3 at 0.035 fF/um2
 * ---- estimated wire loads (metal1 over field, about 0.1 fF/um)
 cwvti VTI AVSS 10f   $ rail into the string and the top MIM, about 100 um
 cwtap TAP AVSS 5f   $ tree output to the comparator's gate, about 50 um

@@ -73,15 +73,22 @@ xin0a T0L T0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd
 xip0b T0H T0L VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6   $ T0H = T0
 xin0b T0H T0L AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2   $ T0H = T0
 * ---- compensation (top plate c0 on the higher node)
-xc1 TAP AVSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ 1.00 pF, across n0-n6 (its bottom plate on AVSS)
+* Tuned on the whole startup step, not a small one: the string's sections and these caps settle a
+* ratio error with time constants of 10 to 25 us, so an error in the instant ratio left from the
+* 0 to 6 V rise of start-up was still on TAP in the regulation window (+20 mV at 21 us, 1.7 % of
+* the level, at tt) and the loop regulated short of its design ratio. With the bottom cap 7 % up
+* and the cap at VTI 5 % down from the plain section sizing, TAP tracks its DC value within -4.8 to
+* +3.8 mV from 13 to 40 us after a 12 us ramp of VTI to 6 V (deck of the tapstep bench's circuit,
+* comparator in reset, tt).
+xc1 TAP AVSS sky130_fd_pr__cap_mim_m3_1 w=23.13 l=23.13   $ 1.07 pF, across n0-n6 (its bottom plate on AVSS); see the note above
 xc2 n12 TAP sky130_fd_pr__cap_mim_m3_1 w=25.96 l=25.96   $ 1.35 pF, across n6-n12
 cc2b TAP AVSS 23.6f   $ its bottom plate: 674 um2 of metal3 at 0.035 fF/um2
 xc3 n18 n12 sky130_fd_pr__cap_mim_m3_1 w=31.51 l=31.51   $ 1.99 pF, across n12-n18
 cc3b n12 AVSS 34.8f   $ its bottom plate: 993 um2 of metal3 at 0.035 fF/um2
 xc4 n24 n18 sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55   $ 2.97 pF, across n18-n24
 cc4b n18 AVSS 52.0f   $ its bottom plate: 1486 um2 of metal3 at 0.035 fF/um2
-xc5 VTI n24 sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4   $ 4.31 pF, across n24-n30
-cc5b n24 AVSS 75.4f   $ its bottom plate: 2153 um2 of metal3 at 0.035 fF/um2
+xc5 VTI n24 sky130_fd_pr__cap_mim_m3_1 w=45.23 l=45.23   $ 4.09 pF, across n24-n30; see the note above
+cc5b n24 AVSS 71.6f   $ its bottom plate: 2046 um2 of metal3 at 0.035 fF/um2
 * ---- estimated wire loads (metal1 over field, about 0.1 fF/um)
 cwvti VTI AVSS 10f   $ rail into the string and the top MIM, about 100 um
 cwtap TAP AVSS 5f   $ tree output to the comparator's gate, about 50 um

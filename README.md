@@ -102,7 +102,10 @@ cycle-device-ratings); benches/post/stress.py and its tests exist for them.
 Set up once and run the main job, the whole circuit through one enable, regulation, disable and
 tracked ramp at the typical corner:
 
-    make build && signoff sim signoff/wetrail.toml cycle --corner tt
+    make build layout && signoff sim signoff/wetrail.toml cycle --corner tt --samples 0
+
+(`--samples 0` runs the cycle once; without it signoff also runs the ten mismatch samples of the
+rows that have them.)
 
 Run the tests (the README's test command; CI runs it):
 
