@@ -3,7 +3,7 @@ Second review of the plan: cases that held
 
 Three cases were raised by reading the plan and the specification. Each that held for the plan
 is entered here, with what the project does about it. The bench, row or pending key that carries
-each one is named; the figures themselves are in README.md and docs/review.md.
+each one is named; the figures themselves are in README.md and doc/review.md.
 
 1. A ramp that never happens passes the tracking rows
 -----------------------------------------------------

@@ -104,7 +104,7 @@ xq3b  gb3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=
 * (0.12 fF/um2 in the kit's Magic rules; no sidewall term, no bias dependence) and no junction:
 * the kit's pw2dn diode is not extracted, nor the deep n-well's ps2dn diode to the substrate
 * (both terminals on AVSS). So the simulated netlist holds neither junction's leakage nor its
-* forward conduction; the pw2dn model misbehaves in this ngspice in any case (docs/failures.md,
+* forward conduction; the pw2dn model misbehaves in this ngspice in any case (doc/failures.md,
 * entry 9).
 * caps up to 10 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
 xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9

@@ -134,14 +134,14 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
 ## What is not modelled
 
 - Junction leakage of the deep n-well junctions in tdis: the kit's pw2dn model conducts in reverse
-  in this ngspice (docs/failures.md), so those junctions are equal capacitance estimates.
+  in this ngspice (doc/failures.md), so those junctions are equal capacitance estimates.
 - Noise: ngspice's devices are silent in transient; the rails' ripple here is the deterministic
   limit cycle of the skip-mode loop only.
 - res_xhigh_po's temperature coefficient, which ngspice drops.
 
 ## Documents
 
-- docs/review.md: the design review's findings R1 to R13, each with the bench, figure or fault that
+- doc/review.md: the design review's findings R1 to R13, each with the bench, figure or fault that
   shows it handled, and its state.
 - doc/design_review.rst: the second review's cases that held.
-- docs/failures.md: each design failure met, with its cause and fix.
+- doc/failures.md: each design failure met, with its cause and fix.
