@@ -24,8 +24,8 @@ cmp: cmp_p and cmp_n with their real dividers: offset with kickback, kickback, d
 *    decisions, then stepped to 1 mV past the trip point 15 ns after a falling edge, where the
 *    loop's transfer lands, 35 ns before the next decision. More than 1 means that a transfer
 *    would pass unseen (the skip loop's burst grows).
-*  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing on those two
-*    decisions (1 mV overdrive), the worse; printed only when nflip is 1.
+*  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing on the two
+*    decisions that flip OUT after those steps (1 mV overdrive), the worse.
 *  ipre_p_ua, ipre_n_ua: each comparator's VDDL current averaged over the quiet part of the reset
 *    phase (5 to 22 ns after a rising edge): the latch and its logic draw nothing there, so it is the
 *    preamplifier with its bias.
@@ -244,20 +244,18 @@ if $okp + $okn = 2
     let nflip_n = x
   end
   print nflip_p nflip_n
-  if nflip_p = 1
-    let tdec_p_ns = (tp1 - 175.5n)*1e9
-    if (tp2 - 525.5n)*1e9 > tdec_p_ns
-      let tdec_p_ns = (tp2 - 525.5n)*1e9
-    end
-    print tdec_p_ns
+* decision time: from the falling edge of the clock whose decision flips OUT (whichever it is)
+  let tdec_p_ns = (tp1 - 125.5n - 50n*floor((tp1 - 125.5n)/50n))*1e9
+  let x = (tp2 - 475.5n - 50n*floor((tp2 - 475.5n)/50n))*1e9
+  if x > tdec_p_ns
+    let tdec_p_ns = x
   end
-  if nflip_n = 1
-    let tdec_n_ns = (tn1 - 175.5n)*1e9
-    if (tn2 - 525.5n)*1e9 > tdec_n_ns
-      let tdec_n_ns = (tn2 - 525.5n)*1e9
-    end
-    print tdec_n_ns
+  let tdec_n_ns = (tn1 - 125.5n - 50n*floor((tn1 - 125.5n)/50n))*1e9
+  let x = (tn2 - 475.5n - 50n*floor((tn2 - 475.5n)/50n))*1e9
+  if x > tdec_n_ns
+    let tdec_n_ns = x
   end
+  print tdec_p_ns tdec_n_ns
 end
 .endc
 .end

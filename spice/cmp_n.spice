@@ -10,8 +10,13 @@
 *     to about 1.15 V and leaves room for the loads) with poly-resistor loads that meet at one
 *     shared NMOS diode. The diode sets the outputs' common mode at VGS(n) + I RL / 2, which
 *     tracks the threshold of the NMOS latch that they feed; common to both sides, it adds no
-*     offset. Gain about 8 (the loads may drop only to 0.1 V below the pair's sources). Pair area
-*     100 um2: 8.28 mV um / 10 um = 0.83 mV sigma. Bias from a kit resistor into an NMOS diode
+*     offset. Gain about 5 (RL 0.96 MOhm: the loads may drop only to 0.1 V below the pair's
+*     sources, and RL is as low as the speed asks: the next decision must see a transfer that
+*     landed 35 ns before it, cmp bench nflip). Pair area 100 um2: 8.28 mV um / 10 um = 0.83 mV
+*     sigma. Its length (5 um) is the speed limit that is left: a PMOS in weak inversion that
+*     long needs tens of ns to move its channel charge, and a fast step on its gate first moves
+*     its drain current the wrong way (cmp bench at tt: from 5 mV on one side to 1 mV on the
+*     other, the first decision after a step 35 ns before it still reads the old side). Bias from a kit resistor into an NMOS diode
 *     (I = (VDDL - VGS) / RB), mirrored once into a PMOS diode for the tail: no loop, no bias pin;
 *     0.96 uA in all at tt.
 *  2. to 4. as in cmp_p: input switches and hold capacitors, the StrongARM latch (its inputs
@@ -30,9 +35,9 @@ xmt3 tail pb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * ---- preamplifier: INP high starves xm1, so dp goes low and dn high
 xm1 dp INP tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair: 100 um2 for 0.83 mV sigma
 xm2 dn INN tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair, matched to xm1 (own instance)
-xrl1 dp cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL about 1.76 MOhm, 0.4 V drop at tt; 190 um2: 0.1 mV at the input
+xrl1 dp cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL about 0.96 MOhm, 0.25 V drop at tt; narrow and short for little body capacitance on dp
 xrl2 dn cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL, matched to xrl1
-xmd cm cm AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ shared NMOS diode: common-mode level only
+xmd cm cm AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ shared NMOS diode: common-mode level only; narrow and long, so the outputs sit near 0.93 V, up as far as the pair allows, for the latch
 cwcm cm AVSS 1f   $ about 10 um
 cwpb pb AVSS 2f   $ about 20 um
 * ---- clocks, self-timed. The latch evaluates from CLK's falling edge only until it has decided,
@@ -89,16 +94,17 @@ xtbn dp g lb AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xtbp dp p lb VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * ---- StrongARM latch: dn high (INP > INN) discharges xa first and takes oa low
 xs0 sx clkl AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ tail switch
-xs1 xa la sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, 0.9 um2: 5.0 mV sigma, divided by the preamp gain
-xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, matched
+xs1 xa la sx AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, low threshold (see above), 0.9 um2, its offset divided by the preamp gain
+xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, matched
 * hold capacitors: la and lb float through the decision, and the input devices' channels draw
-* their charge from them as the tail turns on; 26 fF each (about 3x the input gate) keeps the
-* drop of la, lb near 0.15 V (0.6 V without them: at cmp_n's 1.0 V common mode the latch would
-* stall)
+* their charge from them as the tail turns on; about 4 fF each, small so that the preamp drives
+* la, lb quickly. From the 0.93 V common mode la, lb drop to about 0.55 V, so the latch's NMOS
+* (inputs and cross-coupled pair) are low-threshold devices: with the standard ones it decided
+* in about 10 ns, with these in about 3.5 ns at tt.
 xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
 xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
-xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
-xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
+xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
+xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
 xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2
 xs6 ob oa VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS
 xs7 oa clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset

@@ -8,9 +8,13 @@
 * All thin-oxide on VDDL.
 *  1. Preamplifier: NMOS pair with poly-resistor loads, biased from a kit resistor into an NMOS
 *     diode (I = (VDDL - VGS) / RB; no loop, no bias pin), 0.26 uA there and 0.78 uA in the tail
-*     at tt (0.95 uA in all). In weak inversion its gain is V(RL) / (n kT/q), about 13 at every
+*     at tt (0.95 uA in all). In weak inversion its gain is V(RL) / (n kT/q), about 6 at every
 *     corner, as V(RL) = 1.5 RL/RB (VDDL - VGS) tracks it. The offset is the pair's (32 um2:
-*     4.75 mV um / 5.7 um = 0.84 mV sigma) with the latch's divided by the gain.
+*     4.75 mV um / 5.7 um = 0.84 mV sigma) with the latch's divided by the gain. Speed sets RL:
+*     a transfer lands on the tap just after a decision, and the next decision, 50 ns after it,
+*     must see it from 5 mV on the other side with 1 mV to spare (cmp bench, nflip): RL 0.8 MOhm
+*     on about 25 fF (pair drain, switches, hold node) settles in time; the first cut's 1.68 MOhm
+*     on 62 fF (110 ns) passed a second transfer (R14).
 *  2. Input switches: the latch's inputs la, lb are joined to the preamp only while the latch is
 *     reset and float, on hold capacitors, through each decision: its swing never reaches the
 *     preamp's outputs, so it leaves no memory there and, through the pair's gate-drain
@@ -29,7 +33,7 @@ xmt3 tail nb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * ---- preamplifier: INP high pulls dp low
 xm1 dp INP tail AVSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362   $ input pair: 32 um2 for 0.84 mV sigma; weak inversion at 0.39 uA
 xm2 dn INN tail AVSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362   $ input pair, matched to xm1 (own instance)
-xrl1 VDDL dp AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=110   $ RL about 1.68 MOhm, 0.45 V drop at tt; 182 um2: 0.4 % sigma, 0.15 mV at the input
+xrl1 VDDL dp AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=110   $ RL about 0.81 MOhm, 0.3 V drop at tt; narrow and short for little body capacitance on dp
 xrl2 VDDL dn AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=110   $ RL, matched to xrl1
 * ---- clocks, self-timed. The latch evaluates from CLK's falling edge only until it has decided,
 * then resets at once and the input switches rejoin la, lb to the preamp for the rest of the
@@ -88,9 +92,9 @@ xs0 sx clkl AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xs1 xa la sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, 0.9 um2: 5.0 mV sigma, divided by the preamp gain
 xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, matched
 * hold capacitors: la and lb float through the decision, and the input devices' channels draw
-* their charge from them as the tail turns on; 26 fF each (about 3x the input gate) keeps the
-* drop of la, lb near 0.15 V (0.6 V without them: at cmp_n's 1.0 V common mode the latch would
-* stall)
+* their charge from them as the tail turns on; about 4 fF each keeps the drop of la, lb near
+* 0.2 V from 1.5 V, small enough that the preamp drives la, lb quickly (the first cut's 26 fF
+* each slowed it, R14)
 xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
 xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
 xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
