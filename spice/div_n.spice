@@ -4,8 +4,13 @@
 *
 * A res_xhigh_po string of 30 equal units from VTI (n0) to VREF (n30); TAP is taken near n25, so
 * TAP = 0 V at VTI = -6.0 V (code 4): VTI = -VREF x a / (30 - a), a = units between VTI and the tap.
-* The top end sits on VREF in every mode (no switch there): TAP stays between 0 V (regulation) and
-* +1.0 V (rail at 0 V), so no switch junction forward-biases. Current 7.2 V / 30 MOhm = 0.24 uA,
+* The top end reaches VREF through one thick NMOS switch (MTOP) whose gate is VDDH itself: with
+* VDDH up it is on in every mode, so TAP stays between 0 V (regulation) and +1.0 V (rail at 0 V)
+* and no switch junction forward-biases; with VDDH absent it is off, so VREF alone (VREF up
+* before VDDH) cannot pull VTI2 up through the string against cres's keepers (review R18). Its
+* on-resistance, W/L 10/0.5 with its source near 1.2 V (body effect included), is under 3 kOhm
+* at every corner (switch figure rtop_kohm of bench pwrup), 1e-4 of the 30 MOhm string: the ratio
+* moves by under 0.01%, against a 0.5% trim step. Current 7.2 V / 30 MOhm = 0.24 uA,
 * VREF / 30 MOhm (40 nA) above div_p's, a constant that the discharge block cancels on VTI1.
 * Unit as in div_p: w 0.9 um, l 422 um, 380 um2, 1.0 MOhm; ratio 5/30 (the same statistics as
 * 6/30 to within 4 %): 3 sigma 0.26 %.
@@ -39,7 +44,9 @@ xr26a tc5 n25 AVSS sky130_fd_pr__res_xhigh_po w=0.9 l=5.462   $ 0.01297 of a uni
 xr26b tc6 tc5 AVSS sky130_fd_pr__res_xhigh_po w=0.9 l=8.683   $ 0.02060 of a unit
 xr26c tc7 tc6 AVSS sky130_fd_pr__res_xhigh_po w=0.9 l=8.611   $ 0.02043 of a unit
 xr26d n26 tc7 AVSS sky130_fd_pr__res_xhigh_po w=0.9 l=399.211   $ 0.94600 of a unit
-xr27_30 VREF n26 AVSS sky130_fd_pr__res_xhigh_po w=0.9 l=1688.211   $ 4 units in one piece (the same resistance: 3 pairs of heads less, 0.21 um of body more)
+xr27_30 ntop n26 AVSS sky130_fd_pr__res_xhigh_po w=0.9 l=1688.211   $ 4 units in one piece (the same resistance: 3 pairs of heads less, 0.21 um of body more)
+* the top switch (R18): gate on VDDH; W/L 10/0.5 for a resistance negligible against the string
+xmtop ntop VDDH VREF AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 nrd=0.06 nrs=0.06
 * 8:1 tree of thick-oxide NMOS pass switches (no DC current flows through them: the tap
 * feeds a gate). W 1 um: Ron about 20 kOhm at Vgs 1.8 V (ss_cold, 3.0 V), against 4.8 MOhm.
 xms1 ma0 T0H tc1 AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6   $ code 1 side when T0 = 1
@@ -87,6 +94,7 @@ cc6b VTI AVSS 91.4f   $ its bottom plate: 2612 um2 of metal3 at 0.035 fF/um2
 cwvti VTI AVSS 10f   $ rail into the string and the top MIM, about 100 um
 cwtap TAP AVSS 5f   $ tree output to the comparator's gate, about 50 um
 cwvref VREF AVSS 5f   $ VREF into the string's top, about 50 um
+cwntop ntop AVSS 1f   $ the top switch to the string's end, about 10 um
 cwvddh VDDH AVSS 4f   $ supply to the six inverters, about 40 um
 cwt2 T2 AVSS 3f   $ trim pin T2 to its inverter, about 30 um
 cwt2l T2L AVSS 4f   $ T2L to its switches and inverter, about 40 um

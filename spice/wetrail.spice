@@ -19,37 +19,49 @@ xcmpp  TAP1 VREF CLK1 NEED1 VDDL AVSS cmp_p
 xckp   CLK1 EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
 * the pump takes both plate phases from CKA; its CKB pin gets the shifter's complement
 xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
-xpp    VTI1 VDDH AVSS CKA1 CKA1B ppump
+* the stop gate: ovp's STOP or pwrgd's not-OK idles the pump (CKP1 low, CKP1B high) and pwrgd's
+* not-OK turns the discharge on (DIS1 high); nothing of the loop reaches it but the clock
+xcs1   CKA1 CKA1B EN1H STOP1 OK CKP1 CKP1B DIS1 VDDH AVSS ckstop
+xpp    VTI1 VDDH AVSS CKP1 CKP1B ppump
+* over-voltage stop: its own tap and comparator on the rail (trip at 6 x VREF = 7.2 V)
+xovp   VTI1 VREF VDDH AVSS STOP1 ovp_p
 xrp    VTI1 AVSS cres
 xdp    VTI1 TAP1 AVSS VDDH TP2 TP1 TP0 div_p
 xltp2  TRIMP2 TP2 TP2B VDDL VDDH AVSS lvlsh
 xltp1  TRIMP1 TP1 TP1B VDDL VDDH AVSS lvlsh
 xltp0  TRIMP0 TP0 TP0B VDDL VDDH AVSS lvlsh
 
-* ---- negative rail, the mirror image; the divider's top stays on VREF in every mode
+* ---- negative rail, the mirror image; the divider's top reaches VREF while VDDH is up
 xcmpn  TAP2 AVSS CLK2 NEED2 VDDL AVSS cmp_n
 xckn   CLK2 EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
 xlsa2  CKA2L CKA2 CKA2B VDDL VDDH AVSS lvlsh
-xnp    VTI2 VDDH AVSS CKA2 CKA2B npump_core
+xcs2   CKA2 CKA2B EN2H STOP2 OK CKP2 CKP2B DIS2 VDDH AVSS ckstop
+xnp    VTI2 VDDH AVSS CKP2 CKP2B npump_core
+xovn   VTI2 VREF VDDH AVSS STOP2 ovp_n
 xrn    VTI2 AVSS cres
 xdn    VTI2 TAP2 VREF AVSS VDDH TN2 TN1 TN0 div_n
 xltn2  TRIMN2 TN2 TN2B VDDL VDDH AVSS lvlsh
 xltn1  TRIMN1 TN1 TN1B VDDL VDDH AVSS lvlsh
 xltn0  TRIMN0 TN0 TN0B VDDL VDDH AVSS lvlsh
 
-* ---- tracking discharge: each enable's complement at VDDH level switches its rail's leg
-xlse1  EN1 EN1H DIS1 VDDL VDDH AVSS lvlsh
-xlse2  EN2 EN2H DIS2 VDDL VDDH AVSS lvlsh
+* ---- tracking discharge: each enable at VDDH level, through its rail's ckstop
+* (DIS = not (ENH and OK)), switches its rail's leg
+xlse1  EN1 EN1H EN1HB VDDL VDDH AVSS lvlsh
+xlse2  EN2 EN2H EN2HB VDDL VDDH AVSS lvlsh
 xtd    VTI1 VTI2 VDDH VREF AVSS DIS1 DIS2 tdis
+
+* ---- VDDL-good detector (VDDH domain): OK low while VDDL is absent or low
+xpg    VDDL VDDH AVSS OK pwrgd
 
 * ---- estimated wiring between the blocks (about 300 um of metal2 each, 0.1 fF/um; the rails
 * and VREF run about 600 um across the macro)
 cw3  NEED1 AVSS 20f
+* the shifters' clock outputs run about 30 um to the stop gates beside them
 cw4  NEED2 AVSS 20f
-cw5  CKA1 AVSS 30f
-cw6  CKA1B AVSS 30f
-cw7  CKA2 AVSS 30f
-cw8  CKA2B AVSS 30f
+cw5  CKA1 AVSS 3f
+cw6  CKA1B AVSS 3f
+cw7  CKA2 AVSS 3f
+cw8  CKA2B AVSS 3f
 cw9  DIS1 AVSS 30f
 cw10 DIS2 AVSS 30f
 cw11 VTI1 AVSS 60f
@@ -61,4 +73,15 @@ cw16 CKA2L AVSS 10f
 cw17 CKB2L AVSS 2f
 cw18 CLK1 AVSS 20f
 cw19 CLK2 AVSS 20f
+* shifter outputs into the stop gates (the gates sit beside the shifters, about 30 um), the
+* enables at VDDH level, the stop lines from ovp (about 200 um each) and OK to both gates (400 um)
+cw20 CKP1 AVSS 30f
+cw21 CKP1B AVSS 30f
+cw22 CKP2 AVSS 30f
+cw23 CKP2B AVSS 30f
+cw24 EN1H AVSS 3f
+cw25 EN2H AVSS 3f
+cw26 STOP1 AVSS 20f
+cw27 STOP2 AVSS 20f
+cw28 OK AVSS 40f
 .ends wetrail

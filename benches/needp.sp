@@ -1,0 +1,62 @@
+needp: the positive rail with its loop failed (NEED stuck high): ovp_p holds VTI1 under 7.5 V
+* The rail's own leaf blocks as the top wires them, without the comparator: clkctl with NEED and
+* EN tied high (CLK 20 MHz at VDDL through 1 kOhm, 1 ns edges), lvlsh, ckstop (OK and ENH tied
+* to VDDH), ppump, cres, div_p (code 4), ovp_p, 100 nA load that falls to zero near 0 V. The rail
+* starts at 6.0 V (the regulated level; .ic on the rail and the reservoir's midpoint) so the
+* pump runs open loop from there.
+* Printed: vstop (V, |rail| where STOP first passes VDDH/2), vmax (V, highest |rail| over the
+* run), vmin_after (V, lowest |rail| after the first stop: the rail is held near the trip, not
+* let fall), nstop (STOP's rising edges over the run: ovp takes the place of the loop).
+vh vddh 0 {vdd}
+vl vddl 0 {vlogic}
+vref vr0 0 1.2
+rref vr0 vref 1k
+vck clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
+rck clk_s clk 1k
+ren vddl en 1k
+rnd vddl need 1k
+rok vddh ok 1k
+renh vddh enh 1k
+rt2 vddh t2 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+xck clk en need ckal ckbl vddl 0 clkctl
+xls ckal cka ckab vddl vddh 0 lvlsh
+xcs cka ckab enh stop ok ckp ckpb dis vddh 0 ckstop
+xpp vti vddh 0 ckp ckpb ppump
+xrp vti 0 cres
+xdp vti tap 0 vddh t2 t1 t0 div_p
+xov vti vref vddh 0 stop ovp_p
+bld vti 0 i = 100n * tanh(v(vti) / 0.05)
+* the top's wire loads on these nets
+cw1 ckal 0 10f
+cw2 ckbl 0 2f
+cw3 cka 0 3f
+cw4 ckab 0 3f
+cw5 ckp 0 30f
+cw6 ckpb 0 30f
+cw7 stop 0 20f
+cw8 ok 0 40f
+cw9 dis 0 30f
+cw10 vti 0 60f
+.ic v(vti)=6 v(xrp.m)=3
+.option noopiter
+.control
+save v(vti) v(stop)
+tran 2n 5u 0 10n
+meas tran tst when v(stop)=1.5 rise=1
+meas tran vstop find v(vti) when v(stop)=1.5 rise=1
+meas tran vmax max v(vti)
+meas tran vmin_after min v(vti) from=$&tst to=5u
+let st = v(stop) gt 1.5
+let nstop = 0
+let k = 1
+while k < length(st)
+  if st[k] > st[k-1]
+    let nstop = nstop + 1
+  end
+  let k = k + 1
+end
+print vstop vmax vmin_after nstop
+.endc
+.end
