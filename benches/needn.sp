@@ -6,7 +6,10 @@ needn: the negative rail with its loop failed (NEED stuck high): ovp_n holds VTI
 * the pump runs open loop from there.
 * Printed: vstop (V, |rail| where STOP first passes VDDH/2), vmax (V, highest |rail| over the
 * run), vmin_after (V, lowest |rail| after the first stop: the rail is held near the trip, not
-* let fall), nstop (STOP's rising edges over the run: ovp takes the place of the loop).
+* let fall), nstop (STOP's rising edges over the run: ovp takes the place of the loop),
+* ck_dskew_ns: the largest change that ckstop makes to the skew between the pump's two clock pins
+* (CKA rising against CKB falling, and CKA falling against CKB rising, at VDDH/2, for the
+* second and third toggles), against the skew of the shifter's outputs that feed it (ns).
 vh vddh 0 {vdd}
 vl vddl 0 {vlogic}
 vref vr0 0 1.2
@@ -42,7 +45,7 @@ cw10 vti 0 60f
 .ic v(vti)=-6 v(xrp.m)=-3
 .option noopiter
 .control
-save v(vti) v(stop)
+save v(vti) v(stop) v(cka) v(ckab) v(ckp) v(ckpb) v(vddh)
 tran 2n 5u 0 10n
 meas tran tst when v(stop)=1.5 rise=1
 meas tran vs find v(vti) when v(stop)=1.5 rise=1
@@ -60,6 +63,18 @@ while k < length(st)
   end
   let k = k + 1
 end
-print vstop vmax vmin_after nstop
+let vh2 = vecmax(v(vddh)) / 2
+meas tran ar when v(cka)=$&vh2 rise=2
+meas tran bf when v(ckab)=$&vh2 fall=2
+meas tran af when v(cka)=$&vh2 fall=2
+meas tran br when v(ckab)=$&vh2 rise=2
+meas tran par when v(ckp)=$&vh2 rise=2
+meas tran pbf when v(ckpb)=$&vh2 fall=2
+meas tran paf when v(ckp)=$&vh2 fall=2
+meas tran pbr when v(ckpb)=$&vh2 rise=2
+let d1 = abs((par - pbf) - (ar - bf))
+let d2 = abs((paf - pbr) - (af - br))
+let ck_dskew_ns = 1e9 * (d1 + d2 + abs(d1 - d2)) / 2
+print vstop vmax vmin_after nstop ck_dskew_ns
 .endc
 .end

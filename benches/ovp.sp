@@ -1,4 +1,4 @@
-ovp: the over-voltage stops alone: trip levels, load on each rail, supply current
+ovp: the over-voltage stops alone (trip levels, load on each rail, supply current), div_n's top switch, pwrgd's trip
 * Two copies of each cell, VDDH {vdd}, VREF 1.2 V through 1 kOhm.
 *  - trip copies (XTP, XTN): rail held at +-6 V for 2 us, then ramped to +-7.8 V in 8 us
 *    (0.225 V/us, slower than any pump): trip_p, trip_n = |rail| where STOP first passes VDDH/2
@@ -12,6 +12,7 @@ ovp: the over-voltage stops alone: trip levels, load on each rail, supply curren
 *  - rtop_kohm: the on-resistance of div_n's top switch (R18), the same device alone at its
 *    operating point in div_n (gate on VDDH, drain on VREF 1.2 V, body on AVSS, 0.24 uA, the
 *    string's current at -6 V): 10 mV across it over the current through it (kOhm)
+*  - ok_trip_v: pwrgd alone, VDDL swept from 0 to 1.8 V in DC: VDDL where OK passes VDDH/2 (V)
 *  - irail_p_na, irail_n_na: each rail's DC current into its ovp at +-6 V (operating point);
 *    idd_ua: VDDH current of one ovp_p and one ovp_n at rest (operating point, no trip).
 vdd vddh 0 {vdd}
@@ -28,6 +29,9 @@ vlp lp 0 pwl(0 0 1u 0 2u 6)
 vln ln 0 pwl(0 0 1u 0 2u -6)
 xlp lp vref vdl 0 slp ovp_p
 xln ln vref vdl 0 sln ovp_n
+* pwrgd alone, its VDDL from its own source (swept in DC)
+vpgl pgl 0 0
+xpg pgl vddh 0 okx pwrgd
 * div_n's top switch alone: drain on 1.2 V, source 10 mV lower
 vsd1 sd1 0 1.2
 vsd2 sd2 0 1.19
@@ -71,5 +75,11 @@ let tapr_p = ((sp1 - sp0)/6 - 1/6)*6*100
 let tapr_n = ((sn1 - sn0)/(-6) - 1/7)*7*100
 echo "tapr_p = $&tapr_p"
 echo "tapr_n = $&tapr_n"
+let vh2 = vecmax(v(vddh)) / 2
+set vh2s = "$&vh2"
+dc vpgl 0 1.8 0.005
+meas dc okt when v(okx)=$vh2s rise=1
+let ok_trip_v = okt
+echo "ok_trip_v = $&ok_trip_v"
 .endc
 .end

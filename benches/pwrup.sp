@@ -18,8 +18,6 @@ pwrup: power-up of the whole circuit in each order of VDDH, VDDL and VREF, both 
 *   npump_pw_mv  the same for npump_core's p-wells (n1, n2, pw3) over its deep n-well (AVSS)
 *   ok_early_v   highest OK while VDDL is below 0.8 V (V): OK must stay low (under 0.4 V, below
 *                any thick NMOS threshold, so DIS stays high)
-*   ok_trip_min_v, ok_trip_max_v  VDDL where OK rises, lowest and highest over the orders with
-*                VDDH before VDDL (V)
 *   ok_end_low_v VDDH - OK at the end (V): OK high once all three are up (under 0.3 V)
 *   dis_low_v    largest VDDH - DIS1 or VDDH - DIS2 while VDDH is above 2.5 V (V): the
 *                discharge is on whenever VDDH is up, with VDDL or without (under 0.3 V)
@@ -59,8 +57,6 @@ save all
 let vrail = 0
 let vwell = -10
 let npw = -10
-let trmin = 10
-let trmax = -10
 let okearly = -10
 let okend = -10
 let dislow = -10
@@ -116,14 +112,6 @@ foreach ord 123 132 213 231 312 321
   let dislow = (dislow + r + abs(dislow - r)) / 2
   let r = vecmax((v(vddh) - v(xdut.dis2)) * up)
   let dislow = (dislow + r + abs(dislow - r)) / 2
-  * VDDL where OK rises (orders with VDDH before VDDL)
-  if dh lt dl
-    let okh = vecmax(v(vddh)) / 2
-    meas tran tok when v(xdut.ok)=$&okh rise=1
-    meas tran vtr find v(vddl) at=$&tok
-    let trmin = (trmin + vtr - abs(trmin - vtr)) / 2
-    let trmax = (trmax + vtr + abs(trmax - vtr)) / 2
-  end
   let r1 = vecmax(abs(v(vti1)))
   let r2 = vecmax(abs(v(vti2)))
   let r3 = vecmax(v(xdut.ok) * early)
@@ -142,8 +130,6 @@ echo "vrail_mv = $&vrail_mv"
 echo "vwell_mv = $&vwell_mv"
 echo "npump_pw_mv = $&npump_pw_mv"
 echo "ok_early_v = $&ok_early_v"
-echo "ok_trip_min_v = $&trmin"
-echo "ok_trip_max_v = $&trmax"
 echo "ok_end_low_v = $&ok_end_low_v"
 echo "dis_low_v = $&dis_low_v"
 .endc

@@ -2,7 +2,8 @@ vlost: VDDL lost with both rails at +-6 V: pwrgd turns both discharges on and th
 * The whole circuit with both rails enabled and regulating from +-6 V (.ic on the rails and the
 * reservoirs' midpoints). At 1 us VDDL falls to 0 V in 0.2 us; the enables and CLK come from the
 * VDDL domain, so they fall with it (each is VDDL times its own waveform). VDDH and VREF stay.
-* Load as in cycle. The run ends at 18 us (the tracked ramp takes 7 to 14 us).
+* Load as in cycle. The run ends at 24 us (the tracked ramp takes 7 to 14 us planned, about
+* 15 us at ss_cold with the present pumps).
 * Printed:
 *   lost_ramp1_us, lost_ramp2_us  VDDL's fall (50%) to the last time the rail is more than 50 mV
 *                                 from 0 V (us)
@@ -44,7 +45,7 @@ bld2 0 vti2 i = -100n * tanh(v(vti2) / 0.05)
 .option noopiter
 .control
 save v(vti1) v(vti2) v(vddl) v(vddh) v(xdut.dis1) v(xdut.dis2) v(xdut.ok)
-tran 2n 18u 0 10n
+tran 2n 24u 0 10n
 let vlh = vecmax(v(vddl)) / 2
 meas tran tf when v(vddl)=$&vlh fall=1
 let t = time
@@ -52,7 +53,7 @@ let v1 = v(vti1)
 let v2 = v(vti2)
 let lost_ramp1_us = 1e6 * (vecmax(t * (abs(v1) gt 0.05)) - tf)
 let lost_ramp2_us = 1e6 * (vecmax(t * (abs(v2) gt 0.05)) - tf)
-let late = t ge 16e-6
+let late = t ge 22e-6
 let a1 = vecmax(abs(v1) * late)
 let a2 = vecmax(abs(v2) * late)
 let lost_vend_mv = 1e3 * (a1 + a2 + abs(a1 - a2)) / 2

@@ -9,13 +9,16 @@
 * Matched paths: A is NAND(CKIN, RUN) then an inverter; B is an inverter on CKINB then
 * NAND(., RUN). A clock edge thus crosses the same two stages in each path, one NAND edge and
 * one inverter edge of the same sizes, only in the other order, so CKA and CKB switch together as
-* the shifter's outputs did (no added gap or overlap at the pump's plates). Each stage sees the
-* same load as its twin: the first NAND and the first inverter each drive 8 um of gate (the
-* second NAND's input; the second inverter plus a 2 um dummy gate), the outputs each the pump's
-* 3/6 um input inverter and the same wire; the shifter sees 8 um of gate on each output.
+* the shifter's outputs did (no added gap or overlap at the pump's plates). The first stages each
+* drive 8 um of gate (the second NAND's input; the second inverter plus a 2 um dummy gate), the
+* outputs each the pump's 3/6 um input inverter and the same wire; the shifter sees 8 um of gate
+* on each output. What is left is the NAND's and the inverter's unequal strengths swapping
+* between the small and the large load: ckstop adds 0.03 ns to the shifter's own skew at tt
+* (bench needp, ck_dskew_ns).
 * RUN enters both NANDs from one wire. At a RUN edge with CKIN high, B's output moves one
-* inverter delay before A's (both outputs high for that time, about 0.1 ns); with CKIN low
-* nothing moves. ovp's STOP changes only when the rail crosses its trip level.
+* inverter delay before A's (both outputs high for that time, a fraction of a nanosecond, inside
+* the pump drivers' 1 ns edges); with CKIN low nothing moves. ovp's STOP changes only when the
+* rail crosses its trip level, OK only when VDDL comes or goes.
 * Sizes: NAND NMOS 4/0.5 in series (pull-down like a 2/0.5 NMOS), PMOS 4/0.5; inverter 2/4:
 * the drive of the shifter's own output inverters, which drove the pump before.
 .subckt ckstop CKIN CKINB ENH STOP OK CKA CKB DIS VDDH AVSS

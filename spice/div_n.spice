@@ -8,9 +8,9 @@
 * VDDH up it is on in every mode, so TAP stays between 0 V (regulation) and +1.0 V (rail at 0 V)
 * and no switch junction forward-biases; with VDDH absent it is off, so VREF alone (VREF up
 * before VDDH) cannot pull VTI2 up through the string against cres's keepers (review R18). Its
-* on-resistance, W/L 10/0.5 with its source near 1.2 V (body effect included), is under 3 kOhm
-* at every corner (switch figure rtop_kohm of bench pwrup), 1e-4 of the 30 MOhm string: the ratio
-* moves by under 0.01%, against a 0.5% trim step. Current 7.2 V / 30 MOhm = 0.24 uA,
+* on-resistance, W/L 10/0.5 with its source near 1.2 V (body effect included), is 0.39 to
+* 0.46 kOhm over tt, ss_cold and ff_hot (bench ovp, rtop_kohm), 1.5e-5 of the 30 MOhm string: the
+* ratio moves by under 0.002%, against a 0.5% trim step. Current 7.2 V / 30 MOhm = 0.24 uA,
 * VREF / 30 MOhm (40 nA) above div_p's, a constant that the discharge block cancels on VTI1.
 * Unit as in div_p: w 0.9 um, l 422 um, 380 um2, 1.0 MOhm; ratio 5/30 (the same statistics as
 * 6/30 to within 4 %): 3 sigma 0.26 %.

@@ -15,34 +15,43 @@ load is a dual-injector floating-gate cell in Verilog-A (va/fgcell.va, compiled 
           VDDL  CLK(20 MHz)  EN1  EN2   VREF(1.2 V)  TRIMP<2:0> TRIMN<2:0>
             |       |         |    |        |            |          |
    +--------+-------+---------+----+--------+------------+----------+------------------+
-   |  CLK1 = CLK and EN1 (each rail's comparator and clock gate run only while enabled)  |
-   |  cmp_p --NEED1--> clkctl --CKA/CKB (VDDL)--> lvlsh x2 --(VDDH)--> ppump ---+-------|-- VTI1
-   |    ^ TAP1 (1.2 V)                                                  cres    |       |
-   |    +------------------------------- div_p <------------------------------+       |
-   |                                                                                    |
-   |  tdis: one bias, two equal currents, VTI1 -> AVSS and AVSS -> VTI2 (EN1/EN2 low)    |
-   |                                                                                    |
-   |  cmp_n --NEED2--> clkctl --CKA/CKB--> lvlsh x2 --> npump_core --+-----------------|-- VTI2
-   |    ^ TAP2 (0 V)                                      cres        |                 |
-   |    +--------------- div_n (top end on VREF in every mode) <-----+                 |
-   +------------------------------------------------------------------------------------+
+   |  CLK1 = CLK and EN1 (a rail's comparator and clock gate run only while enabled)   |
+   |  cmp_p --NEED1--> clkctl --CKA (VDDL)--> lvlsh --(VDDH)--> ckstop --> ppump --+---|-- VTI1
+   |    ^ TAP1 (1.2 V)                                   STOP1 ^  OK ^   cres      |   |
+   |    |                                          ovp_p ------+    |              |   |
+   |    +------------------------------- div_p <-----------------------------------+   |
+   |                                                                                   |
+   |  tdis: one bias, two equal currents, VTI1 -> AVSS and AVSS -> VTI2                |
+   |        (DIS = not (EN and OK), from each rail's ckstop)                           |
+   |  pwrgd: OK (VDDH domain), low while VDDL is absent or low                         |
+   |                                                                                   |
+   |  cmp_n --NEED2--> clkctl --CKA--> lvlsh --> ckstop --> npump_core ------------+---|-- VTI2
+   |    ^ TAP2 (0 V)                        STOP2 ^ (ovp_n)       cres             |   |
+   |    +--------------- div_n (top end on VREF while VDDH is up) <----------------+   |
+   +-----------------------------------------------------------------------------------+
             VDDH (3.0 to 3.6 V)                          AVSS (substrate, 0 V)
 ```
 
 Top cell `wetrail` (spice/wetrail.spice), ports
 `VTI1 VTI2 VDDH VDDL AVSS CLK EN1 EN2 VREF TRIMP2 TRIMP1 TRIMP0 TRIMN2 TRIMN1 TRIMN0`.
 Leaf blocks, one file each in spice/: ppump, npump_core (the negative pump core, to be drawn),
+ovp_p, ovp_n (unclocked over-voltage stops, each with its own tap: a stack of equal
+diode-connected thick devices for the DC ratio and a MIM divider of the same ratio for speed, and
+its own comparator against VREF; STOP at about 7.1 V), pwrgd (VDDL-good detector in the VDDH
+domain), ckstop (each rail's stop gate between its level shifter and its pump: STOP or not-OK
+holds the pump's idle state through two matched paths, and not-OK turns the discharge on),
 cres (10 pF reservoir: two 20 pF MIM halves in series, since a MIM is rated 5 V), div_p, div_n
 (res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step), cmp_p, cmp_n (preamplifier,
 StrongARM latch and SR latch, deciding on CLK's falling edge), clkctl (kit cells: latch clock gate
 and clock buffers), lvlsh (VDDL to VDDH level shifter), tdis (the matched
 tracking discharge).
 
+The protection shares nothing with the regulation loop: ovp's STOP and pwrgd's OK live on VDDH
+and act in ckstop, in thick-oxide gates between the level shifters and each pump; no 1.8 V device
+ever sees them (clkctl has no STOP input). div_n's top reaches VREF through a thick switch gated
+by VDDH, so VREF up before VDDH cannot lift VTI2 (review R18).
+
 Parts not built yet, with the rules they are held to (each stands in signoff/pending):
-- ovp, an unclocked over-voltage stop on each rail (6.6 to 7.5 V), and pwrgd, a VDDL-good detector
-  in the VDDH domain. Their outputs STOP and OK live on VDDH, so they force the pump clocks idle in
-  thick-oxide VDDH gates placed between the level shifters and each pump; they share no gate or
-  latch with the regulation loop, and no 1.8 V device ever sees them (clkctl has no STOP input).
 - the drawn and extracted negative pump core, the real-number model of both rails, the
   programming-search logic and its flow, three more planted faults, and the datasheet.
 

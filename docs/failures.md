@@ -119,3 +119,25 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     device whose terminals moved little) cut the run time but moved the tdis bench at tt from
     27 mV to 110 mV of departure and its start skew from -6 ns to 40 ns. Fix: not used. trtol=20,
     which gives the same tdis figures as the default (27.23 against 27.22 mV), is used instead.
+
+## Protection (ovp, pwrgd, ckstop)
+
+27. **ovp's fast tap ratio missed its DC ratio.** The first cut sized C_bot from estimates of the
+    tap's parasitics; bench ovp at tt read the tap's response to a 0 to 6 V ramp 2.4% (ovp_p) and
+    4.0% (ovp_n) under the stack's DC ratio, so a fast rail would pass the trip. With stack
+    devices of W/L 0.5/20 the NMOS stack's gate capacitance also moved with the corner: the fast
+    ratio of ovp_n spread by +-8% and the two rails' loads differed by up to 5.9 fF (ss_cold).
+    Fix: stack devices of 0.42/4 (a sixth of the gate area, still picoamperes to nanoamperes), and
+    C_bot of each cell and ovp_n's C_top set in a transient (bench ovp at tt: fast ratios within
+    0.1%, loads within 0.2 fF); over the corners the fast ratio of ovp_n still moves by about 4%
+    and the load difference by about 3.6 fF (row ovp_dq).
+28. **OK rose with VDDL absent while VDDH ramped.** In pwrgd, RL (30 MOhm at first) against the
+    sense node's 12 fF lagged a 0.5 us VDDH ramp, so the sense node read low, OK followed VDDH up
+    and DIS fell (bench pwrup at tt, orders with VDDH before VDDL: OK 3.3 V, DIS low 3.3 V). Fix: a
+    50 fF MIM from the sense node to VDDH holds it near VDDH through the ramp; RL 15 MOhm (RS
+    2.25 MOhm, the same trip) keeps the sense node fast when VDDL is lost.
+29. **ngspice control-language traps in the protection benches.** In a .control line, `>` and `<`
+    redirect output (a `let a = b > c ? ...` wrote files named after the expression), so maxima
+    are written as (a + b + abs(a - b)) / 2 and comparisons as gt, lt; `$&k.raw` reads a vector
+    named k.raw; measures made before `linearize` are not in its new plot. Fix: as written in
+    benches/pwrup.sp and benches/vlost.sp.
