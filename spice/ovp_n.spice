@@ -14,8 +14,9 @@
 * at high frequency too. At -7.5 V each half sees 3.7 V, C_bot 1.25 V.
 * Rail load: the MIM network, the stack's gates and the p-well junctions; the halves are
 * smaller than ovp_p's (the NMOS stack's gates and wells carry more of the load), sized so that
-* both rails give their ovp the same charge over 0 to 6 V (bench ovp: dq_ff); the p-well to deep n-well junctions are capacitance estimates (the kit's pw2dn
-* model misbehaves in this ngspice: docs/failures.md), leakage not simulated.
+* both rails give their ovp the same charge over 0 to 6 V (bench ovp: dq_ff); the p-well to deep
+* n-well junctions are capacitance estimates (the kit's pw2dn model misbehaves in this ngspice:
+* docs/failures.md), leakage not simulated.
 * Comparator as in ovp_p, its pair at common mode 0 V: M1 on AVSS, M2 on the tap.
 .subckt ovp_n VTI VREF VDDH AVSS STOP
 * ---- tap stack: device k between t(k-1) (gate and drain) and t(k) (source and its p-well)

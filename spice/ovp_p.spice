@@ -7,7 +7,8 @@
 * its own n-well tied to its own source, so every device has the same Vgs = Vds and no body
 * effect: the stack divides the rail into 12 equal parts by matching alone, at any process and
 * temperature (tap s2 = VTI / 6). Its current is leakage-sized: 0.5 V a device at 6 V, well
-* under the thick PMOS threshold, about 1.4 pA at 6 V at tt and 59 pA at ff_hot (bench ovp), nothing against the rail's 100 nA load.
+* under the thick PMOS threshold: about 1.4 pA at 6 V at tt and 59 pA at ff_hot (bench ovp),
+* nothing against the rail's 100 nA load.
 * Speed comes from MIM: the stack sets the DC only, and the tap follows a fast rail through a
 * capacitive divider of the same ratio: C_top (VTI to tap, two 200 fF halves in series) against
 * C_bot plus the tap's parasitics, C_bot set in a transient so that tap = VTI / 6 for a fast
@@ -17,7 +18,8 @@
 * n-well is drawn three times its minimum (about 50 um2, 6.5 fF) like ovp_n's rail-end p-well,
 * and ovp_n's C_top is sized so that both rails give their ovp the same charge over 0 to 6 V.
 * Comparator: PMOS pair (tap against VREF, common mode 1.2 V) on an NMOS mirror, a gain stage and
-* an inverter; bias from VDDH through its own 30 MOhm, about 0.3 uA from VDDH in all at tt.
+* an inverter; bias from VDDH through its own 30 MOhm. The two cells draw 0.76 uA from VDDH at
+* tt, 0.53 at ss_cold, 1.06 at ff_hot (bench ovp, idd_ua).
 .subckt ovp_p VTI VREF VDDH AVSS STOP
 * ---- tap stack: device k between s(k-1) (gate and drain) and s(k) (source and its n-well);
 * W/L 0.42/4: the least gate area that keeps the current in picoamperes, so the stack's gate

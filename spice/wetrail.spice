@@ -23,7 +23,8 @@ xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
 * not-OK turns the discharge on (DIS1 high); nothing of the loop reaches it but the clock
 xcs1   CKA1 CKA1B EN1H STOP1 OK CKP1 CKP1B DIS1 VDDH AVSS ckstop
 xpp    VTI1 VDDH AVSS CKP1 CKP1B ppump
-* over-voltage stop: its own tap and comparator on the rail (trip at 6 x VREF = 7.2 V)
+* over-voltage stop: its own tap and comparator on the rail (trip at about 7.1 V: 6 x VREF less
+* its comparator's built-in 25 mV on the tap)
 xovp   VTI1 VREF VDDH AVSS STOP1 ovp_p
 xrp    VTI1 AVSS cres
 xdp    VTI1 TAP1 AVSS VDDH TP2 TP1 TP0 div_p
@@ -56,8 +57,8 @@ xpg    VDDL VDDH AVSS OK pwrgd
 * ---- estimated wiring between the blocks (about 300 um of metal2 each, 0.1 fF/um; the rails
 * and VREF run about 600 um across the macro)
 cw3  NEED1 AVSS 20f
-* the shifters' clock outputs run about 30 um to the stop gates beside them
 cw4  NEED2 AVSS 20f
+* the shifters' clock outputs run about 30 um to the stop gates beside them
 cw5  CKA1 AVSS 3f
 cw6  CKA1B AVSS 3f
 cw7  CKA2 AVSS 3f
