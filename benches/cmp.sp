@@ -24,8 +24,9 @@ cmp: cmp_p and cmp_n with their real dividers: offset with kickback, kickback, d
 *    decisions, then stepped to 1 mV past the trip point 15 ns after a falling edge, where the
 *    loop's transfer lands, 35 ns before the next decision. More than 1 means that a transfer
 *    would pass unseen (the skip loop's burst grows).
-*  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing on the two
-*    decisions that flip OUT after those steps (1 mV overdrive), the worse.
+*  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing, the worse of
+*    two decisions with the tap stepped from 1 mV on one side to 1 mV past the trip point, once
+*    each way; each step lands on a rising edge, 25 ns before the decision that reads it.
 *  ipre_p_ua, ipre_n_ua: each comparator's VDDL current averaged over the quiet part of the reset
 *    phase (5 to 22 ns after a rising edge): the latch and its logic draw nothing there, so it is the
 *    preamplifier with its bias.
@@ -219,9 +220,9 @@ if $okp + $okn = 2
   alter @vrp[pulse] = [ 0 0 0 1n 1n 10u 20u ]
   alter @vrn[pulse] = [ 0 0 0 1n 1n 10u 20u ]
 * VTI1: pumping side is below the trip point (tap low); VTI2: above it (tap high)
-  alter @vsp[pwl] = [ 0 $dp5 140n $dp5 141n $dp1 300n $dp1 301n $dpm5 490n $dpm5 491n $dpm1 700n $dpm1 ]
-  alter @vsn[pwl] = [ 0 $dnm5 140n $dnm5 141n $dnm1 300n $dnm1 301n $dn5 490n $dn5 491n $dn1 700n $dn1 ]
-  tran 1n 700n
+  alter @vsp[pwl] = [ 0 $dp5 140n $dp5 141n $dp1 300n $dp1 301n $dpm5 490n $dpm5 491n $dpm1 700n $dpm1 701n $dp1 850n $dp1 851n $dpm1 1000n $dpm1 ]
+  alter @vsn[pwl] = [ 0 $dnm5 140n $dnm5 141n $dnm1 300n $dnm1 301n $dn5 490n $dn5 491n $dn1 700n $dn1 701n $dnm1 850n $dnm1 851n $dn1 1000n $dn1 ]
+  tran 1n 1000n
 * decision index of the flip after each step (1: the first falling edge after it, at 175 ns and
 * 525 ns); its delay from that falling edge. The step is 1 mV past the trip point after 5 mV on
 * the other side: a preamp or hold path that has not settled within the 35 ns flips later.
@@ -244,16 +245,23 @@ if $okp + $okn = 2
     let nflip_n = x
   end
   print nflip_p nflip_n
-* decision time: from the falling edge of the clock whose decision flips OUT (whichever it is)
-  let tdec_p_ns = (tp1 - 125.5n - 50n*floor((tp1 - 125.5n)/50n))*1e9
-  let x = (tp2 - 475.5n - 50n*floor((tp2 - 475.5n)/50n))*1e9
-  if x > tdec_p_ns
-    let tdec_p_ns = x
+* decision time at 1 mV overdrive: the tap stepped from 1 mV on one side to 1 mV past the trip
+* point on a rising edge (700 ns and 850 ns), 25 ns before the decision that must flip OUT
+  let td1 = 1u
+  let td2 = 1u
+  let td3 = 1u
+  let td4 = 1u
+  meas tran td1 when v(outp)=$half fall=1 from=701n
+  meas tran td2 when v(outp)=$half rise=1 from=851n
+  meas tran td3 when v(outn)=$half fall=1 from=701n
+  meas tran td4 when v(outn)=$half rise=1 from=851n
+  let tdec_p_ns = (td1 - 725.5n)*1e9
+  if (td2 - 875.5n)*1e9 > tdec_p_ns
+    let tdec_p_ns = (td2 - 875.5n)*1e9
   end
-  let tdec_n_ns = (tn1 - 125.5n - 50n*floor((tn1 - 125.5n)/50n))*1e9
-  let x = (tn2 - 475.5n - 50n*floor((tn2 - 475.5n)/50n))*1e9
-  if x > tdec_n_ns
-    let tdec_n_ns = x
+  let tdec_n_ns = (td3 - 725.5n)*1e9
+  if (td4 - 875.5n)*1e9 > tdec_n_ns
+    let tdec_n_ns = (td4 - 875.5n)*1e9
   end
   print tdec_p_ns tdec_n_ns
 end

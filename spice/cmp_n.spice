@@ -7,21 +7,19 @@
 * inputs track the preamp for most of the clock; the SR latch holds OUT until the next decision.
 * All thin-oxide on VDDL.
 *  1. Preamplifier: PMOS pair (common mode 0 V; n-well at VDDL, whose back bias lifts the sources
-*     to about 1.15 V and leaves room for the loads) with poly-resistor loads that meet at one
-*     shared NMOS diode. The diode sets the outputs' common mode at VGS(n) + I RL / 2, which
-*     tracks the threshold of the NMOS latch that they feed; common to both sides, it adds no
-*     offset. Gain about 5 (RL 0.96 MOhm: the loads may drop only to 0.1 V below the pair's
-*     sources, and RL is as low as the speed asks: the next decision must see a transfer that
-*     landed 35 ns before it, cmp bench nflip). Pair area 100 um2: 8.28 mV um / 10 um = 0.83 mV
-*     sigma. Its length (5 um) is the speed limit that is left: a PMOS in weak inversion that
-*     long needs tens of ns to move its channel charge, and a fast step on its gate first moves
-*     its drain current the wrong way (cmp bench at tt: from 5 mV on one side to 1 mV on the
-*     other, the first decision after a step 35 ns before it still reads the old side). Bias from a kit resistor into an NMOS diode
+*     to about 1.15 V and leaves room for the loads) with poly-resistor loads to AVSS: the
+*     outputs sit at I RL, about 0.2 V, low enough that the PMOS latch they feed has room at
+*     every corner (fed at 0.8 V it did not decide at all at ss_cold, VDDL 1.62 V). Gain about
+*     3.6 (RL 0.70 MOhm, as low as the speed asks: the next decision must see a transfer that
+*     landed 35 ns before it, cmp bench nflip); the latch's input pair is large (4.8 um2) to
+*     keep its share of the offset small at that gain. Pair area 100 um2: 8.28 mV um / 10 um =
+*     0.83 mV sigma. Its length (5 um) is the speed limit that is left: a PMOS in weak inversion
+*     that long needs tens of ns to move its channel charge, and a fast step on its gate first
+*     moves its drain current the wrong way. Bias from a kit resistor into an NMOS diode
 *     (I = (VDDL - VGS) / RB), mirrored once into a PMOS diode for the tail: no loop, no bias pin;
 *     0.96 uA in all at tt.
-*  2. to 4. as in cmp_p: input switches and hold capacitors, the StrongARM latch (its inputs
-*     crossed, dn on the a side, so that INP > INN takes oa low), two equal inverters, a NOR SR
-*     latch and the output inverter.
+*  2. to 4. as in cmp_p: input switches and hold capacitors, a StrongARM latch (here with PMOS
+*     inputs, resetting low), two equal buffers, a NOR SR latch and the output inverter.
 .subckt cmp_n INP INN CLK OUT NP VDDL AVSS
 * ---- bias: about 0.2 uA at tt
 xrb VDDL nb AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=840   $ RB, about 6.2 MOhm (w 0.35, 840 um folded)
@@ -35,89 +33,97 @@ xmt3 tail pb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * ---- preamplifier: INP high starves xm1, so dp goes low and dn high
 xm1 dp INP tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair: 100 um2 for 0.83 mV sigma
 xm2 dn INN tail VDDL sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145   $ input pair, matched to xm1 (own instance)
-xrl1 dp cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL about 0.96 MOhm, 0.25 V drop at tt; narrow and short for little body capacitance on dp
-xrl2 dn cm AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=130   $ RL, matched to xrl1
-xmd cm cm AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ shared NMOS diode: common-mode level only; narrow and long, so the outputs sit near 0.93 V, up as far as the pair allows, for the latch
-cwcm cm AVSS 1f   $ about 10 um
+xrl1 dp AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=95   $ RL about 0.96 MOhm, 0.25 V drop at tt; narrow and short for little body capacitance on dp
+xrl2 dn AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=95   $ RL, matched to xrl1
 cwpb pb AVSS 2f   $ about 20 um
 * ---- clocks, self-timed. The latch evaluates from CLK's falling edge only until it has decided,
 * then resets at once and the input switches rejoin la, lb to the preamp for the rest of the
 * clock (about 45 ns), so a transfer that lands just after a decision is fully on la, lb by the
 * next one (with the reset tied to CLK's rising edge they had only the 25 ns high phase).
 *  e1 = NOR(CLK, DL): high from the falling edge until DL (decided) or CLK rises.
-*  clkl = e1 through four inverters: the latch's clock (high = evaluate), about 12 fF of load.
+*  clklb = not e1 after three stages: the PMOS latch's clock (low = evaluate); clkl = not clklb
+*  serves the switch gate alone.
 *  g = NOR(clkl, e1), with a weak pull-up, closes the NMOS switches once both are low, about
 *    0.5 ns after the reset; p = not g the PMOS switches. On a falling edge g falls one stage
-*    after e1, p two, both before clkl rises (four stages after e1).
+*    after e1, p two, both before clklb falls (three stages after e1).
+*  The gates of this self-timed logic and of the need latch below are drawn at L 0.25 um: at
+*  ff_hot the leakage of minimum-length devices added about 0.35 uA to the comparator's idle
+*  current (cmp bench, ipre).
 *  dsb = NOR(sa, sb) falls when either side has decided; DL, a NAND latch set by dsb and cleared
 *    by clkb (CLK high), holds the reset from the decision to the next rising edge: one decision
 *    a clock. A decision that never resolves ends, as before, when CLK rises.
 xic1p clkb CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ clkb = not CLK, clears DL and the need latch
 xic1n clkb CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xe1p1 em CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ NOR2(CLK, DL): series PMOS twice as wide
-xe1p2 e1 DL em VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xe1n1 e1 CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xe1n2 e1 DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xe2p e2 e1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ delay stages: minimum inverters
-xe2n e2 e1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xe3p e3 e2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xe3n e3 e2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xe4p e4 e3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xe4n e4 e3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xic3p clkl e4 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ drives the tail and four reset gates, about 12 fF
-xic3n clkl e4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xe1p1 em CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ NOR2(CLK, DL): series PMOS twice as wide
+xe1p2 e1 DL em VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xe1n1 e1 CLK AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe1n2 e1 DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe2p e2 e1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ delay stages: minimum inverters
+xe2n e2 e1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe3p e3 e2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xe3n e3 e2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xic3p clklb e3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ clklb = not e1, the PMOS latch's clock (low = evaluate): drives its tail and five resets, about 14 fF
+xic3n clklb e3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xic4p clkl clklb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ clkl = not clklb, for the switch gate g alone
+xic4n clkl clklb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xig1 gm clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905   $ NOR2(clkl, e1) for g; weak, long pull-up: g rises about 0.5 ns after the reset
 xig2 g e1 gm VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xig3 g clkl AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xig4 g e1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xip1 p g VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ p = not g: opens the PMOS switches one stage after g opens the NMOS
 xip2 p g AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xdd1 dm sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ dsb = NOR2(sa, sb): loads sa and sb alike
-xdd2 dsb sb dm VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdd3 dsb sa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xdd4 dsb sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xdl1 DL dsb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ DL = NAND(dsb, DLB)
-xdl2 DL DLB VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdl3 DL dsb dx AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdl4 dx DLB AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdl5 DLB clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ DLB = NAND(clkb, DL)
-xdl6 DLB DL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdl7 DLB clkb dy AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdl8 dy DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdd1 dm sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ dsb = NOR2(sa, sb): loads sa and sb alike
+xdd2 dsb sb dm VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdd3 dsb sa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xdd4 dsb sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xdl1 DL dsb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ DL = NAND(dsb, DLB)
+xdl2 DL DLB VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl3 DL dsb dx AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl4 dx DLB AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl5 DLB clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ DLB = NAND(clkb, DL)
+xdl6 DLB DL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl7 DLB clkb dy AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdl8 dy DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ---- input switches: transmission gates (NMOS on g, PMOS on p), closed only while the latch
 * is reset (from just after each decision to the next falling edge). The latch then kicks only its own inputs la, lb (held by xca, xcb), which float
 * through the decision; the switches reconnect them once the reset has brought the latch back,
 * so a decision's swing never reaches the preamp and, through its pair, the tap.
-xtan dn g la AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ gate switch, minimum: its charge splits evenly, both sides alike
-xtap dn p la VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xtbn dp g lb AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xtbp dp p lb VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-* ---- StrongARM latch: dn high (INP > INN) discharges xa first and takes oa low
-xs0 sx clkl AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ tail switch
-xs1 xa la sx AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, low threshold (see above), 0.9 um2, its offset divided by the preamp gain
-xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, matched
-* hold capacitors: la and lb float through the decision, and the input devices' channels draw
-* their charge from them as the tail turns on; about 4 fF each, small so that the preamp drives
-* la, lb quickly. From the 0.93 V common mode la, lb drop to about 0.55 V, so the latch's NMOS
-* (inputs and cross-coupled pair) are low-threshold devices: with the standard ones it decided
-* in about 10 ns, with these in about 3.5 ns at tt.
-xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
-xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
-xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
-xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
-xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2
-xs6 ob oa VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS
-xs7 oa clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset
-xs8 ob clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset
-xs9 xa clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset of the inner node (no memory between decisions)
-xs10 xb clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset of the inner node
-xs11 sx clkl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset of the tail node: each node around la, lb is back at its level when the switches close
+xtan dp g la AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ gate switch, minimum: its charge splits evenly, both sides alike
+xtap dp p la VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xtbn dn g lb AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xtbp dn p lb VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* ---- StrongARM latch with PMOS inputs: the preamp's outputs sit near 0.3 V, where PMOS inputs
+* from VDDL have room at every corner (an NMOS latch there, even of low-threshold devices, took
+* 12 ns to decide at ss_cold, cmp bench). INP > INN takes dp low, so la (on dp) is the lower
+* input: xs1 charges xa first and oa rises.
+xs0 sx clklb VDDL VDDL sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483   $ tail switch
+xs1 xa la sx VDDL sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181   $ latch input, 4.8 um2: about 3.8 mV sigma, divided by the preamp gain (about 3.6)
+xs2 xb lb sx VDDL sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181   $ latch input, matched
+* hold capacitors: la and lb float through the decision, and the tail's rise pulls them up
+* through the inputs' gates; about 4 fF each (inverted PMOS to VDDL), small so that the preamp
+* drives la, lb quickly
+xca VDDL la VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
+xcb VDDL lb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
+xs3 oa ob xa VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ cross-coupled PMOS, 0.9 um2: its offset, about a third at the latch input, stays under the input pair share
+xs4 ob oa xb VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ cross-coupled PMOS
+xs5 oa ob AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193   $ cross-coupled NMOS, 0.45 um2
+xs6 ob oa AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193   $ cross-coupled NMOS
+xs7 oa clklb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset
+xs8 ob clklb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset
+xs9 xa clklb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset of the inner node (no memory between decisions)
+xs10 xb clklb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset of the inner node
+xs11 sx clklb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ reset of the tail node: each node around la, lb is back at its level when the switches close
 * ---- the latch outputs see two equal inverters whatever OUT holds (a load that changed with
 * the stored state would lean each decision toward the last one)
-xba1 sa oa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xba2 sa oa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xbb1 sb ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xbb2 sb ob AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* (oa rises on a decision here, so sa = oa through two inverters)
+xba1 san oa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xba2 san oa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xbb1 sbn ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbb2 sbn ob AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xba3 sa san VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xba4 sa san AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xbb3 sb sbn VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbb4 sb sbn AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * ---- NOR SR latch: sa high (oa low) sets q = 1, sb high resets it; both low (reset phase) hold
 xna1 na sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xna2 qb q na VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -131,18 +137,18 @@ xnb4 q qb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * (CLK high): NP is high from that decision, a few ns after CLK falls, to the next rising edge,
 * long enough to clock the loop's toggle flip-flop, though sa itself lasts only until the early
 * reset. sb carries an equal dummy inverter, so the latch sees the same load on both sides.
-xnp1p npb sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xnp1n npb sa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xnd1p nbd sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ dummy: sb sees what sa sees
-xnd1n nbd sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xnl1 npl npb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ npl = NAND(npb, nplb)
-xnl2 npl nplb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xnl3 npl npb nx AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xnl4 nx nplb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xnl5 nplb clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ nplb = NAND(clkb, npl)
-xnl6 nplb npl VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xnl7 nplb clkb ny AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xnl8 ny npl AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnp1p npb sa VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnp1n npb sa AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xnd1p nbd sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ dummy: sb sees what sa sees
+xnd1n nbd sb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xnl1 npl npb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ npl = NAND(npb, nplb)
+xnl2 npl nplb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl3 npl npb nx AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl4 nx nplb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl5 nplb clkb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ nplb = NAND(clkb, npl)
+xnl6 nplb npl VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl7 nplb clkb ny AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnl8 ny npl AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xnp2p NP nplb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ NP = not nplb: drives the clock gate's and2 input and about 50 um of wire
 xnp2n NP nplb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ---- output: OUT = not qb = q
@@ -186,7 +192,9 @@ cwe1 e1 AVSS 1.5f   $ about 15 um
 cwem em AVSS 0.5f   $ about 5 um
 cwe2 e2 AVSS 1f   $ about 10 um
 cwe3 e3 AVSS 1f   $ about 10 um
-cwe4 e4 AVSS 1f   $ about 10 um
+cwclklb clklb AVSS 2f   $ about 20 um
+cwsan san AVSS 0.5f   $ about 5 um
+cwsbn sbn AVSS 0.5f   $ about 5 um
 cwdm dm AVSS 0.5f   $ about 5 um
 cwddnb dsb AVSS 1f   $ about 10 um
 cwdln DL AVSS 1.5f   $ about 15 um

@@ -3,8 +3,9 @@
 wetrail is a dual-polarity regulated charge pump IP on SKY130 (sky130A). From a 3.3 V supply it
 makes the two static tunnelling-injector voltages of dual-injector floating-gate cells,
 VTI1 = +6.0 V and VTI2 = -6.0 V, for on-chip offset trim of precision amplifiers. Each rail is
-regulated in skip mode (a clocked comparator passes or holds each cycle of a 20 MHz clock into its
-pump), and a matched tracking discharge ramps both rails to 0 V together when they are disabled,
+regulated in skip mode (a clocked comparator decides on each falling edge of a 20 MHz clock, and
+each "pump" decision turns the pump's clock over once: one charge transfer a decision, which the
+next decision sees), and a matched tracking discharge ramps both rails to 0 V together when they are disabled,
 so that |VTI1| - |VTI2| stays near its start value through the ramp and the injectors' coupling
 onto the floating gate cancels. The whole circuit is hand-written SPICE on the kit's devices; the
 load is a dual-injector floating-gate cell in Verilog-A (va/fgcell.va, compiled by OpenVAF).
@@ -15,8 +16,8 @@ load is a dual-injector floating-gate cell in Verilog-A (va/fgcell.va, compiled 
           VDDL  CLK(20 MHz)  EN1  EN2   VREF(1.2 V)  TRIMP<2:0> TRIMN<2:0>
             |       |         |    |        |            |          |
    +--------+-------+---------+----+--------+------------+----------+------------------+
-   |  CLK1 = CLK and EN1 (a rail's comparator and clock gate run only while enabled)   |
-   |  cmp_p --NEED1--> clkctl --CKA (VDDL)--> lvlsh --(VDDH)--> ckstop --> ppump --+---|-- VTI1
+   |  CLK1 = CLK and EN1 (a rail's comparator runs only while enabled)                 |
+   |  cmp_p --NEED1 (pulse)--> clkctl (toggle) --CKA--> lvlsh --> ckstop --> ppump -+---|-- VTI1
    |    ^ TAP1 (1.2 V)                                   STOP1 ^  OK ^   cres      |   |
    |    |                                          ovp_p ------+    |              |   |
    |    +------------------------------- div_p <-----------------------------------+   |
@@ -34,16 +35,19 @@ load is a dual-injector floating-gate cell in Verilog-A (va/fgcell.va, compiled 
 
 Top cell `wetrail` (spice/wetrail.spice), ports
 `VTI1 VTI2 VDDH VDDL AVSS CLK EN1 EN2 VREF TRIMP2 TRIMP1 TRIMP0 TRIMN2 TRIMN1 TRIMN0`.
-Leaf blocks, one file each in spice/: ppump, npump_core (the negative pump core, to be drawn),
+Leaf blocks, one file each in spice/: ppump, npump_core (the negative pump core, drawn by
+layout/npump_core.py and simulated from its C-only extraction everywhere),
 ovp_p, ovp_n (unclocked over-voltage stops, each with its own tap: a stack of equal
 diode-connected thick devices for the DC ratio and a MIM divider of the same ratio for speed, and
 its own comparator against VREF; STOP at about 7.1 V), pwrgd (VDDL-good detector in the VDDH
 domain), ckstop (each rail's stop gate between its level shifter and its pump: STOP or not-OK
 holds the pump's idle state through two matched paths, and not-OK turns the discharge on),
 cres (10 pF reservoir: two 20 pF MIM halves in series, since a MIM is rated 5 V), div_p, div_n
-(res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step), cmp_p, cmp_n (preamplifier,
-StrongARM latch and SR latch, deciding on CLK's falling edge), clkctl (kit cells: latch clock gate
-and clock buffers), lvlsh (VDDL to VDDH level shifter), tdis (the matched
+(res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step, compensated so that the
+tap follows the rail's start-up within a few mV), cmp_p, cmp_n (preamplifier, self-timed StrongARM
+latch deciding on CLK's falling edge and resetting as soon as it has decided, a need pulse NP for
+the loop and an SR latch holding the decision), clkctl (kit cells: and2 and a toggle flip-flop
+that turns CKA over on each need pulse), lvlsh (VDDL to VDDH level shifter), tdis (the matched
 tracking discharge).
 
 The protection shares nothing with the regulation loop: ovp's STOP and pwrgd's OK live on VDDH
@@ -51,9 +55,8 @@ and act in ckstop, in thick-oxide gates between the level shifters and each pump
 ever sees them (clkctl has no STOP input). div_n's top reaches VREF through a thick switch gated
 by VDDH, so VREF up before VDDH cannot lift VTI2 (review R18).
 
-Parts not built yet, with the rules they are held to (each stands in signoff/pending):
-- the drawn and extracted negative pump core, the real-number model of both rails, the
-  programming-search logic and its flow, three more planted faults, and the datasheet.
+Parts not built yet (each stands in signoff/pending): the real-number model of both rails, the
+programming-search logic and its flow, the planted faults that go with them, and the datasheet.
 
 ## Results
 

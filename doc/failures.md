@@ -146,6 +146,18 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     27 mV to 110 mV of departure and its start skew from -6 ns to 40 ns. Fix: not used. trtol=20,
     which gives the same tdis figures as the default (27.23 against 27.22 mV), is used instead.
 
+13. **A clock without breakpoints gave wrong results.** A behavioural clock source (a tanh of a
+    sine, the same 1 ns edges, no breakpoints) took the first 8 us of the cycle at tt from 10170
+    to 2623 time points, but over the whole cycle the loop misbehaved (VTI1 6.56 V, 241 mV of
+    ripple, bursts of 4 to 6): without the breakpoints the time step skipped over the
+    comparators' decisions. Fix: refused; the benches keep pulse clocks.
+14. **res_xhigh_po dominated the run time.** In the first 8 us of the cycle at tt (first-cut
+    netlists), replacing the kit's res_xhigh_po by a plain resistor, as a measurement only, cut
+    the device-evaluation time from 627 s to 227 s: each of the 55 instances cost about as much
+    as twenty MOS. The drawn npump_core first carried its eight keepers as 18 straight segments
+    each, 144 instances in the extraction. Fix: each keeper is one meandering device (8
+    instances), and the KLU solver takes another 10 % off (same time points and iterations).
+
 ## Layout (npump_core)
 
 27. **Guard-ring contacts overlapped at the corners.** The first draw of layout/npump_core.py put
@@ -175,3 +187,35 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     are written as (a + b + abs(a - b)) / 2 and comparisons as gt, lt; `$&k.raw` reads a vector
     named k.raw; measures made before `linearize` are not in its new plot. Fix: as written in
     benches/pwrup.sp and benches/vlost.sp.
+
+## Skip loop, comparators and dividers (second pass)
+
+31. **Two transfers a passed clock, the second unseen (R14).** The first cut gated whole clocks
+    into the pump (CKA = gated CLK), so each passed clock made a transfer on CKA's rise and
+    another on its fall, the second on the very edge where the comparator decided; the preamp
+    (1.68 MOhm on 62 fF, about 110 ns) could not follow within a clock either: bursts of 4 to 6
+    transfers and 61 to 79 mV of ripple. Fix: one transfer a decision (clkctl's toggle flip-flop
+    turns CKA over on each need pulse), self-timed comparators that reset as soon as they have
+    decided, so their hold nodes track the preamp for about 45 ns of each clock, and a faster
+    preamp (cmp_p: 0.8 MOhm loads, 4 fF hold caps). Bench loop_p at tt: largest burst 1.
+32. **The levels sat 1 to 3 % short, and VTI2 crept toward its level for microseconds (R20).**
+    Cause: the dividers' compensation was set on small steps; on the 0 to 6 V start-up its
+    instant ratio was off by about 3 % (div_p) and 10 % (div_n), and the string and its caps
+    settle that error with time constants of 10 to 25 us, so TAP still read +20 mV (div_p) and
+    -33 mV (div_n) off its DC value at 21 us (deck of the tapstep circuit, 12 us ramp, tt); the
+    loop held the rails short, and on VTI2 passed only a third of the decisions from 5 to 10 us
+    of start-up (bench loop_n at tt, settle2 18.2 us). The DC trip levels were right (cmp bench:
+    5.9995 / -5.9998 V). Fix: both compensations re-tuned on the start-up ramp (bottom cap of
+    div_p 7 % up, top cap of div_n 25 % up, the caps at VTI 5 % down): TAP within -4.8 to +3.8 mV
+    (div_p) and -0.9 to -2.3 mV (div_n) of its DC value from 13 to 40 us at tt, within about
+    +-13 mV at the other corners.
+33. **cmp_n could not follow a transfer within a clock.** With lower loads its preamp outputs
+    sat at 0.75 V and the NMOS latch stalled; with a higher common mode it decided in
+    10 ns at tt and 12.6 ns at ss_cold, and a step on its long PMOS input pair (20/5, in weak
+    inversion) first moved the outputs the wrong way for tens of ns, so the first decision
+    after a step 35 ns before it still read the old side (cmp bench, nflip_n 2 to 3). Fix: a
+    StrongARM with PMOS inputs for cmp_n, fed at about 0.3 V (loads to AVSS); the input pair's
+    length remains.
+34. **The comparators' idle current passed 2 uA at ff_hot** (2.16 / 2.20 uA, cmp bench, row
+    cmp_ipre): the leakage of the self-timed logic's minimum-length devices at 85 C. Fix: that
+    logic at L 0.25 um (1.87 uA for cmp_p in a deck of the cmp bench's circuit at ff_hot).
