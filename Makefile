@@ -1,5 +1,8 @@
 # wetrail: build and check.
-#   make build     compile the floating-gate load (va/fgcell.va) with OpenVAF into build/
+#   make build     compile the floating-gate load (va/fgcell.va) and the ratings probe
+#                  (va/ratmax.va) with OpenVAF into build/
+#   make ratings   regenerate the cycle bench's device-ratings include (benches/cycle_ratings.inc)
+#                  from the netlists: spice/*.spice and the kit's sky130_fd_sc_hd cells
 #   make test      the measurement code's own tests
 #   make layout    draw the negative pump core (layout/npump_core.py) into build/layout/
 #   make layout-plot  its picture, doc/npump_core_layout.png
@@ -11,13 +14,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: build layout layout-plot test signoff check cycle clean
+.PHONY: build ratings layout layout-plot test signoff check cycle clean
 
-build: build/fgcell.osdi
+build: build/fgcell.osdi build/ratmax.osdi
 
-build/fgcell.osdi: va/fgcell.va
+build/%.osdi: va/%.va
 	mkdir -p build
 	openvaf $< -o $@
+
+# the include names every device's nodes: remake it whenever a netlist or the bench changes
+ratings: benches/cycle_ratings.inc
+
+benches/cycle_ratings.inc: benches/post/ratings_gen.py benches/cycle.sp $(wildcard spice/*.spice)
+	python3 benches/post/ratings_gen.py benches/cycle.sp $@
 
 layout: build/layout/npump_core.gds
 
@@ -32,7 +41,7 @@ doc/npump_core_layout.png: build/layout/npump_core.gds layout/plot.py
 test: build
 	python3 -m pytest -q tests
 
-signoff: build layout
+signoff: build ratings layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -43,7 +52,7 @@ check: test
 	@cat signoff/pending
 	$(MAKE) signoff
 
-cycle: build
+cycle: build ratings
 	signoff sim signoff/wetrail.toml cycle --corner tt
 
 clean:

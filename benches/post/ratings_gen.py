@@ -1,0 +1,428 @@
+"""Writes the device-ratings include of a bench: ngspice computes the ratings at every time point.
+
+    python3 benches/post/ratings_gen.py benches/cycle.sp benches/cycle_ratings.inc   (make ratings)
+
+Reads the bench deck for the instance of the circuit (an X line whose subcircuit is one of the
+project's), the project's subcircuits (spice/*.spice) and the kit's standard cells
+($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), expands the whole
+hierarchy down to the kit's devices, and writes an include file that holds:
+
+- behavioural voltage sources in nodes of the bench's own (rat_*), outside the circuit: they only
+  read node voltages and load nothing. Each chunk source gives the largest stress of one kind over
+  a few devices of one block; a tree of sources gives the largest over all (rat_KIND);
+- .save lines for those nodes, and a .control section (run after the deck's own, so the include
+  goes after the deck's .endc) that prints, one 'name = number' a line (V, largest over the run):
+
+  vgs_thick_max  |Vgs| on a g5v0d10v5 device, the source being the terminal that acts as one (the
+                 lower for an NMOS, the higher for a PMOS) (rating 5.5 V)
+  vgd_thick_max  |Vgd| on a g5v0d10v5 device, from the gate to the other terminal (10.5 V)
+  vds_thick_max  |Vds|, |Vdb| or |Vsb| on a g5v0d10v5 device (10.5 V)
+  vthin_max      voltage between any two terminals of a 1.8 V device, the kit cells' included
+                 (1.98 V)
+  vmim_max       voltage between the plates of a cap_mim_m3_1 (5.0 V)
+  vfwd_max       forward bias of a junction: MOS source or drain to body, n-well (PMOS body) to
+                 substrate, isolated p-well (an NMOS body other than the substrate) to its deep
+                 n-well, deep n-well to substrate, a kit diode (a sound design reads 0 or below)
+
+  and, not as a figure, the chunk (block and devices) that held the worst of each kind.
+
+The substrate is the node on the circuit's AVSS port. An isolated p-well sits in a deep n-well
+on the substrate unless DEEP_NWELL says otherwise; wells with no device in them (a dummy junction
+drawn for its capacitance) are listed in EXTRA_JUNCTIONS. Node names are those ngspice gives
+(xdut.xnp.a1); a name that is not in the circuit leaves ngspice a node with no connection, a
+singular matrix, and a failed run, never a zero.
+
+Any subcircuit that can't be found, any kit device with no rating here, or a circuit with no
+instance in the deck is an error (exit 1).
+"""
+import argparse
+import glob
+import os
+import re
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+THICK = re.compile(r"sky130_fd_pr__(?P<type>[np])fet_g5v0d10v5$")
+THIN = re.compile(r"sky130_fd_pr__(special_)?(?P<type>[np])fet_01v8(_lvt|_hvt)?$")
+MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
+DIODE = re.compile(r"sky130_fd_pr__(model__parasitic__)?diode_\w+$")
+RESISTOR = re.compile(r"sky130_fd_pr__res_\w+$")
+KIT = re.compile(r"sky130_fd_pr__\w+$")
+
+KINDS = [("vgs_thick_max", "vgs_thick"), ("vgd_thick_max", "vgd_thick"), ("vds_thick_max", "vds_thick"),
+         ("vthin_max", "vthin"), ("vmim_max", "vmim"), ("vfwd_max", "vfwd")]
+CHUNK = 8          # terms a chunk source holds, and inputs a source of the tree takes
+
+# Junctions of wells with no device in them, per cell: (p side, n side) in the cell's node names.
+EXTRA_JUNCTIONS = {
+    # tdis: VTI2's twin on VTI1, a p-well at AVSS in a deep n-well at VTI1 (p-well to deep
+    # n-well, and substrate to deep n-well: the same two nodes)
+    "tdis": [("avss", "vti1")],
+}
+# Deep n-well of each isolated p-well, per cell, where it is not the substrate: {cell: {p-well: dnw}}.
+DEEP_NWELL = {}
+
+
+class BadInput(Exception):
+    """A netlist that can't be read or expanded: no include file is written."""
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, in lower case."""
+    out = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s(\$|;).*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise BadInput(f"a continuation with nothing before it: {raw!r}")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return [line.lower() for line in out]
+
+
+def read_netlist(text):
+    """({subckt: (ports, [(name, nodes, model)])}, [top-level (name, nodes, model)]).
+    X instances and D diodes only; the rest of a netlist holds no kit device."""
+    subckts, top, inside, in_control = {}, [], None, False
+    for line in logical_lines(text):
+        words = line.split()
+        first = words[0]
+        if first == ".control":
+            in_control = True
+        elif first == ".endc":
+            in_control = False
+        elif in_control:
+            continue
+        elif first == ".subckt":
+            if len(words) < 2:
+                raise BadInput(f"a .subckt with no name: {line!r}")
+            ports = [w for w in words[2:] if "=" not in w and w != "params:"]
+            inside = words[1]
+            subckts[inside] = (ports, [])
+        elif first == ".ends":
+            inside = None
+        elif first[0] in "xd":
+            nodes = [w for w in words[1:] if "=" not in w and w != "params:"]
+            if first[0] == "d":
+                nodes = nodes[:3]
+            if len(nodes) < 2:
+                raise BadInput(f"an instance with no model: {line!r}")
+            entry = (first, nodes[:-1], nodes[-1])
+            (subckts[inside][1] if inside else top).append(entry)
+    return subckts, top
+
+
+def flatten(subckts, top, substrate_port="avss"):
+    """[(path, block, model, flat nodes)] for every kit device under the deck's instances of a
+    project subcircuit, and [(path, block, anode, cathode, what)] for the listed extra junctions.
+    Returns (devices, junctions, substrate node)."""
+    devices, junctions = [], []
+    substrate = None
+
+    def expand(prefix, model, nodes, block):
+        ports, body = subckts[model]
+        if len(ports) != len(nodes):
+            raise BadInput(f"{prefix} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+        names = dict(zip(ports, nodes))
+
+        def flat(n):
+            return names.get(n, n if n in ("0", "gnd") else f"{prefix}.{n}")
+
+        for name, inner, sub in body:
+            here = f"{prefix}.{name}"
+            nodes_here = [flat(n) for n in inner]
+            if KIT.match(sub):
+                devices.append((here, block or here, sub, nodes_here, model))
+            elif sub in subckts:
+                expand(here, sub, nodes_here, block or here)
+            else:
+                raise BadInput(f"{here}: no subcircuit {sub}")
+        for p_side, n_side in EXTRA_JUNCTIONS.get(model, []):
+            junctions.append((prefix, block or prefix, flat(p_side), flat(n_side), model))
+        for pwell, dnw in DEEP_NWELL.get(model, {}).items():
+            deep_nwell[flat(pwell)] = flat(dnw)
+
+    deep_nwell = {}
+    found = False
+    for name, nodes, model in top:
+        if model not in subckts:
+            if KIT.match(model):
+                raise BadInput(f"{name}: a kit device in the bench itself, outside the circuit")
+            raise BadInput(f"{name}: no subcircuit {model}")
+        ports = subckts[model][0]
+        if substrate_port not in ports:
+            raise BadInput(f"{model} has no {substrate_port.upper()} port (the substrate)")
+        if len(ports) != len(nodes):
+            raise BadInput(f"{name} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+        node = nodes[ports.index(substrate_port)]
+        if substrate not in (None, node):
+            raise BadInput(f"two substrates: {substrate} and {node}")
+        substrate = node
+        found = True
+        expand(name, model, nodes, None)
+    if not found:
+        raise BadInput("no instance of a project subcircuit in the deck")
+    return devices, junctions, substrate, deep_nwell
+
+
+def ref(node):
+    return "0" if node in ("0", "gnd") else f"v({node})"
+
+
+def diff(a, b):
+    if b in ("0", "gnd"):
+        return ref(a)
+    if a in ("0", "gnd"):
+        return f"-{ref(b)}"
+    return f"{ref(a)} - {ref(b)}"
+
+
+def tree(fn, items):
+    """fn(a, b) applied as a balanced tree over items (ngspice's max and min take two)."""
+    if len(items) == 1:
+        return items[0]
+    half = len(items) // 2
+    return f"{fn}({tree(fn, items[:half])}, {tree(fn, items[half:])})"
+
+
+# A term is a tuple (k, nodes...), k as in va/ratmax.va:
+#   (1, a, b)        V(a) - V(b)                    forward bias, a the p side
+#   (2, a, b)        |V(a) - V(b)|
+#   (3, g, x, y)     |V(g) - min(V(x), V(y))|       NMOS gate to source, PMOS gate to drain
+#   (4, g, x, y)     |V(g) - max(V(x), V(y))|       NMOS gate to drain, PMOS gate to source
+#   (5, a, b, c, d)  max - min of the four           any two terminals
+
+
+def terms(devices, junctions, substrate, deep_nwell):
+    """{kind: {term: [(block, device path)]}}, in the order first met."""
+    out = {kind: {} for _, kind in KINDS}
+
+    def add(kind, term, block, path):
+        out[kind].setdefault(term, []).append((block, path))
+
+    def forward(a, c, block, path):
+        if a != c:
+            add("vfwd", (1, a, c), block, path)
+
+    def across(kind, a, b, block, path):
+        if a != b:
+            add(kind, (2,) + tuple(sorted((a, b))), block, path)
+
+    for path, block, model, nodes, cell in devices:
+        mos = THICK.match(model) or THIN.match(model)
+        if mos:
+            if len(nodes) != 4:
+                raise BadInput(f"{path}: {len(nodes)} terminals on a MOS")
+            d, g, s, b = nodes
+            nmos = mos["type"] == "n"
+            if nmos:
+                forward(b, d, block, path)
+                forward(b, s, block, path)
+                if b != substrate:        # an isolated p-well, in its deep n-well
+                    dnw = deep_nwell.get(b, substrate)
+                    forward(b, dnw, block, path)
+                    forward(substrate, dnw, block, path)
+            else:
+                forward(d, b, block, path)
+                forward(s, b, block, path)
+                forward(substrate, b, block, path)   # n-well to substrate
+            if THICK.match(model):
+                x, y = sorted((d, s))
+                if x == y:
+                    across("vgs_thick", g, x, block, path)
+                    across("vgd_thick", g, x, block, path)
+                else:
+                    add("vgs_thick", (3 if nmos else 4, g, x, y), block, path)
+                    add("vgd_thick", (4 if nmos else 3, g, x, y), block, path)
+                for x, y in ((d, s), (d, b), (s, b)):
+                    across("vds_thick", x, y, block, path)
+            else:
+                ns = sorted(set(nodes))
+                if len(ns) == 2:
+                    across("vthin", ns[0], ns[1], block, path)
+                elif len(ns) > 2:
+                    add("vthin", (5,) + tuple(ns + ns[-1:] * (4 - len(ns))), block, path)
+        elif MIM.match(model):
+            if len(nodes) != 2:
+                raise BadInput(f"{path}: {len(nodes)} terminals on a MIM capacitor")
+            across("vmim", nodes[0], nodes[1], block, path)
+        elif DIODE.match(model):
+            if len(nodes) != 2:
+                raise BadInput(f"{path}: {len(nodes)} terminals on a diode")
+            forward(nodes[0], nodes[1], block, path)
+        elif RESISTOR.match(model):
+            continue                      # poly over oxide: no rating held here
+        else:
+            raise BadInput(f"{path}: no rating known for the kit device {model}")
+    for path, block, a, c, cell in junctions:
+        forward(a, c, block, f"{path} (well junction)")
+    return out
+
+
+def expression(term):
+    """A term as a B-source expression."""
+    k, nodes = term[0], term[1:]
+    if k == 1:
+        return diff(*nodes)
+    if k == 2:
+        return f"abs({diff(*nodes)})"
+    if k in (3, 4):
+        fn = "min" if k == 3 else "max"
+        return f"abs({ref(nodes[0])} - {fn}({ref(nodes[1])}, {ref(nodes[2])}))"
+    refs = [ref(n) for n in sorted(set(nodes))]
+    return f"{tree('max', refs)} - {tree('min', refs)}"
+
+
+def source(node, chunk, mode):
+    """One line that puts the largest of up to CHUNK terms on node."""
+    if mode == "b":
+        return f"b{node} {node} 0 v = {tree('max', [expression(t) for t in chunk])}"
+    nodes = []
+    for k in range(CHUNK):
+        nodes += list(chunk[k][1:]) + ["0"] * (5 - len(chunk[k])) if k < len(chunk) else ["0"] * 4
+    ks = " ".join(f"k{k + 1}={t[0]}" for k, t in enumerate(chunk))
+    return f"n{node} {node} {' '.join(nodes)} ratm {ks}"
+
+
+def describe(users, limit=12):
+    """'xdut.xnp: xn1a xn1b' for the devices behind a chunk's terms."""
+    by_block = {}
+    for block, path in users:
+        short = path[len(block) + 1:] if path.startswith(block + ".") else path
+        by_block.setdefault(block, [])
+        if short not in by_block[block]:
+            by_block[block].append(short)
+    parts = []
+    for block, names in by_block.items():
+        more = f" and {len(names) - limit} more" if len(names) > limit else ""
+        parts.append(f"{block}: {' '.join(n or block for n in names[:limit])}{more}")
+    return "; ".join(parts)
+
+
+def include(kinds, command, sources, mode="osdi"):
+    """The include file's text."""
+    lines = [f"* Generated by `{command}` (make ratings): do not edit.",
+             "* Device ratings computed in ngspice at every time point, from "
+             + ", ".join(sources) + ".",
+             "* Probes in nodes of the bench's own (rat_*), outside the circuit: they read node voltages",
+             "* and load nothing. Each chunk gives the largest stress of one kind over the devices named",
+             "* above it; rat_KIND is the largest of all. Include after the deck's .endc.",
+             ""]
+    if mode == "osdi":
+        lines[2:2] = ["* The probes are va/ratmax.va (compiled by make build, loaded as the bench's OSDI)."]
+        lines += [".model ratm ratmax", ""]
+    saves, control = [], []
+    for figure, kind in KINDS:
+        found = kinds[kind]
+        if not found:
+            lines.append(f"* {figure}: the circuit has no device of that kind")
+            control.append(f"echo \"ratings: {figure} not measured: the circuit has no device of that kind\"")
+            continue
+        # chunks: consecutive terms of one block, at most CHUNK of them
+        chunks, current, block = [], [], None
+        for expr, users in found.items():
+            if current and (len(current) == CHUNK or users[0][0] != block):
+                chunks.append(current)
+                current = []
+            block = users[0][0]
+            current.append((expr, users))
+        chunks.append(current)
+        lines.append(f"* ---- {figure}: {sum(len(c) for c in chunks)} terms in {len(chunks)} chunks")
+        names = []
+        for k, chunk in enumerate(chunks, 1):
+            node = f"rat_{kind}_c{k}"
+            users = [u for _, us in chunk for u in us]
+            lines.append(f"* {describe(users)}")
+            lines.append(source(node, [t for t, _ in chunk], mode))
+            names.append((node, describe(users)))
+        level, inputs = 1, [n for n, _ in names]
+        while len(inputs) > CHUNK:
+            out = []
+            for k in range(0, len(inputs), CHUNK):
+                node = f"rat_{kind}_r{level}_{k // CHUNK + 1}"
+                lines.append(source(node, [(1, n, "0") for n in inputs[k:k + CHUNK]], mode))
+                out.append(node)
+            inputs, level = out, level + 1
+        lines.append(source(f"rat_{kind}", [(1, n, "0") for n in inputs], mode))
+        lines.append("")
+        saves.append(f"rat_{kind}")
+        saves.extend(n for n, _ in names)
+        control.append(f"meas tran {figure} max v(rat_{kind})")
+        control.append("let rat_best = -1e30")
+        control.append("set rat_worst = \"none\"")
+        for node, text in names:
+            control.append(f"let rat_g = vecmax(v({node}))")
+            control.append("if rat_g > rat_best")
+            control.append("let rat_best = rat_g")
+            control.append(f"set rat_worst = \"{text.replace(';', ',').replace(':', '')}\"")
+            control.append("end")
+        control.append(f"echo \"ratings: {figure} worst in $rat_worst (largest $&rat_best V)\"")
+    for k in range(0, len(saves), 6):
+        lines.append(".save " + " ".join(f"v({n})" for n in saves[k:k + 6]))
+    lines += ["", ".control"] + control + [".endc", ""]
+    return "\n".join(lines)
+
+
+def generate(deck, cells, kit, substrate_port="avss"):
+    """(include text without its first line's command, counts) from file paths."""
+    texts = []
+    for path in cells:
+        with open(path) as f:
+            texts.append(f.read())
+    if kit:
+        with open(os.path.expandvars(kit)) as f:
+            texts.append(f.read())
+    subckts, _ = read_netlist("\n".join(texts))
+    with open(deck) as f:
+        deck_subckts, top = read_netlist(f.read())
+    for name, value in deck_subckts.items():
+        subckts.setdefault(name, value)
+    devices, junctions, substrate, deep_nwell = flatten(subckts, top, substrate_port)
+    if not devices:
+        raise BadInput("no kit device under the deck's instances")
+    return terms(devices, junctions, substrate, deep_nwell), len(devices)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck", help="the bench deck, e.g. benches/cycle.sp")
+    parser.add_argument("out", help="the include file to write, e.g. benches/cycle_ratings.inc")
+    parser.add_argument("--cells", default="spice/*.spice", help="the project's subcircuits (a glob, from the project's root)")
+    parser.add_argument("--mode", choices=["osdi", "b"], default="osdi",
+                        help="probes: va/ratmax.va instances (osdi) or ngspice B-sources (b)")
+    parser.add_argument("--kit", default=KIT_CELLS, help="the kit's standard-cell netlist ('none': no kit cells)")
+    args = parser.parse_args(argv)
+    os.chdir(ROOT)
+    cells = sorted(glob.glob(args.cells))
+    if not cells:
+        print(f"ratings_gen.py: no file matches {args.cells}", file=sys.stderr)
+        return 1
+    kit = None if args.kit == "none" else args.kit
+    try:
+        kinds, count = generate(args.deck, cells, kit)
+    except (BadInput, OSError) as error:
+        print(f"ratings_gen.py: {error}", file=sys.stderr)
+        return 1
+    command = f"python3 benches/post/ratings_gen.py {args.deck} {args.out}"
+    if args.cells != "spice/*.spice":
+        command += f" --cells '{args.cells}'"
+    if args.kit != KIT_CELLS:
+        command += f" --kit {args.kit}"
+    sources = [f"{args.cells} ({count} kit devices under {args.deck}'s circuit)"]
+    if kit:
+        sources.append("the kit's sky130_fd_sc_hd cells")
+    if args.mode != "osdi":
+        command += f" --mode {args.mode}"
+    text = include(kinds, command, sources, args.mode)
+    with open(args.out, "w") as f:
+        f.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
