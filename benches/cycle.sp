@@ -6,9 +6,10 @@ cycle: the whole wetrail circuit through enable, regulation, disable and the tra
 * current in the regulation window). Prints (benches/post/cycle.py, from cycle.raw): settle1_us,
 * settle2_us, delta0_mv, track_dev (mV), ramp1_us, ramp2_us, ramp_us, tap2_min (V), burst1_max,
 * burst2_max (transfers).
-* Not printed here: the device ratings (benches/post/stress.py needs every node; saved at full
-* resolution for this run they do not fit in memory, and ngspice's output interpolation onto a
-* coarse grid gave spikes of over 100 V on switching nodes that no device sees).
+* Prints (benches/cycle_ratings.inc, computed in ngspice at every time point, included after the
+* .control section): the device ratings over the whole run, vgs_thick_max, vgd_thick_max,
+* vds_thick_max, vthin_max, vmim_max, vfwd_max (V), and into run.log the devices that held the worst
+* of each. Generated from the netlists by benches/post/ratings_gen.py (make ratings).
 .include ../spice/wetrail.spice
 
 * supplies through a small source resistance; their currents are the supply current
@@ -77,6 +78,8 @@ let vti1_pp = vti1_ppv * 1000
 let vti2_pp = vti2_ppv * 1000
 let idd_ua = -((qh24 - qh21) + (ql24 - ql21)) * 1n / 3u * 1e6
 print vti1_pp vti2_pp idd_ua
-write cycle.raw
+* the figures' vectors only: the ratings' nodes stay out of the file
+write cycle.raw v(vti1) v(vti2) v(xdut.tap2) v(xdut.cka1) v(xdut.cka1b) v(xdut.cka2) v(xdut.cka2b) v(qh) v(ql)
 .endc
+.include cycle_ratings.inc
 .end

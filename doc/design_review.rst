@@ -28,12 +28,12 @@ each hold about 6 V, and up to 7.5 V before an over-voltage stop acts.
 
 What the project does: every capacitor that would see more than 5 V is two equal capacitors in
 series, each of twice the value, with a defined midpoint (``cres``: two 20 pF halves with a pair of
-res_xhigh_po keepers holding the midpoint at half the rail). The device-rating measurement
-(``benches/post/stress.py``, with its tests) prints ``vmim_max``, the largest voltage between the
-plates of any MIM of a bench's circuit. It is not yet run on the whole-circuit bench: it needs
-every node, which at full resolution for the whole cycle does not fit in memory, and ngspice's
-output interpolation gave false spikes. That part stands in signoff/pending under
-``cycle-device-ratings``; the 5 V limit is not checked in any bench yet.
+res_xhigh_po keepers holding the midpoint at half the rail). The cycle bench prints
+``vmim_max``, the largest voltage between the plates of any MIM of the circuit over the whole
+run, computed in ngspice at every time point (``benches/cycle_ratings.inc``, generated from the
+netlists by ``benches/post/ratings_gen.py``), held to 5 V by row ``vmim_cycle`` at every corner.
+At tt (bench cycle, schematic netlists) it reads 5.40 V, on ``npump_core``'s stage-3 gate-cap
+pairs during the ramp: missed, and standing in signoff/pending.
 
 3. The over-voltage stop would drive thin-oxide gates from VDDH, through the loop's own gate
 --------------------------------------------------------------------------------------------

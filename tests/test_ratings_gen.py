@@ -16,8 +16,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import ratings_gen  # noqa: E402
 
 
-def generate(deck, out, cells="spice/*.spice", kit=None):
-    args = [sys.executable, GEN, deck, out, "--cells", cells]
+def generate(deck, out, cells="spice/*.spice", kit=None, mode="osdi"):
+    args = [sys.executable, GEN, deck, out, "--cells", cells, "--mode", mode]
     if kit is not None:
         args += ["--kit", kit]
     return subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
@@ -36,7 +36,7 @@ def test_committed_include_is_current(tmp_path):
     assert not re.search(r"/(work|tmp|opt|home)/", "\n".join(committed))
 
 
-def run_case(tmp_path, edit=None, include_edit=None):
+def run_case(tmp_path, edit=None, include_edit=None, mode="osdi"):
     """Generate the case's include, run ngspice on the case's deck; (return code, figures, log)."""
     for name in ("cells.spice", "tiny.sp"):
         shutil.copy(os.path.join(CASE, name), tmp_path / name)
@@ -45,7 +45,7 @@ def run_case(tmp_path, edit=None, include_edit=None):
         deck = edit(deck)
     (tmp_path / "tiny.sp").write_text(deck)
     done = generate(str(tmp_path / "tiny.sp"), str(tmp_path / "tiny_ratings.inc"),
-                    cells=str(tmp_path / "*.spice"), kit="none")
+                    cells=str(tmp_path / "*.spice"), kit="none", mode=mode)
     assert done.returncode == 0, done.stderr
     if include_edit:
         inc = tmp_path / "tiny_ratings.inc"
@@ -60,8 +60,9 @@ def run_case(tmp_path, edit=None, include_edit=None):
     return run.returncode, figures, log
 
 
-def test_known_answers(tmp_path):
-    code, out, log = run_case(tmp_path)
+@pytest.mark.parametrize("mode", ["osdi", "b"])
+def test_known_answers(tmp_path, mode):
+    code, out, log = run_case(tmp_path, mode=mode)
     assert code == 0, log
     # xm4 (isolated p-well at -1 V): source -1, gate N = P / 2 up to 3.5: Vgs 4.5
     assert out["vgs_thick_max"] == pytest.approx(4.5, abs=1e-3)

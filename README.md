@@ -92,8 +92,26 @@ fails row tdis_track, as the faults check requires (249 mV against 27 mV at tt, 
 `signoff sim` on a patched copy).
 
 The whole-circuit device ratings (|Vgs|, |Vgd|, |Vds|, 1.98 V on thin oxide, 5 V on MIM, no
-forward junction) are not measured in the cycle bench yet (signoff/pending, key
-cycle-device-ratings); benches/post/stress.py and its tests exist for them.
+forward junction) are computed inside the cycle bench at every time point, over every kit device
+of the circuit including those inside the kit's standard cells (rows vgs_cycle, vgd_cycle,
+vds_cycle, vthin_cycle, vmim_cycle, vfwd_cycle, every corner; not in the table above, which is
+from the earlier run). From `signoff sim signoff/wetrail.toml cycle --corner tt` (schematic
+netlists, commit of this text): vgs_thick_max 5.513 V (npump_core stage-3 PMOS, missed),
+vgd_thick_max 5.513 V, vds_thick_max 8.69 V (tdis), vthin_max 7.62 V (inside clkctl's kit
+clock-gate cell, missed), vmim_max 5.40 V (npump_core stage-3 gate caps, missed), vfwd_max 1.74 V
+(npump_core stage 1 at start-up, missed). The misses stand in signoff/pending with what is known
+of each.
+
+How they are measured: benches/post/ratings_gen.py reads the bench deck, spice/*.spice and the
+kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit device and writes
+benches/cycle_ratings.inc (`make ratings`; a test checks that the committed file is current).
+The include holds probes in nodes of the bench's own: instances of va/ratmax.va, each the largest
+of up to eight stress terms of node voltages, in a tree whose roots are the six figures; ngspice
+measures each root's maximum over the run, and run.log names the group of devices (block and
+instances) that held the worst of each. The probes draw nothing from the circuit. A node name that
+is not in the circuit leaves ngspice a node with no connection and fails the run. The include
+follows the schematic netlists: when a drawn block's extraction replaces its schematic in this
+bench, its device and node names change, and the generator must read that netlist instead.
 
 ## Running it
 
@@ -108,6 +126,11 @@ Run the tests (the README's test command; CI runs it):
 
 `make check` builds the floating-gate load, runs the measurement code's own tests, prints
 signoff/pending, and runs `signoff run` on every configuration in signoff/.
+
+After any change to a netlist in spice/ or to benches/cycle.sp, remake the cycle bench's
+device-ratings include (make signoff and make cycle do it first):
+
+    make ratings
 
 `signoff` is a tool this project needs: the machine's tested sign-off command (`signoff help`). It
 runs the benches at the specification's corners and mismatch samples and holds every figure to
@@ -125,11 +148,22 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
   Thirteen cycle runs (three corners and ten mismatch samples) take two rounds of about 22
   minutes each; the rows were not shortened, the bench was (regulation window 21 to 24 us, ramp
   window 24 to 40 us).
+- The device ratings' cost (bench cycle at tt, schematic netlists, the same netlist with and
+  without benches/cycle_ratings.inc, on a machine shared with other runs, load about 6 to 12 on 8
+  cores): 22.0 minutes without, 28.8 minutes with the va/ratmax.va probes (+31%), 40.3 minutes
+  with the same terms as ngspice B-sources (+83%: ngspice re-evaluates max() and its derivative
+  for every input at each Newton iteration, an interpreted tree; `ratings_gen.py --mode b`
+  still writes that form). The probes also move the bench's other figures as any change of the
+  netlist's numerics does: track_dev 136.1 mV without, 100.8 mV with (delta0 36.9 / 15.3 mV,
+  settle1 12.10 / 10.65 us, ripple1 49.3 / 46.3 mV); vti1_avg, vti2_avg, idd and the ramp times
+  moved by 0.3% or less. The skip loop's burst pattern is that sensitive to the integration.
 
 ## What is not modelled
 
 - Junction leakage of the deep n-well junctions in tdis: the kit's pw2dn model conducts in reverse
   in this ngspice (docs/failures.md), so those junctions are equal capacitance estimates.
+- Junctions of the kit's standard cells: their netlists carry no diffusion areas, so the cells'
+  internal nodes have no junction to hold them (row vthin_cycle, signoff/pending).
 - Noise: ngspice's devices are silent in transient; the rails' ripple here is the deterministic
   limit cycle of the skip-mode loop only.
 - res_xhigh_po's temperature coefficient, which ngspice drops.

@@ -127,3 +127,23 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     sides met in each corner: the kit's KLayout deck found 28 licon.2 (spacing), 8 licon.3 and 4
     licon.1 (merged, non-rectangular cuts) errors. Fix: the arrays of the vertical sides stop
     0.1 um short of the horizontal sides' tap; the deck and Magic's full rules then found none.
+
+## Whole circuit: device ratings
+
+28. **No bench measured the device ratings over the whole cycle.** benches/post/stress.py read
+    them from a raw file of every node, which at full time resolution for the 40 us cycle does not
+    fit in memory, and ngspice's output interpolation onto a coarse grid gave false spikes of over
+    100 V. Fix: the ratings are computed inside ngspice at every time point by probes outside the
+    circuit (benches/cycle_ratings.inc, generated from the netlists by
+    benches/post/ratings_gen.py; va/ratmax.va); stress.py was removed. As ngspice B-sources the
+    same terms cost 83% more run time (bench cycle at tt: 40.3 against 22.0 minutes): ngspice
+    evaluates max() and its derivative for every input again at each Newton iteration. The
+    compiled probe costs 31% (28.8 minutes).
+29. **Four ratings missed at tt on their first measurement** (bench cycle, schematic netlists):
+    |Vgs| 5.513 V on npump_core's stage-3 PMOS or gate clamps (10.70 us); 5.40 V across a MIM of
+    npump_core's stage-3 gate-cap pairs in the ramp (25.65 us); 7.62 V across the thin devices
+    of clkctl's kit clock-gate cell (17.2 us), whose kit netlist has no junction areas, so the
+    node between its two series PMOS floats while both are off (seen at -4.1 V in the other
+    rail's copy near 1 us); 1.74 V of forward bias in npump_core's stage 1 as VTI2 starts up
+    (2.65 us), where the p-well n1's junction to the deep n-well is not in the netlist. Not fixed
+    yet: rows vgs_cycle, vmim_cycle, vthin_cycle, vfwd_cycle stand in signoff/pending.

@@ -18,5 +18,5 @@ in signoff/pending is unmet or not measured, with its reason there.
 | R9 | the capacitance match was spent on a junction only VTI2 has | an equal junction estimate on VTI1 for the VTI2 output's p-well; clocks idle at once on EN low; the negative pump's last p-well follows its lower pumped node, so a stopped pump keeps its charge (it had given 35 pC back into VTI2) | ctot bench: row ctot_match (1%, charge over 0 to 6 V) | met: 0.984% worst (ff_hot) |
 | R10 | npump lacked ppump's headroom | npump budgeted on its own: flying capacitance 2.2 times ppump's, PMOS gates driven by a negative doubler | pump bench: rows npump_voc (-7.5 V), npump_imean (6 uA) | met: npump open circuit -7.74 V, 10.3 uA mean at ss_cold; npump_qxfer stands in pending |
 | R11 | the settle budget used typical MIM | at least 6 uA mean at ss_cold with the cap-high corner | pump bench: rows ppump_imean, npump_imean; cycle rows settle1, settle2 at ss_cold | settle rows met (17.18 / 19.50 us worst); ppump_imean (4.91 uA at ss_cold) stands in pending |
-| R12 | the thin-oxide rating sat below the logic supply | thin-oxide devices held to 1.98 V on every terminal pair | cycle row vthin_cycle (benches/post/stress.py over every 1.8 V device) | pending: the cycle bench does not measure device ratings yet (key cycle-device-ratings) |
+| R12 | the thin-oxide rating sat below the logic supply | thin-oxide devices held to 1.98 V on every terminal pair | cycle row vthin_cycle (benches/cycle_ratings.inc: every 1.8 V device, the kit cells' included, at every time point) | missed: 7.62 V at tt inside clkctl's kit clock-gate cell, whose netlist has no junction areas (signoff/pending) |
 | R13 | the CI cost rested on an unmeasured run time | the cycle run's time is measured and the bench shortened (windows 21 to 24 us and 24 to 40 us, rows unchanged), each rail's comparator and clock gate clocked only while enabled, trtol 20 | run times in README.md | measured, over budget: about 22 minutes a cycle run (8 at once on 8 cores) against 8, CI about 43 minutes against 30 |
