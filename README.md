@@ -96,11 +96,14 @@ forward junction) are computed inside the cycle bench at every time point, over 
 of the circuit including those inside the kit's standard cells (rows vgs_cycle, vgd_cycle,
 vds_cycle, vthin_cycle, vmim_cycle, vfwd_cycle, every corner; not in the table above, which is
 from the earlier run). From `signoff sim signoff/wetrail.toml cycle --corner tt` (schematic
-netlists, commit of this text): vgs_thick_max 5.513 V (npump_core stage-3 PMOS, missed),
-vgd_thick_max 5.513 V, vds_thick_max 8.69 V (tdis), vthin_max 7.62 V (inside clkctl's kit
-clock-gate cell, missed), vmim_max 5.40 V (npump_core stage-3 gate caps, missed), vfwd_max 1.74 V
-(npump_core stage 1 at start-up, missed). The misses stand in signoff/pending with what is known
-of each.
+netlists, commit of this text), at tt / ss_cold / ff_hot: vgs_thick_max 5.513 / 5.474 / 5.899 V
+(npump_core stage-3 PMOS, missed at tt and ff_hot), vgd_thick_max 5.513 / 5.605 / 5.899 V,
+vds_thick_max 8.69 / 8.30 / 9.19 V (tdis; npump_core at ss_cold), vthin_max 7.62 / 5.34 / 11.55 V
+(inside clkctl's kit clock-gate cell, missed), vmim_max 5.40 / 5.14 / 5.74 V (npump_core stage-3
+gate caps in the ramp, missed), vfwd_max 1.74 / 1.59 / 1.75 V (npump_core stage 1 at start-up,
+missed). The misses stand in signoff/pending with what is known of each. In the same ff_hot run
+settle2 read 21.11 us (row settle2, 20 us): missed there; that corner was not run without the
+probes in this netlist.
 
 How they are measured: benches/post/ratings_gen.py reads the bench deck, spice/*.spice and the
 kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit device and writes
