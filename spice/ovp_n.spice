@@ -16,7 +16,7 @@
 * smaller than ovp_p's (the NMOS stack's gates and wells carry more of the load), sized so that
 * both rails give their ovp the same charge over 0 to 6 V (bench ovp: dq_ff); the p-well to deep
 * n-well junctions are capacitance estimates (the kit's pw2dn model misbehaves in this ngspice:
-* docs/failures.md), leakage not simulated.
+* doc/failures.md), leakage not simulated.
 * Comparator as in ovp_p, its pair at common mode 0 V: M1 on AVSS, M2 on the tap.
 .subckt ovp_n VTI VREF VDDH AVSS STOP
 * ---- tap stack: device k between t(k-1) (gate and drain) and t(k) (source and its p-well)

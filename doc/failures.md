@@ -219,3 +219,23 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
 34. **The comparators' idle current passed 2 uA at ff_hot** (2.16 / 2.20 uA, cmp bench, row
     cmp_ipre): the leakage of the self-timed logic's minimum-length devices at 85 C. Fix: that
     logic at L 0.25 um (1.87 uA for cmp_p in a deck of the cmp bench's circuit at ff_hot).
+
+## Whole circuit: device ratings
+
+35. **No bench measured the device ratings over the whole cycle.** benches/post/stress.py read
+    them from a raw file of every node, which at full time resolution for the 40 us cycle does not
+    fit in memory, and ngspice's output interpolation onto a coarse grid gave false spikes of over
+    100 V. Fix: the ratings are computed inside ngspice at every time point by probes outside the
+    circuit (benches/cycle_ratings.inc, generated from the netlists by
+    benches/post/ratings_gen.py; va/ratmax.va); stress.py was removed. As ngspice B-sources the
+    same terms cost 83% more run time (bench cycle at tt: 40.3 against 22.0 minutes): ngspice
+    evaluates max() and its derivative for every input again at each Newton iteration. The
+    compiled probe costs 31% (28.8 minutes).
+36. **Four ratings missed at tt on their first measurement** (bench cycle, schematic netlists):
+    |Vgs| 5.513 V on npump_core's stage-3 PMOS or gate clamps (10.70 us); 5.40 V across a MIM of
+    npump_core's stage-3 gate-cap pairs in the ramp (25.65 us); 7.62 V across the thin devices
+    of clkctl's kit clock-gate cell (17.2 us), whose kit netlist has no junction areas, so the
+    node between its two series PMOS floats while both are off (seen at -4.1 V in the other
+    rail's copy near 1 us); 1.74 V of forward bias in npump_core's stage 1 as VTI2 starts up
+    (2.65 us), where the p-well n1's junction to the deep n-well is not in the netlist. Not fixed
+    yet: rows vgs_cycle, vmim_cycle, vthin_cycle, vfwd_cycle stand in signoff/pending.
