@@ -9,12 +9,15 @@
 #   make signoff   `signoff run` on each configuration in signoff/ (minutes; see README)
 #   make check     all of the above, then the pending list: the command that CI runs
 #   make cycle     the main job: the cycle bench at the typical corner
+#   make crossings each block's short bench at the four crossings of the specification's ranges
+#                  (crossings/wetrail_crossings.toml; outside CI, results in doc/crossings.md)
+#   make mc30      the cycle at tt over 30 fixed-seed mismatch samples (outside CI, hours)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: build ratings layout layout-plot test signoff check cycle clean
+.PHONY: build ratings layout layout-plot test signoff check cycle crossings mc30 clean
 
 build: build/fgcell.osdi build/ratmax.osdi
 
@@ -54,6 +57,13 @@ check: test
 
 cycle: build layout ratings
 	signoff sim signoff/wetrail.toml cycle --corner tt --samples 0
+
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_plo,ff_hot_phi
+crossings: build layout
+	signoff sim crossings/wetrail_crossings.toml cmp pump tapstep lvlsh tdis ovp --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+mc30: build layout ratings
+	signoff sim signoff/wetrail.toml cycle --corner tt --samples 30 -j 8 --out build/mc30
 
 clean:
 	rm -rf build

@@ -26,7 +26,8 @@ cmp: cmp_p and cmp_n with their real dividers: offset with kickback, kickback, d
 *    would pass unseen (the skip loop's burst grows).
 *  tdec_p_ns, tdec_n_ns: falling CLK edge (50 %, at the pin) to OUT's 50 % crossing, the worse of
 *    two decisions with the tap stepped from 1 mV on one side to 1 mV past the trip point, once
-*    each way; each step lands on a rising edge, 25 ns before the decision that reads it.
+*    each way (each step lands on a rising edge, 25 ns before the next decision), taken from the
+*    edge of the decision that flips OUT: the latch's decision time at 1 mV.
 *  ipre_p_ua, ipre_n_ua: each comparator's VDDL current averaged over the quiet part of the reset
 *    phase (5 to 22 ns after a rising edge): the latch and its logic draw nothing there, so it is the
 *    preamplifier with its bias.
@@ -246,7 +247,9 @@ if $okp + $okn = 2
   end
   print nflip_p nflip_n
 * decision time at 1 mV overdrive: the tap stepped from 1 mV on one side to 1 mV past the trip
-* point on a rising edge (700 ns and 850 ns), 25 ns before the decision that must flip OUT
+* point on a rising edge (700 ns and 850 ns), 25 ns before the next decision; the time is taken
+* from the falling edge of the decision that flips OUT (the next one or a later one: nflip above
+* judges which)
   let td1 = 1u
   let td2 = 1u
   let td3 = 1u
@@ -255,13 +258,15 @@ if $okp + $okn = 2
   meas tran td2 when v(outp)=$half rise=1 from=851n
   meas tran td3 when v(outn)=$half fall=1 from=701n
   meas tran td4 when v(outn)=$half rise=1 from=851n
-  let tdec_p_ns = (td1 - 725.5n)*1e9
-  if (td2 - 875.5n)*1e9 > tdec_p_ns
-    let tdec_p_ns = (td2 - 875.5n)*1e9
+  let tdec_p_ns = (td1 - 25.5n - 50n*floor((td1 - 25.5n)/50n))*1e9
+  let x = (td2 - 25.5n - 50n*floor((td2 - 25.5n)/50n))*1e9
+  if x > tdec_p_ns
+    let tdec_p_ns = x
   end
-  let tdec_n_ns = (td3 - 725.5n)*1e9
-  if (td4 - 875.5n)*1e9 > tdec_n_ns
-    let tdec_n_ns = (td4 - 875.5n)*1e9
+  let tdec_n_ns = (td3 - 25.5n - 50n*floor((td3 - 25.5n)/50n))*1e9
+  let x = (td4 - 25.5n - 50n*floor((td4 - 25.5n)/50n))*1e9
+  if x > tdec_n_ns
+    let tdec_n_ns = x
   end
   print tdec_p_ns tdec_n_ns
 end
