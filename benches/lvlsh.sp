@@ -1,14 +1,17 @@
 lvlsh bench: clkctl driving two level shifters into the pump's clock inputs
-* Since both pumps take their two plate phases from CKA alone, clkctl no longer makes
-* non-overlapping clocks: CKB is CKA's complement, and nonovl_ns (the gap between the two
-* shifted clocks) reads negative by design; no row judges it.
-* CLK 20 MHz at VDDL through 1 kOhm, 1 ns edges; EN and NEED high through 1 kOhm.
+* clkctl turns CKA over on each need pulse; CKB is CKA's complement, so nonovl_ns (the gap
+* between the two shifted clocks) reads negative by design; no row judges it. (The product feeds
+* only CKA to a shifter, whose true and complementary outputs drive the pump's two plate chains;
+* this bench shifts CKA and CKB each, to compare the two edges of one shifter.)
+* NEED pulses on every 20 MHz clock, as a comparator that asks for every transfer gives it (high
+* from 3 ns after each falling edge to the next rising edge), at VDDL through 1 kOhm with 1 ns
+* edges, so CKA toggles at 10 MHz; EN rises at 20 ns through 1 kOhm.
 * clkctl makes CKA/CKB (VDDL); one lvlsh each turns them into PA/PAB and PB/PBB (VDDH).
 * Each lvlsh output carries the pump's clock input: one thick inverter Wn 2 um, Wp 4 um,
 * L 0.5 um. A third lvlsh, input held low, on its own VDDH source, gives the idle current.
 * Printed (third passed clock, after start-up):
 *   tdel_ns      largest lvlsh delay, input 50% (VDDL/2) to OUT 50% (VDDH/2), both edges, both shifters
-*   duty_err_pct largest change of high time through a shifter, as % of the 50 ns period
+*   duty_err_pct largest change of high time through a shifter, as % of the 100 ns period
 *   nonovl_ns    smallest non-overlap of PA and PB at VDDH/2 (PB falling to PA rising,
 *                PA falling to PB rising)
 *   istatic_na   mean VDDH current of the idle shifter over the last 100 ns
@@ -17,11 +20,12 @@ lvlsh bench: clkctl driving two level shifters into the pump's clock inputs
 vddh VDDH 0 {vdd}
 vddi VDDHI 0 {vdd}
 vddl VDDL 0 {vlogic}
-vclk CLKS 0 pulse(0 {vlogic} 20n 1n 1n 24n 50n)
-rclk CLKS CLK 1k
-ren VDDL EN 1k
-rnd VDDL NEED 1k
-xc CLK EN NEED CKA CKB VDDL 0 clkctl
+vnd NDS 0 pulse(0 {vlogic} 28n 1n 1n 21n 50n)
+rnd NDS NEED 1k
+* EN rises after the start (the toggle flip-flop is held reset while EN is low)
+ven ENS 0 pulse(0 {vlogic} 20n 1n 1n 10u 20u)
+ren ENS EN 1k
+xc EN NEED CKA CKB VDDL 0 clkctl
 xla CKA PA PAB VDDL VDDH 0 lvlsh
 xlb CKB PB PBB VDDL VDDH 0 lvlsh
 * the pump's clock input on each output: thick inverter 2/4/0.5
@@ -41,7 +45,7 @@ xni1 QI PI 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.
 xpi2 QIB PIB VDDHI VDDHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xni2 QIB PIB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 .save v(CKA) v(CKB) v(PA) v(PB) i(vddi)
-.tran 20p 300n
+.tran 20p 500n
 .meas tran dar trig v(CKA) val=vl2 rise=3 targ v(PA) val=vh2 rise=3
 .meas tran daf trig v(CKA) val=vl2 fall=3 targ v(PA) val=vh2 fall=3
 .meas tran dbr trig v(CKB) val=vl2 rise=3 targ v(PB) val=vh2 rise=3
@@ -52,9 +56,9 @@ xni2 QIB PIB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=
 .meas tran hipb trig v(PB) val=vh2 rise=3 targ v(PB) val=vh2 fall=4
 .meas tran no1 trig v(PB) val=vh2 fall=3 targ v(PA) val=vh2 rise=3
 .meas tran no2 trig v(PA) val=vh2 fall=3 targ v(PB) val=vh2 rise=3
-.meas tran iidle avg i(vddi) from=200n to=300n
+.meas tran iidle avg i(vddi) from=400n to=500n
 .meas tran tdel_ns param='1e9*max(max(abs(dar),abs(daf)),max(abs(dbr),abs(dbf)))'
-.meas tran duty_err_pct param='100*max(abs(hipa-hia),abs(hipb-hib))/50e-9'
+.meas tran duty_err_pct param='100*max(abs(hipa-hia),abs(hipb-hib))/100e-9'
 .meas tran nonovl_ns param='1e9*min(no1,no2)'
 .meas tran istatic_na param='-1e9*iidle'
 .end

@@ -1,6 +1,6 @@
-needn: the negative rail with its loop failed (NEED stuck high): ovp_n holds VTI2 above -7.5 V
-* The rail's own leaf blocks as the top wires them, without the comparator: clkctl with NEED and
-* EN tied high (CLK 20 MHz at VDDL through 1 kOhm, 1 ns edges), lvlsh, ckstop (OK and ENH tied
+needn: the negative rail with its loop failed (the comparator asking for every transfer): ovp_n holds VTI2 above -7.5 V
+* The rail's own leaf blocks as the top wires them, without the comparator: clkctl with NEED pulsing on
+* every 20 MHz clock and EN up at 20 ns (VDDL through 1 kOhm, 1 ns edges), lvlsh, ckstop (OK and ENH tied
 * to VDDH), npump_core, cres, div_n (code 4), ovp_n, 100 nA load that falls to zero near 0 V. The
 * rail starts at -6.0 V (the regulated level; .ic on the rail and the reservoir's midpoint) so
 * the pump runs open loop from there.
@@ -16,14 +16,19 @@ vref vr0 0 1.2
 rref vr0 vref 1k
 vck clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
 rck clk_s clk 1k
-ren vddl en 1k
-rnd vddl need 1k
+* EN rises after the start (the toggle flip-flop is held reset while EN is low)
+ven ens 0 pulse(0 {vlogic} 20n 1n 1n 100u 200u)
+ren ens en 1k
+* the loop failed: the comparator asks for a transfer on every clock (NEED pulses from 3 ns
+* after each falling edge to the next rising edge)
+vnd nds 0 pulse(0 {vlogic} 28n 1n 1n 21n 50n)
+rnd nds need 1k
 rok vddh ok 1k
 renh vddh enh 1k
 rt2 vddh t2 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
-xck clk en need ckal ckbl vddl 0 clkctl
+xck en need ckal ckbl vddl 0 clkctl
 xls ckal cka ckab vddl vddh 0 lvlsh
 xcs cka ckab enh stop ok ckp ckpb dis vddh 0 ckstop
 xnp vti vddh 0 ckp ckpb npump_core
@@ -46,11 +51,11 @@ cw10 vti 0 60f
 .option noopiter
 .control
 save v(vti) v(stop) v(cka) v(ckab) v(ckp) v(ckpb) v(vddh)
-tran 2n 5u 0 10n
+tran 2n 12u 0 10n
 meas tran tst when v(stop)=1.5 rise=1
 meas tran vs find v(vti) when v(stop)=1.5 rise=1
 meas tran vlo min v(vti)
-meas tran vhi_after max v(vti) from=$&tst to=5u
+meas tran vhi_after max v(vti) from=$&tst to=12u
 let vstop = -vs
 let vmax = -vlo
 let vmin_after = -vhi_after

@@ -95,11 +95,12 @@ xs0 sx clkl AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xs1 xa la sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, 0.9 um2: 5.0 mV sigma, divided by the preamp gain
 xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967   $ latch input, matched
 * hold capacitors: la and lb float through the decision, and the input devices' channels draw
-* their charge from them as the tail turns on; about 4 fF each keeps the drop of la, lb near
-* 0.2 V from 1.5 V, small enough that the preamp drives la, lb quickly (the first cut's 26 fF
-* each slowed it, R14)
-xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of la (inverted MOS), matched
-xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ hold capacitor of lb
+* their charge from them as the tail turns on; about 10 fF each: with 4 fF they fell 0.5 V as the
+* tail turned on, the larger input drew the more channel charge, and a 96 mV difference on la, lb
+* collapsed and was decided the wrong way (bench loop_p at tt: the rail regulated 70 mV high);
+* the first cut's 26 fF each slowed the preamp (R14)
+xca AVSS la AVSS AVSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116   $ hold capacitor of la (inverted MOS), matched
+xcb AVSS lb AVSS AVSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116   $ hold capacitor of lb
 xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
 xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
 xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2

@@ -239,3 +239,14 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     rail's copy near 1 us); 1.74 V of forward bias in npump_core's stage 1 as VTI2 starts up
     (2.65 us), where the p-well n1's junction to the deep n-well is not in the netlist. Not fixed
     yet: rows vgs_cycle, vmim_cycle, vthin_cycle, vfwd_cycle stand in signoff/pending.
+37. **cmp_p decided a large input the wrong way in the loop.** With 4 fF hold caps, la and lb fell
+    about 0.5 V as the latch's tail turned on; the input with the higher gate drew the more channel
+    charge, and a 96 mV difference (the tap 15 mV above VREF) shrank to 15 mV and was decided as
+    "pump": bench loop_p at tt regulated VTI1 at 6.07 V with the tap 14.8 mV high, and settled in
+    16 us. Fix: hold caps of 2.5/0.5 um (about 10 fF): loop_p at tt 5.948 V, settle 9.96 us,
+    bursts of one transfer.
+38. **The toggle flip-flop did not start.** Without a reset (kit dfxbp), an operating point could
+    leave its slave latch balanced between its states, which the kit cell's netlist (no junctions)
+    never tips. Fix: dfrbp with RESET_B on EN: reset while the rail is disabled (CKA low, CKB high,
+    the pump's idle half-cycle), which is also what the plan asks at the disable edge.
+
