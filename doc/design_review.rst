@@ -32,8 +32,11 @@ res_xhigh_po keepers holding the midpoint at half the rail). The cycle bench pri
 ``vmim_max``, the largest voltage between the plates of any MIM of the circuit over the whole
 run, computed in ngspice at every time point (``benches/cycle_ratings.inc``, generated from the
 netlists by ``benches/post/ratings_gen.py``), held to 5 V by row ``vmim_cycle`` at every corner.
-At tt (bench cycle, schematic netlists) it reads 5.40 V, on ``npump_core``'s stage-3 gate-cap
-pairs during the ramp: missed, and standing in signoff/pending.
+It reads 5.5 to 5.8 V over the corners (bench cycle, before the CI run), on ``npump_core``'s
+stage-3 gate-cap pairs: at 3.6 V the pair holds up to about 10.9 V (the gate node about 3 V below
+a -4.2 V stage input against a plate at VDDH), more than two caps can share within 5 V each.
+Missed, and standing in signoff/pending: the pairs need a third cap in series, in the schematic
+and the drawn core.
 
 3. The over-voltage stop would drive thin-oxide gates from VDDH, through the loop's own gate
 --------------------------------------------------------------------------------------------
@@ -42,8 +45,8 @@ Held for the plan. ``ovp`` and ``pwrgd`` live on VDDH, so their outputs are high
 and the plan put STOP into ``clkctl``'s latch clock gate, a 1.8 V kit cell that also carries the
 loop's NEED, so a stuck gate would defeat both.
 
-What the project does: ``clkctl`` has no STOP input (ports CLK EN NEED CKA CKB VDDL AVSS). The
-rule for the parts not built yet, as written in README.md under the blocks: STOP (from ``ovp``) and
-OK (from ``pwrgd``) force the pump clocks idle in thick-oxide gates on VDDH placed between the
-level shifters and each pump, sharing no gate or latch with the loop. ``ovp`` and ``pwrgd`` stand
-in signoff/pending until they are built.
+What the project does: ``clkctl`` has no STOP input (ports EN NEED CKA CKB VDDL AVSS). STOP (from
+``ovp_p``, ``ovp_n``) and OK (from ``pwrgd``) act in ``ckstop``, thick-oxide gates on VDDH placed
+between each rail's level shifter and its pump, sharing no gate or latch with the loop; no 1.8 V
+device sees them. Benches ``needp`` and ``needn`` (the comparator asking for every transfer) show
+each rail held under 7.5 V by its stop (rows needp_vmax, needn_vmax, needp_vstop, needn_vstop).

@@ -60,75 +60,136 @@ programming-search logic and its flow, the planted faults that go with them, and
 
 ## Results
 
-Every figure below is from one `signoff run signoff/wetrail.toml` (configuration
-signoff/wetrail.toml, kind models, all blocks simulated from their schematic netlists with
-estimated wire loads; no block is drawn yet), the run that .ci/run made on a clean clone of
-commit fa7d5da (the commits after it change only the pending list, docs and bench comments). The
-worst value over the corners tt, ss_cold and ff_hot is given, or over ten fixed-seed mismatch
-samples at tt for the _mm rows; "met" means signoff judged the row met, "pending" that it stands
-in signoff/pending.
+The figures below are from the clean-clone `.ci/run` of the commit named in doc/results_table.md
+(configuration signoff/wetrail.toml; npump_core simulated from its C-only extraction, every
+other block from its schematic netlist with estimated wire loads), whose whole row table
+signoff wrote and doc/results_table.md holds. The worst value over the corners tt, ss_cold and
+ff_hot is given, or over ten fixed-seed mismatch samples at tt for the _mm rows and the rows with
+a statistic; "met" means signoff judged the row met, "pending" that it stands in signoff/pending
+with its reason.
 
-| row | limit | figure (bench, worst corner) | state |
-|---|---|---|---|
-| main_tt (track_dev at tt) | <= 250 mV | 122.6 mV (cycle, tt) | met |
-| vti1 / vti1_mm | 5.82 to 6.18 V | 5.920 V (cycle, ff_hot) / 5.901 V (cycle, tt sample 5) | met |
-| vti2 / vti2_mm | -6.18 to -5.82 V | -5.839 V (cycle, ss_cold) / -5.863 V (cycle, tt sample 5) | met |
-| ripple1 | <= 60 mV | 61.35 mV (cycle, ff_hot); 36.4 at tt, 19.7 at ss_cold | pending |
-| ripple2 | <= 60 mV, extracted npump core | 79.4 mV (cycle, tt, schematic) | pending |
-| loadreg1 / loadreg2 | <= 1% | 0.196% (loadreg, ff_hot) / 0.081% (loadreg, ss_cold) | met |
-| track / track_mm | <= 250 mV | 138.4 mV (cycle, ff_hot) / 201.9 mV (cycle, tt sample 8) | met |
-| settle1 / settle2 | <= 20 us | 17.18 us (cycle, ss_cold) / 19.50 us (cycle, ff_hot) | met |
-| idd | <= 60 uA at tt | 23.4 uA (cycle, tt) | met |
-| model_settle, search_*, flow_* | | not built | pending |
-| ramp1 / ramp2 (own) | 7 to 14 us | 7.03 to 13.07 us / 7.13 to 13.10 us (cycle) | met |
-| delta0 (own) | -150 to 150 mV | 94.7 mV (cycle, ss_cold) | met |
-| tap2_min (own, R1) | >= -0.1 V | -0.005 V (cycle, tt) | met |
-| ctot_match (own, R9) | <= 1% | 0.984% (ctot, ff_hot) | met |
-| tdis_track (own) | <= 145 mV | 27.2 mV (tdis, tt) | met |
-| tdis_skew (own) | -20 to 20 ns | -14 ns (tdis, ss_cold) | met |
-| tdis_imatch (own) | <= 1.5% at 3 sigma | 3.30% (tdis, tt, ten samples, bench with a real enable) | pending |
-| tdis_vend1 / tdis_vend2 (own) | -10 to 10 mV | -0.002 mV / 8.55 mV (tdis, ff_hot) | met |
-| tdis_leak (own) | <= 1 nA | 0.040 nA (tdis, ff_hot) | met |
-| tdis_fwd / tdis_mim (own, R16) | <= 0.25 V / <= 5 V | 0.132 V (tdis, ss_cold) / 3.70 V (tdis, ff_hot), over a real enable from 0 V and the ramp; measured on the R16 netlist after the run above | not yet in a clean-clone run |
-| tdis_vgs / tdis_vgd / tdis_vds (own) | <= 5.5 / 10.5 / 10.5 V | 3.61 / 5.46 / 8.91 V (tdis, ff_hot) | not yet in a clean-clone run |
-| lvlsh_delay / lvlsh_duty (own) | <= 5 ns / <= 5% | 0.87 ns / 1.03% (lvlsh, ss_cold) | met |
-| cmp_offset_p / cmp_offset_n (own) | sigma <= 1.5 mV | 1.03 mV / 0.88 mV (cmp, tt, ten samples) | met |
-| cmp_kick_p / cmp_kick_n (own) | <= 0.5 mV | 0.044 mV / 0.257 mV (cmp, ff_hot) | met |
-| cmp_tdec_p / cmp_tdec_n (own) | <= 5 ns | 1.84 ns / 2.63 ns (cmp, ss_cold) | met |
-| cmp_ipre_p / cmp_ipre_n (own) | <= 2 uA | 1.81 uA / 1.85 uA (cmp, ff_hot) | met |
-| tap_settle_p / tap_settle_n (own) | <= 1 us | 0.13 us / 2.5 us (tapstep, ss_cold) | met / pending |
-| npump_voc (own, R10) | <= -7.5 V | -7.74 V (pump, ss_cold) | met |
-| ppump_imean / npump_imean (own, R11) | >= 6 uA | 4.91 uA / 10.28 uA (pump, ss_cold) | pending / met |
-| ppump_qxfer / npump_qxfer (own) | <= 120 fC | 134.2 fC / 161.2 fC (pump, ff_hot) | pending |
+The run: `.ci/run` on a clean clone of commit ff5a325, verdict SIGNOFF FAIL only because the
+pending list of that commit did not match what failed; the commit after it set signoff/pending to
+exactly the items that run failed (and changed only docs besides), so the same run reads SIGNOFF
+OPEN. Each row's text is signoff's own (from the run's report.json):
 
-The planted fault tests/faults/tdis_dummy_leg_off.patch (the dummy leg's output left off VTI1)
-fails row tdis_track, as the faults check requires (249 mV against 27 mV at tt, from
-`signoff sim` on a patched copy).
+| row | figure (worst, where; range over the runs) | state |
+|---|---|---|
+| main_tt | 104.665 mV (at most 250) at tt | met |
+| vti1 | 5.598128 V (at least 5.82, at most 6.18) at ff_hot; 3 values from 5.5981 to 6.1627, 1 outside | missed (pending) |
+| vti1_mm | 5.835393 V (at least 5.82, at most 6.18) at tt sample 10; 10 values from 5.8354 to 6.1302 | met |
+| vti2 | -4.915266 V (at least -6.18, at most -5.82) at ss_cold; 3 values from -6.016 to -4.9153, 1 outside | missed (pending) |
+| vti2_mm | -6.024143 V (at least -6.18, at most -5.82) at tt sample 3; 10 values from -6.0241 to -5.9887 | met |
+| ripple1 | 75.04916 mV (at most 60) at ss_cold; 3 values from 42.203 to 75.049, 1 outside | missed (pending) |
+| ripple2 | 88.56571 mV (at most 60) at ss_cold; 3 values from 47.229 to 88.566, 2 outside | missed (pending) |
+| loadreg1 | 2.081328 % (at most 1) at ff_hot; 3 values from 0.17031 to 2.0813, 1 outside | missed (pending) |
+| loadreg2 | 3.28041 % (at most 1) at ss_cold; 3 values from 0.17127 to 3.2804, 1 outside | missed (pending) |
+| track | 1 of 3 runs gave no value: at ff_hot, no line 'track_dev = number' was printed (only: vti1_avg, vti2_avg, vti1_ppv, vti2_ppv, qh21, qh24, ql21, ql24 and 18 more); see build/signoff/wetrail/spec/cycle/ff_hot/run.log | missed (pending) |
+| track_mm | 152.602 mV (at most 250) at tt sample 10; 10 values from 33.136 to 152.6 | met |
+| settle1 | 17.9373 us (at most 20) at ss_cold; 3 values from 8.1794 to 17.937 | met |
+| settle2 | 19.0314 us (at most 20) at ss_cold; 3 values from 8.3788 to 19.031 | met |
+| idd | 27.17117 uA (at most 60) at tt | met |
+| model_settle | there is no [[bench]] named model yet | missed (pending) |
+| search_bench | there is no [[bench]] named search yet | missed (pending) |
+| search_reset | there is no [[bench]] named reset yet | missed (pending) |
+| flow_setup_slow | there is no [[bench]] named flow yet | missed (pending) |
+| flow_hold_slow | there is no [[bench]] named flow yet | missed (pending) |
+| flow_setup_fast | there is no [[bench]] named flow yet | missed (pending) |
+| flow_hold_fast | there is no [[bench]] named flow yet | missed (pending) |
+| flow_route | there is no [[bench]] named flow yet | missed (pending) |
+| ramp1 | 6.9 us (at least 7, at most 14) at ff_hot; 3 values from 6.9 to 13.871, 1 outside | missed (pending) |
+| ramp2 | 7.48104 us (at least 7, at most 14) at ff_hot; 3 values from 7.481 to 11.471 | met |
+| delta0 | 1251.46 mV (at least -150, at most 150) at ss_cold; 3 values from -453.62 to 1251.5, 2 outside | missed (pending) |
+| tap2_min | -0.00993325 V (at least -0.1) at ff_hot; 3 values from -0.0099332 to 0.17355 | met |
+| vgs_cycle | 4.829063 V (at most 5.5) at ff_hot; 3 values from 3.9554 to 4.8291 | met |
+| vgd_cycle | 5.714027 V (at most 10.5) at ss_cold; 3 values from 5.4451 to 5.714 | met |
+| vds_cycle | 9.178862 V (at most 10.5) at ff_hot; 3 values from 7.7437 to 9.1789 | met |
+| vthin_cycle | 5.481058 V (at most 1.98) at ff_hot; 3 values from 3.5762 to 5.4811, 3 outside | missed (pending) |
+| vmim_cycle | 5.854509 V (at most 5) at ff_hot; 3 values from 5.5231 to 5.8545, 3 outside | missed (pending) |
+| vfwd_cycle | 1.324521 V (at most 0) at ss_cold; 3 values from 1.2745 to 1.3245, 3 outside | missed (pending) |
+| ctot_match | 0.9800677 % (at most 1) at ff_hot; 3 values from 0.75219 to 0.98007 | met |
+| tdis_track | 36.4937 mV (at most 145) at ff_hot; 3 values from 23.375 to 36.494 | met |
+| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 3 values from -18 to 0 | met |
+| tdis_imatch | 3.298413 % (at most 1.5) at tt, 3sigma of 10 samples; 2 values from -1.1809 to 3.2984, 1 outside | missed (pending) |
+| tdis_vend1 | -0.0021752 mV (at least -10, at most 10) at ff_hot; 3 values from -0.0021752 to -0.0009634 | met |
+| tdis_vend2 | 8.53437 mV (at least -10, at most 10) at ff_hot; 3 values from 4.873 to 8.5344 | met |
+| tdis_leak | 0.0613935 nA (at most 1) at ss_cold; 3 values from 0.053328 to 0.061393 | met |
+| tdis_fwd | 0.1324 V (at most 0.25) at ss_cold; 3 values from 0.09636 to 0.1324 | met |
+| tdis_mim | 3.699 V (at most 5) at ff_hot; 3 values from 3.031 to 3.699 | met |
+| tdis_vgs | 3.61 V (at most 5.5) at ff_hot; 3 values from 3.048 to 3.61 | met |
+| tdis_vgd | 5.464 V (at most 10.5) at ff_hot; 3 values from 5.345 to 5.464 | met |
+| tdis_vds | 8.913 V (at most 10.5) at ff_hot; 3 values from 8.117 to 8.913 | met |
+| lvlsh_delay | 0.866154 ns (at most 5) at ss_cold; 3 values from 0.51924 to 0.86615 | met |
+| lvlsh_duty | 0.514715 % (at most 5) at ss_cold; 3 values from 0.33787 to 0.51472 | met |
+| cmp_offset_p | 1.38261 mV (at most 1.5) at tt, sigma of 10 samples | met |
+| cmp_offset_n | 1.101157 mV (at most 1.5) at tt, sigma of 10 samples | met |
+| cmp_kick_p | 0.048 mV (at most 0.5) at ff_hot; 3 values from 0.019 to 0.048 | met |
+| cmp_kick_n | 0.069387 mV (at most 0.5) at ff_hot; 3 values from 0.052188 to 0.069387 | met |
+| cmp_tdec_p | 3.6324 ns (at most 5) at ss_cold; 3 values from 1.0294 to 3.6324 | met |
+| cmp_tdec_n | 5.9901 ns (at most 5) at ss_cold; 3 values from 1.4648 to 5.9901, 1 outside | missed (pending) |
+| cmp_nflip_p | 2 (at most 1) at ss_cold; 3 values from 1 to 2, 1 outside | missed (pending) |
+| cmp_nflip_n | 2 (at most 1) at tt; 3 values from 2 to 2, 3 outside | missed (pending) |
+| cmp_ipre_p | 1.870899 uA (at most 2) at ff_hot; 3 values from 0.6656 to 1.8709 | met |
+| cmp_ipre_n | 1.945813 uA (at most 2) at ff_hot; 3 values from 0.66678 to 1.9458 | met |
+| tap_settle_p | 0.0433807 us (at most 1) at ss_cold; 3 values from 0.032673 to 0.043381 | met |
+| tap_settle_n | 0.0056269 us (at most 1) at ss_cold; 3 values from 0.0047982 to 0.0056269 | met |
+| npump_voc | -7.697282 V (at most -7.5) at ss_cold; 3 values from -9.0624 to -7.6973 | met |
+| ppump_imean | 6.919238 uA (at least 6) at ss_cold; 3 values from 6.9192 to 8.2623 | met |
+| npump_imean | 12.16586 uA (at least 6) at ss_cold; 3 values from 12.166 to 15.274 | met |
+| ppump_qxfer | 378.7383 fC (at most 480) at ff_hot; 3 values from 303.07 to 378.74 | met |
+| npump_qxfer | 442.1027 fC (at most 480) at ff_hot; 3 values from 251.57 to 442.1 | met |
+| ppump_gap | -0 ns (at most 0.1) at tt; 3 values from -0 to -0 | met |
+| ppump_overlap | 0.054 ns (at most 0.1) at tt; 3 values from 0.003 to 0.054 | met |
+| npump_gap | -0 ns (at most 0.1) at tt; 3 values from -0 to -0 | met |
+| npump_overlap | 0.058 ns (at most 0.1) at ff_hot; 3 values from 0.035 to 0.058 | met |
+| ovp_trip_p | 7.16138 V (at least 6.6, at most 7.5) at ss_cold; 3 values from 7.1181 to 7.1614 | met |
+| ovp_trip_n | 7.21971 V (at least 6.6, at most 7.5) at ff_hot; 3 values from 7.1173 to 7.2197 | met |
+| ovp_dq | -3.61632 fF (at least -5, at most 5) at ff_hot; 3 values from -3.6163 to 3.3068 | met |
+| ovp_irail_p | 0.0593274 nA (at most 2.5) at ff_hot; 3 values from 0.00050067 to 0.059327 | met |
+| ovp_irail_n | 1.82828 nA (at most 2.5) at ff_hot; 3 values from 0.0034847 to 1.8283 | met |
+| divn_rtop | 0.460757 kOhm (at most 30) at ss_cold; 3 values from 0.3928 to 0.46076 | met |
+| needp_vmax | 7.209242 V (at most 7.5) at ss_cold; 3 values from 7.202 to 7.2092 | met |
+| needp_vstop | 7.177522 V (at least 6.6) at ff_hot; 3 values from 7.1775 to 7.2089 | met |
+| needn_vmax | 2 of 3 runs gave no value: at tt, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/tt/run.log | missed (pending) |
+| needn_vstop | 2 of 3 runs gave no value: at tt, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/tt/run.log | missed (pending) |
+| pwrup_vrail | 39.2934 mV (at most 100) at ff_hot; 3 values from 37.234 to 39.293 | met |
+| pwrup_vwell | 85.6375 mV (at most 100) at ff_hot; 3 values from 66.195 to 85.638 | met |
+| pwrup_npw | 861.741 mV (at most 100) at ss_cold; 3 values from 690.8 to 861.74, 3 outside | missed (pending) |
+| pwrup_vfwd | 1.078 V (at most 0.1) at ss_cold; 11 values from 0.8183 to 1.078, 11 outside | missed (pending) |
+| pwrup_ok_early | 0.260825 V (at most 0.4) at ss_cold; 3 values from 0.2388 to 0.26082 | met |
+| pwrup_ok_end | 1.12848e-06 V (at most 0.3) at ff_hot; 3 values from 1.2704e-08 to 1.1285e-06 | met |
+| pwrup_dis | 0.0146732 V (at most 0.3) at tt; 3 values from 0.0081607 to 0.014673 | met |
+| vlost_vend | 8.32414 mV (at most 50) at ff_hot; 3 values from 4.5527 to 8.3241 | met |
+| vlost_dis | 0.800007 us (at most 2) at ss_cold; 3 values from 0.46501 to 0.80001 | met |
+| pwrgd_trip | 1.3325 V (at least 1, at most 1.5) at ss_cold; 3 values from 1.2425 to 1.3325 | met |
+| ckstop_skew_p | 0.0767 ns (at most 0.1) at ss_cold; 3 values from 0.0331 to 0.0767 | met |
+| ckstop_skew_n | 2 of 3 runs gave no value: at tt, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/tt/run.log | missed (pending) |
+| pending/pwrup_vrail | nothing fails under the pending row wetrail:spec:pwrup_vrail: remove the row | missed |
+| pending/vgs_cycle | nothing fails under the pending row wetrail:spec:vgs_cycle: remove the row | missed |
 
-The whole-circuit device ratings (|Vgs|, |Vgd|, |Vds|, 1.98 V on thin oxide, 5 V on MIM, no
-forward junction) are computed inside the cycle bench at every time point, over every kit device
-of the circuit including those inside the kit's standard cells (rows vgs_cycle, vgd_cycle,
-vds_cycle, vthin_cycle, vmim_cycle, vfwd_cycle, every corner; not in the table above, which is
-from the earlier run). From `signoff sim signoff/wetrail.toml cycle --corner tt` (schematic
-netlists, commit of this text), at tt / ss_cold / ff_hot: vgs_thick_max 5.513 / 5.474 / 5.899 V
-(npump_core stage-3 PMOS, missed at tt and ff_hot), vgd_thick_max 5.513 / 5.605 / 5.899 V,
-vds_thick_max 8.69 / 8.30 / 9.19 V (tdis; npump_core at ss_cold), vthin_max 7.62 / 5.34 / 11.55 V
-(inside clkctl's kit clock-gate cell, missed), vmim_max 5.40 / 5.14 / 5.74 V (npump_core stage-3
-gate caps in the ramp, missed), vfwd_max 1.74 / 1.59 / 1.75 V (npump_core stage 1 at start-up,
-missed). The misses stand in signoff/pending with what is known of each. In the same ff_hot run
-settle2 read 21.11 us (row settle2, 20 us): missed there; that corner was not run without the
-probes in this netlist.
+The negative pump core's own configuration, signoff/npump_core.toml (kind analog: DRC in the
+kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, C-only extraction, the
+open circuit of the extracted core at every corner, and the planted layout fault
+tests/faults/npump_pwell_on_vout.patch), reads SIGNOFF PASS in the same run. Its layout:
+doc/npump_core_layout.png (`make layout-plot`), 291.5 x 85.8 um.
 
-How they are measured: benches/post/ratings_gen.py reads the bench deck, spice/*.spice and the
-kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit device and writes
-benches/cycle_ratings.inc (`make ratings`; a test checks that the committed file is current).
-The include holds probes in nodes of the bench's own: instances of va/ratmax.va, each the largest
-of up to eight stress terms of node voltages, in a tree whose roots are the six figures; ngspice
-measures each root's maximum over the run, and run.log names the group of devices (block and
-instances) that held the worst of each. The probes draw nothing from the circuit. A node name that
-is not in the circuit leaves ngspice a node with no connection and fails the run. The include
-follows the schematic netlists: when a drawn block's extraction replaces its schematic in this
-bench, its device and node names change, and the generator must read that netlist instead.
+The planted faults: tests/faults/tdis_dummy_leg_off.patch (the dummy leg's output left off VTI1)
+fails row tdis_track, and tests/faults/npump_pwell_on_vout.patch (stage 3's p-well ring tied to
+VOUT in the layout script) fails LVS; both are caught in the same run.
+
+Outside CI (make targets whose results are recorded): the crossings of the specification's
+ranges, doc/crossings.md; the cycle over 30 mismatch samples (make mc30) was not run (about two
+hours on eight cores).
+
+How the device ratings are measured: benches/post/ratings_gen.py reads the bench deck,
+spice/*.spice and the kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit
+device and writes benches/cycle_ratings.inc (`make ratings`; a test checks that the committed
+file is current). The include holds probes in nodes of the bench's own: instances of
+va/ratmax.va, each the largest of up to eight stress terms of node voltages, in a tree whose roots
+are the six figures; ngspice measures each root's maximum over the run, and run.log names the
+group of devices that held the worst of each. The probes draw nothing from the circuit. A node
+name that is not in the circuit fails the run. npump_core's extraction keeps the schematic's net
+names, so the include made from its schematic reads the extracted core's nodes.
 
 ## Running it
 
@@ -157,26 +218,20 @@ runs the benches at the specification's corners and mismatch samples and holds e
 the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list.
 
-### Run times (R13)
+### Run times (R13, R19)
 
-- One cycle run (40 us of transient, the whole circuit at tt, one ngspice thread): about 22
-  minutes of wall time while the machine ran eight such runs at once on its eight cores (CI's
-  signoff run of this configuration, bench cycle, corner tt, schematic netlists). The plan's
-  budget was 8 minutes: not met. The cost is about 590 transistors and 60 res_xhigh_po instances
-  evaluated at every time point, at about 60 time points a 50 ns clock period while the pumps run.
-- CI's whole run (.ci/run on a clean clone, 8 cores): about 43 minutes, against the plan's 30.
-  Thirteen cycle runs (three corners and ten mismatch samples) take two rounds of about 22
-  minutes each; the rows were not shortened, the bench was (regulation window 21 to 24 us, ramp
-  window 24 to 40 us).
-- The device ratings' cost (bench cycle at tt, schematic netlists, the same netlist with and
-  without benches/cycle_ratings.inc, on a machine shared with other runs, load about 6 to 12 on 8
-  cores): 22.0 minutes without, 28.8 minutes with the va/ratmax.va probes (+31%), 40.3 minutes
-  with the same terms as ngspice B-sources (+83%: ngspice re-evaluates max() and its derivative
-  for every input at each Newton iteration, an interpreted tree; `ratings_gen.py --mode b`
-  still writes that form). The probes also move the bench's other figures as any change of the
-  netlist's numerics does: track_dev 136.1 mV without, 100.8 mV with (delta0 36.9 / 15.3 mV,
-  settle1 12.10 / 10.65 us, ripple1 49.3 / 46.3 mV); vti1_avg, vti2_avg, idd and the ramp times
-  moved by 0.3% or less. The skip loop's burst pattern is that sensitive to the integration.
+- One cycle run (40 us of transient, the whole circuit, the device-ratings probes in it): about
+  30 minutes of wall time with eight at once on eight cores (the clean-clone run above: bench
+  cycle at tt 03:02 to 03:32). The goal was 10 minutes: not met. Of the first cut's profile at tt
+  (35.8k time points, 198.5k Newton iterations, 73 % of the time evaluating devices), the
+  res_xhigh_po instances took about two thirds of the evaluation (doc/failures.md 14); KLU cut
+  the matrix time by 60 % with the same points and iterations; the drawn npump_core's keepers
+  are one device each (8 res_xhigh_po in its extraction, not 144). Against that, the loop now
+  evaluates more logic each clock and the device-ratings probes add about 31 % (the same netlist
+  with and without them, bench cycle at tt: 22.0 against 28.8 minutes on a shared machine).
+- CI's whole run (.ci/run on a clean clone, 8 cores): about 78 minutes (03:02 to 04:20), against
+  the goal of 40: thirteen cycle runs (three corners and ten samples) in two rounds of about 30
+  minutes, then loadreg (a whole-circuit bench) and the short benches.
 
 ## What is not modelled
 
@@ -190,7 +245,9 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
 
 ## Documents
 
-- doc/review.md: the design review's findings R1 to R13, each with the bench, figure or fault that
+- doc/review.md: the design reviews' findings R1 to R20, each with the bench, figure or fault that
   shows it handled, and its state.
+- doc/results_table.md: signoff's table of every row from the clean-clone run.
+- doc/crossings.md: each block's short bench at the crossings of the specification's ranges.
 - doc/design_review.rst: the second review's cases that held.
 - doc/failures.md: each design failure met, with its cause and fix.

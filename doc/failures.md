@@ -249,4 +249,37 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     leave its slave latch balanced between its states, which the kit cell's netlist (no junctions)
     never tips. Fix: dfrbp with RESET_B on EN: reset while the rail is disabled (CKA low, CKB high,
     the pump's idle half-cycle), which is also what the plan asks at the disable edge.
+39. **tdis_imatch: three attempts, none adopted (R15).** The discharge currents match to 3.30 % at
+    3 sigma over ten samples at tt (limit 1.5 %): weak-inversion mirror legs (0.64 % a leg) and
+    diodes (0.44 %). Attempt 1: mirror legs 8/(6 x 20) near strong inversion, the diodes MD and
+    outputs MO of equal area, the cascodes' on-level at 0.8 V: 1.26 % at 3 sigma, but the ramp fell
+    to 6.6 us at ff_hot (under the 7 us floor of rows ramp1, ramp2). Attempt 2: R_B up for the ramp
+    (72 nA): 1.56 %, and from a settled enable (the state the product starts a ramp from) the
+    larger gates started 142 ns apart and the rails departed by 149 mV at tt. Attempt 3: a timed
+    start current in each leg (I_B x R_T x C_T, independent of VDDH): skew -2 / -2 / +14 ns and
+    departure 35 / 45 / 51 mV at tt / ss_cold / ff_hot from a settled start, but 1.79 % at 3 sigma,
+    and over the ten samples at tt the start charge's mismatch gave skews up to +296 ns and
+    departures up to 268 mV (bench tdis, settled start). The landed tdis is the R16 netlist (the
+    first cut's legs); in the whole cycle it tracks within 95 mV at tt and 85 mV at ff_hot (bench
+    cycle, before the CI run). What it needs: larger legs and outputs with a start whose charge
+    matches between the legs (one timer for legs 2 and 3, larger start devices), at a leg current
+    that keeps the ramp over 7 us at ff_hot.
+40. **VTI2 stopped near -4.9 V at ss_cold in the whole cycle.** Bench cycle at ss_cold (before the
+    CI run): the loop passed every decision from 5 to 12 us (140 transfers in 7 us), STOP2 low and
+    OK high, yet VTI2 crept toward about -4.8 V, while the pump bench, which starts npump_core near
+    its steady state, reads -7.70 V open circuit at ss_cold on the same extracted core. npump_core
+    started from all-zero nodes in the cycle puts stage 1's output n1 (its p-well) 1.3 V above
+    AVSS at 1.2 us (vfwd_cycle): the extraction carries the p-well's junction to the deep n-well
+    as a capacitance only, so nothing clamps it, and the pump settles into a weaker state. Not
+    fixed: rows vti2, settle2, track and the rows that read them at ss_cold stand in
+    signoff/pending. The fix belongs in npump_core's start from 0 V (a defined path for n1 and the
+    stage-1 nodes at start-up, for the same reason as rows pwrup_npw and vfwd_cycle).
+41. **VTI1 regulated at 5.60 V at ff_hot and 6.16 V at ss_cold in the clean-clone run** (bench
+    cycle; 5.95 V at tt), with 75 mV of ripple at ss_cold and ramp1 6.9 us at ff_hot. The run
+    before the last two changes (cmp_p's hold caps 4 to 10 fF, entry 37, and the toggle
+    flip-flop's reset on EN, entry 38) read 6.05 / 6.10 V at ff_hot / ss_cold (bench cycle,
+    before the CI run) and 6.07 V at tt with entry 37's fault; the 10 fF caps were chosen on the
+    one-rail loop bench at tt alone. Not mended in this work: the rows stand in
+    signoff/pending. Next: the comparator's large-input decision (entry 37) mended without
+    slowing the hold nodes, checked on loop_p at all three corners before the whole cycle.
 

@@ -1,22 +1,31 @@
 # Review table
 
-Each finding of the plan's design review (R1 to R13), what in the project handles it, the bench,
-row, figure or fault that shows it, and its state. Figures name their run: configuration
-signoff/wetrail.toml, bench, corner, schematic netlists (no block is drawn yet). A row that stands
-in signoff/pending is unmet or not measured, with its reason there.
+Each finding of the plan's design review (R1 to R13) and of the review of the first cut (R14 to
+R20), what in the project handles it, the bench, row, figure or fault that shows it, and its
+state. The second review's cases are in doc/design_review.rst. Figures name their run; "CI run"
+is the clean-clone `.ci/run` whose figures README.md lists (configuration signoff/wetrail.toml,
+npump_core from its C-only extraction, every other block from its schematic). A row that stands
+in signoff/pending is unmet, with its reason there.
 
 | # | finding | how it is handled | shown by | state |
 |---|---|---|---|---|
-| R1 | div_n's top switched to AVSS drives TAP2 to -1 V | div_n has no switch at its top: the string's top end is VREF in every mode; its extra VREF/30-unit current is matched on VTI1 by tdis's dummy leg | cycle prints tap2_min in the ramp window; row tap2_min (at least -0.1 V, every corner); rows vthin_cycle and vds_cycle | met: tap2_min -0.005 V worst (tt) |
-| R2 | the start difference was missing from the track budget | preamp before each StrongARM (offset with kickback), divider ratio from 380 um2 units, no pulse after the disable edge (clkctl's EN gate) | cycle prints delta0_mv, row delta0 (150 mV); rows cmp_offset_p, cmp_offset_n (sigma over ten samples, 1.5 mV); track_mm | met: delta0 94.7 mV worst (ss_cold); cmp offset sigma 1.03 / 0.88 mV; track_mm 201.9 mV |
-| R3 | loop latency gave four transfers a burst | comparators evaluate on CLK's falling edge; clkctl's dlclkp latches in the low phase and passes the next whole clock | cycle prints burst1_max and burst2_max (transfers) and ripple at each corner; rows ripple1, ripple2 | open: ripple1 61.35 mV at ff_hot and ripple2 69 to 79 mV stand in pending; bursts of 2 to 4 transfers (VTI1) and 4 to 6 (VTI2) |
-| R4 | tdis's outputs started through unequal paths | both outputs the same circuit: identical switched, cascoded legs from one mirror, each into a diode at its output's own source, switched on the same edge; a dummy leg on VTI1 that is a copy of leg 2 | tdis bench: rows tdis_skew (20 ns), tdis_track (145 mV), tdis_vend1, tdis_vend2 (10 mV), tdis_imatch; planted fault tests/faults/tdis_dummy_leg_off.patch fails tdis_track | met, but tdis_imatch (3.50% at 3 sigma against 1.5%) stands in pending; the fault is caught |
-| R5 | the ramp took 5 to 19 us over the corners | I_B = VREF / R_B through VGS-cancelling followers, no loop and no self-bias | rows ramp1, ramp2 (7 to 14 us, every corner) on the cycle bench; tdis bench prints ramp1_us, ramp2_us | met: ramps 7.03 to 13.10 us |
-| R6 | nothing limits a rail if the loop fails | ovp, not built yet; its rule is written in README.md (STOP forces the pump clocks idle in VDDH gates between the level shifters and each pump, sharing nothing with the loop) | pending key ovp | pending: not built yet |
-| R7 | the disabled state is undefined without VDDL | pwrgd, not built yet; trim switches are thick-oxide in the VDDH domain, so no tap or VREF node sits in a VDDL well | pending key pwrgd | pending: not built yet |
-| R8 | comparator kickback on a high-impedance tap | a low-power preamplifier and switches that join the latch to the preamp only during reset; compensated dividers | cmp bench with the real divider as source: rows cmp_kick_p, cmp_kick_n (0.5 mV), cmp_offset_*; tapstep bench: rows tap_settle_p, tap_settle_n (1 us) | met, but tap_settle_n (2.5 us at ss_cold) stands in pending |
-| R9 | the capacitance match was spent on a junction only VTI2 has | an equal junction estimate on VTI1 for the VTI2 output's p-well; clocks idle at once on EN low; the negative pump's last p-well follows its lower pumped node, so a stopped pump keeps its charge (it had given 35 pC back into VTI2) | ctot bench: row ctot_match (1%, charge over 0 to 6 V) | met: 0.984% worst (ff_hot) |
-| R10 | npump lacked ppump's headroom | npump budgeted on its own: flying capacitance 2.2 times ppump's, PMOS gates driven by a negative doubler | pump bench: rows npump_voc (-7.5 V), npump_imean (6 uA) | met: npump open circuit -7.74 V, 10.3 uA mean at ss_cold; npump_qxfer stands in pending |
-| R11 | the settle budget used typical MIM | at least 6 uA mean at ss_cold with the cap-high corner | pump bench: rows ppump_imean, npump_imean; cycle rows settle1, settle2 at ss_cold | settle rows met (17.18 / 19.50 us worst); ppump_imean (4.91 uA at ss_cold) stands in pending |
-| R12 | the thin-oxide rating sat below the logic supply | thin-oxide devices held to 1.98 V on every terminal pair | cycle row vthin_cycle (benches/cycle_ratings.inc: every 1.8 V device, the kit cells' included, at every time point) | missed: 7.62 V at tt inside clkctl's kit clock-gate cell, whose netlist has no junction areas (signoff/pending) |
-| R13 | the CI cost rested on an unmeasured run time | the cycle run's time is measured and the bench shortened (windows 21 to 24 us and 24 to 40 us, rows unchanged), each rail's comparator and clock gate clocked only while enabled, trtol 20 | run times in README.md | measured, over budget: about 22 minutes a cycle run (8 at once on 8 cores) against 8, CI about 43 minutes against 30 |
+| R1 | div_n's top switched to AVSS drives TAP2 to -1 V | div_n has no switch to AVSS at its top: the string's top end reaches VREF (through a thick switch on VDDH since R18) in every mode; its extra VREF / 30-unit current is matched on VTI1 by tdis's dummy leg | cycle prints tap2_min in the ramp window; row tap2_min (at least -0.1 V, every corner) | met at every corner in the CI run (-0.010 V worst, ff_hot) |
+| R2 | the start difference was missing from the track budget | preamp before each StrongARM; divider ratio from 380 um2 units; the loop's last transfer at most at the disable edge | cycle prints delta0_mv; row delta0 (150 mV); rows cmp_offset_p, cmp_offset_n; track_mm | README (CI run) |
+| R3 | loop latency gave bursts of transfers | superseded by R14: one transfer a decision, the comparator deciding on CLK's falling edge and the transfer landing within a few ns of it | cycle prints burst1_max, burst2_max | bursts of 1 transfer at tt and ff_hot, up to 3 at ss_cold (CI run) |
+| R4 | tdis's outputs started through unequal paths | both outputs the same circuit from one mirror, switched on the same edge; a dummy leg on VTI1 | tdis bench: rows tdis_skew, tdis_track, tdis_vend1, tdis_vend2, tdis_imatch; planted fault tests/faults/tdis_dummy_leg_off.patch fails tdis_track | met but tdis_imatch (signoff/pending); the fault is caught (CI run) |
+| R5 | the ramp took 5 to 19 us over the corners | I_B = VREF / R_B through VGS-cancelling followers | rows ramp1, ramp2 (7 to 14 us) on the cycle | README (CI run) |
+| R6 | nothing limits a rail if the loop fails | ovp_p, ovp_n: unclocked stops with their own taps and comparators, acting in ckstop's VDDH gates between each shifter and its pump | bench ovp: rows ovp_trip_p, ovp_trip_n (6.6 to 7.5 V), ovp_dq, ovp_irail_*; benches needp, needn (the comparator asking for every transfer): rows needp_vmax, needn_vmax (7.5 V), needp_vstop, needn_vstop (6.6 V) | trips 7.10 to 7.24 V over the three corners and the four crossings (bench ovp); needp at tt 7.20 V; README (CI run) |
+| R7 | the disabled state is undefined without VDDL | pwrgd (VDDH domain) drives OK; ckstop holds the pumps' idle state and turns the discharge on (DIS = not (ENH and OK)) while OK is low; trim switches thick-oxide in the VDDH domain | bench ovp: row pwrgd_trip; bench pwrup (each order of VDDH, VDDL, VREF): rows pwrup_*; bench vlost (VDDL lost at +-6 V): rows vlost_vend, vlost_dis | pwrup_vrail, pwrup_npw, pwrup_vfwd missed (npump_core's start from 0 V, signoff/pending); the rest met in the protection benches' runs; README |
+| R8 | comparator kickback on a high-impedance tap | a preamplifier, switches that join the latch to the preamp only while it is reset, compensated dividers | cmp bench: rows cmp_kick_p, cmp_kick_n (0.5 mV), cmp_offset_*; tapstep: rows tap_settle_p, tap_settle_n (1 us) | met at the three corners and the four crossings (cmp, tapstep) |
+| R9 | the capacitance match was spent on a junction only VTI2 has | an equal junction estimate on VTI1; a stopped npump keeps its charge | ctot bench: row ctot_match (1 %) | README (CI run) |
+| R10 | npump lacked ppump's headroom | npump budgeted on its own: 396 fF and 2 x 792 fF a branch, a negative doubler for its PMOS gates | pump: npump_voc (-7.5 V), npump_imean; npump_core's own configuration: row voc on the extracted core | npump_voc -7.70 V at ss_cold (pump, before the CI run); voc -7.63 V at ss_cold (npcore, extracted, CI run); but in the whole cycle at ss_cold npump_core, started from 0 V, stopped near -4.9 V (row vti2, signoff/pending) |
+| R11 | the settle budget used typical MIM | 6 uA mean at ss_cold with the cap-high corner | pump: ppump_imean, npump_imean; cycle: settle1, settle2 | imean 6.92 / 12.2 uA at ss_cold (pump); cycle: README |
+| R12 | the thin-oxide rating sat below the logic supply | thin-oxide devices held to 1.98 V on every terminal pair | cycle: row vthin_cycle (every 1.8 V device, the kit cells' included, at every time point) | missed: inside the kit's flip-flop and clock-gate cells, whose netlists carry no junctions (signoff/pending) |
+| R13 | the CI cost rested on an unmeasured run time | the cycle's run time measured and cut (R19) | README, run times | README |
+| R14 | the skip loop released a transfer that no decision saw, and the preamp was slow | one transfer a decision (clkctl's toggle flip-flop on the comparator's need pulse NP); self-timed comparators that reset as soon as they have decided; faster preamps | cycle prints burst1_max, burst2_max; cmp bench: rows cmp_nflip_p, cmp_nflip_n (the first decision after a step 35 ns before it must flip); ripple rows; loop_p, loop_n benches | bursts of 1 transfer at tt and ff_hot, up to 3 at ss_cold (CI run); cmp_nflip_p met at tt and ff_hot, missed at ss_cold; cmp_nflip_n missed (cmp_n's long PMOS pair); ripple rows missed at ss_cold (and ripple2 at ff_hot): signoff/pending |
+| R15 | ten samples hide a 3-sigma tracking miss | tdis_imatch at 3 sigma; make mc30 runs the cycle over 30 samples | row tdis_imatch (3 sigma, ten samples); make mc30 | tdis_imatch missed (signoff/pending). The 30-sample run was not run: at about 25 minutes a cycle run it takes about two hours on eight cores, more than this session had |
+| R16 | tdis's GB node was kicked above AVSS at every enable | GB held by RG and driven by MZ2 in both states; CK kicked from a DIS2 inverter; the tdis bench enables from 0 V before it ramps | tdis bench: rows tdis_fwd, tdis_mim, tdis_vgs, tdis_vgd, tdis_vds | met at the three corners and the four crossings (tdis) |
+| R17 | the pumps' plates did not switch together | P1 and P2 from two matched inverter chains on the shifter's true and complementary outputs | pump bench: rows ppump_gap, ppump_overlap, npump_gap, npump_overlap (0.1 ns) | met at the three corners (gap 0, overlap 0.003 to 0.058 ns); ppump_overlap 0.122 ns at the crossing ss_cold_hv (doc/crossings.md) |
+| R18 | VREF before VDDH lifted VTI2 | div_n's top reaches VREF through a thick NMOS gated by VDDH | bench ovp: row divn_rtop; bench pwrup | met (divn_rtop); pwrup: R7's row |
+| R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings as compiled probes, not B-sources | README, run times | README |
+| R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp | cycle: vti1_avg, vti2_avg at every corner | README (CI run); the 30-sample run (R15) was not run |
