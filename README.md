@@ -70,8 +70,9 @@ with its reason.
 
 The run: `.ci/run` on a clean clone of commit ff5a325, verdict SIGNOFF FAIL only because the
 pending list of that commit did not match what failed; the commit after it set signoff/pending to
-exactly the items that run failed (and changed only docs besides), so the same run reads SIGNOFF
-OPEN. Each row's text is signoff's own (from the run's report.json):
+the items that run failed (and changed only docs besides): a comparison of the new list with that
+run's report.json found every failing item listed and every listed row failing. The run was not
+repeated on that commit. Each row's text is signoff's own (from the run's report.json):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
