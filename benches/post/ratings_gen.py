@@ -41,6 +41,9 @@ import os
 import re
 import sys
 
+from rawfile import BadInput  # a netlist that can't be read or expanded: no include is written
+from stress import logical_lines  # the same netlist reading as the benches' stress figures
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -63,26 +66,6 @@ EXTRA_JUNCTIONS = {
 }
 # Deep n-well of each isolated p-well, per cell, where it is not the substrate: {cell: {p-well: dnw}}.
 DEEP_NWELL = {}
-
-
-class BadInput(Exception):
-    """A netlist that can't be read or expanded: no include file is written."""
-
-
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped, in lower case."""
-    out = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s(\$|;).*", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise BadInput(f"a continuation with nothing before it: {raw!r}")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return [line.lower() for line in out]
 
 
 def read_netlist(text):
