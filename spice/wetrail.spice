@@ -11,8 +11,8 @@
 
 * ---- each rail's clock runs only while its enable is high: a disabled rail's comparator and
 * clock gate stand still (no supply current, no kickback on a tap that is ramping)
-xcg1   CLK EN1 AVSS AVSS VDDL VDDL CLK1 sky130_fd_sc_hd__and2_1
-xcg2   CLK EN2 AVSS AVSS VDDL VDDL CLK2 sky130_fd_sc_hd__and2_1
+xcg1   CLK EN1 CLK1 VDDL AVSS clkgate
+xcg2   CLK EN2 CLK2 VDDL AVSS clkgate
 
 * ---- positive rail: comparator -> toggle -> level shifter -> pump -> rail -> divider. Each "pump"
 * decision (NEED1, a pulse) turns the pump clock over once: one transfer a decision, seen by the
