@@ -283,3 +283,24 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     signoff/pending. Next: the comparator's large-input decision (entry 37) mended without
     slowing the hold nodes, checked on loop_p at all three corners before the whole cycle.
 
+
+## clkctl and the clock gates in transistors
+
+42. **vthin_cycle read 3.58 / 5.29 / 5.48 V at tt / ss_cold / ff_hot** (bench cycle, clean-clone
+    run of ff5a325), its worst devices inside the kit cells of clkctl (dfrbp_1, buf_2, and2_1)
+    and of the top's clock gates (and2_1). Cause: the kit's cell netlists carry no diffusion
+    areas, so in this ngspice a node between two off devices has no junction and drifts far
+    outside the rails; not shown to be a real stress, but the row cannot be met with it. Fix:
+    clkctl (static master-slave toggle flip-flop with transmission gates, reset by EN in the
+    slave's own loop; matched CKA/CKB drivers) and a new leaf clkgate (CLK1, CLK2) written in
+    the kit's thin-oxide devices, each with its diffusion and every net's wire load. The toggle
+    keeps its function: needp at tt / ss_cold / ff_hot reads vmax 7.202 / 7.206 / 7.202 V and
+    ckstop skew 0.044 / 0.064 / 0.022 ns (bench needp, schematic netlists); lvlsh reads 0.634 /
+    0.883 / 0.526 ns of delay and 0.411 / 0.567 / 0.347 % of duty error.
+43. **Minimum-length thin PMOS leaks at ff_hot.** A pfet_01v8 of W 1 um, L 0.15 um, off with
+    1.98 V across it, passes 57 nA at ff_hot (operating point, development deck); at L 0.25 um,
+    4.5 pA; an nfet_01v8 of the same size passes 48 pA at L 0.15 um. The first draft of clkctl
+    and clkgate had its PMOS at L 0.15 um. Fix: every PMOS of both cells at L 0.25 um. clkgate's
+    NAND also had CK on the device next to its output: with EN low the clock still charged and
+    discharged the stack's middle node each cycle (about 50 nA of VDDL current at ff_hot,
+    development bench, a window of under two clocks); EN is now on that device.
