@@ -31,8 +31,11 @@
 *     node carries an equal dummy TG).
 * Sizing: 10 MHz toggle at ss_cold (1.62 V) needs nothing beyond minimum devices (each stage
 * well under 1 ns); the storage and clock-path devices are drawn at L 0.25 um against leakage
-* at ff_hot (the comparators' rows budget their idle current; this block has no row: its idle
-* current is stated in the lvlsh bench's notes, doc/failures.md). The drivers are sized for one
+* at ff_hot; every PMOS is at L 0.25 um (at L 0.15 um a 1 um pfet_01v8 leaks 57 nA at ff_hot,
+* doc/failures.md 43). Idle VDDL current at ff_hot: 0.29 nA with EN low, 0.33 nA with EN high and
+* NEED low; NEED to CKA 0.57 to 2.6 ns (3.3 ns at ss_cold), CKA to CKB skew 10 to 27 ps (52 to
+* 78 ps at ss_cold) (development deck, not a project bench: clkctl and clkgate, each output on
+* one lvlsh, schematic netlists). The drivers are sized for one
 * level shifter input (a thin 1/0.5 inverter and a 10/0.5 thick gate, about 25 fF) and 10 fF of
 * top-level wire: Wp 2, Wn 1.
 * Diffusion: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 um, nrd = nrs = 0.29 / W, as in the

@@ -296,7 +296,13 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     the kit's thin-oxide devices, each with its diffusion and every net's wire load. The toggle
     keeps its function: needp at tt / ss_cold / ff_hot reads vmax 7.202 / 7.206 / 7.202 V and
     ckstop skew 0.044 / 0.064 / 0.022 ns (bench needp, schematic netlists); lvlsh reads 0.634 /
-    0.883 / 0.526 ns of delay and 0.411 / 0.567 / 0.347 % of duty error.
+    0.883 / 0.526 ns of delay and 0.411 / 0.567 / 0.347 % of duty error; loop_p at tt regulates
+    at 5.947 V, 43.5 mV peak to peak, settles in 10.14 us, bursts of one. Not met yet: bench
+    cycle at ff_hot (schematic netlists, this netlist) reads vthin_max 3.737 V, now held by
+    cmp_n (xdl3, xdl4, xdl5, xdl7, xdl8, xtan, xtap, xtbn); and clkctl's own latch nodes swing
+    up to 0.19 V outside the rails at ff_hot (clock feedthrough at GC's edges on ma and mf, sa
+    at the reset edge; development deck), so at VDDL = 1.98 V its devices see up to about
+    2.17 V: the row leaves no room above the ff_hot supply for any edge's overshoot.
 43. **Minimum-length thin PMOS leaks at ff_hot.** A pfet_01v8 of W 1 um, L 0.15 um, off with
     1.98 V across it, passes 57 nA at ff_hot (operating point, development deck); at L 0.25 um,
     4.5 pA; an nfet_01v8 of the same size passes 48 pA at L 0.15 um. The first draft of clkctl
