@@ -105,11 +105,12 @@ iln 0 ln 100n
 * Stage gain g (V): equal in the three stages, so OUT_k = IN_1 + k g. At t = 0 (CKA low: P1 low,
 * P2 high) every node holds the level that ends its phase:
 *  ppump (IN_1 = VDDH): A_k at IN_k, B_k and O_k at OUT_k, the well NW_k at the higher of them;
-*  npump_core (IN_1 = 0): A_k at OUT_k, B_k at IN_k, the last p-well PW3 at OUT_3, the gate
-*    nodes GA_k at IN_k and GB_k at IN_k - 0.8 VDDH;
+*  npump_core (IN_1 = 0): A_k at OUT_k, B_k at IN_k, the p-wells PW_k at OUT_k (the lower of A_k
+*    and B_k), the gate nodes GA_k at IN_k and GB_k at IN_k - 0.8 VDDH;
 *  the midpoint of a series cap pair at its keeper's node (its mean over a cycle) moved by half of
 *    its two plates' offsets from their own means (plate: VDDH / 2, pumped node: g / 2, gate
-*    node: 0.8 VDDH / 2).
+*    node: 0.8 VDDH / 2); in stage 3's gate-cap chains of three, whose nodes swing together
+*    with the plate, each midpoint at its keeper's node moved by about half that swing.
 * Open circuit: g = 0.75 VDDH (ppump), -0.85 VDDH (npump_core); held copies: g = (V - VDDH) / 3
 * and V / 3.
 .param gpo = {0.75*vdd}
@@ -138,31 +139,36 @@ iln 0 ln 100n
 .ic v(xp6.b2)={vdd+2*gp6} v(xp6.o2)={vdd+2*gp6} v(xp6.nw2)={vdd+gp6+max(gp6,0)} v(xp6.m2a)={vdd-(gp6+vdd)/4} v(xp6.m2b)={vdd+(gp6+vdd)/4}
 .ic v(xp6.a3)={vdd+2*gp6} v(xp6.b3)={vdd+3*gp6} v(xp6.nw3)={vdd+2*gp6+max(gp6,0)} v(xp6.m3a)={vdd+gp6-(gp6+vdd)/4} v(xp6.m3b)={vdd+gp6+(gp6+vdd)/4}
 .ic v(vpo)={vdd+3*gpo}
-.ic v(xno.a1)={gno} v(xno.b1)=0 v(xno.ga1)=0 v(xno.gb1)={-0.8*vdd} v(xno.n1)={gno}
-.ic v(xno.a2)={2*gno} v(xno.b2)={gno} v(xno.ga2)={gno} v(xno.gb2)={gno-0.8*vdd} v(xno.n2)={2*gno}
+.ic v(xno.a1)={gno} v(xno.b1)=0 v(xno.ga1)=0 v(xno.gb1)={-0.8*vdd} v(xno.n1)={gno} v(xno.pw1)={gno}
+.ic v(xno.a2)={2*gno} v(xno.b2)={gno} v(xno.ga2)={gno} v(xno.gb2)={gno-0.8*vdd} v(xno.n2)={2*gno} v(xno.pw2)={2*gno}
 .ic v(xno.mc2a)={(gno-vdd)/4} v(xno.mc2b)={(vdd-gno)/4} v(xno.mg2a)={0.45*vdd} v(xno.mg2b)={-0.45*vdd} v(xno.a3)={3*gno}
 .ic v(xno.pw3)={3*gno} v(xno.b3)={2*gno} v(xno.ga3)={2*gno} v(xno.gb3)={2*gno-0.8*vdd} v(xno.mc3a)={gno+(gno-vdd)/4} v(xno.mc3b)={gno+(vdd-gno)/4}
-.ic v(xno.mg3a)={gno+0.45*vdd} v(xno.mg3b)={gno-0.45*vdd}
-.ic v(xn0.a1)={gn0} v(xn0.b1)=0 v(xn0.ga1)=0 v(xn0.gb1)={-0.8*vdd} v(xn0.n1)={gn0}
-.ic v(xn0.a2)={2*gn0} v(xn0.b2)={gn0} v(xn0.ga2)={gn0} v(xn0.gb2)={gn0-0.8*vdd} v(xn0.n2)={2*gn0}
+.ic v(xno.mg3a)={gno+0.4*vdd} v(xno.mh3a)={0.45*vdd}
+.ic v(xno.mg3b)={gno-0.4*vdd} v(xno.mh3b)={-0.45*vdd}
+.ic v(xn0.a1)={gn0} v(xn0.b1)=0 v(xn0.ga1)=0 v(xn0.gb1)={-0.8*vdd} v(xn0.n1)={gn0} v(xn0.pw1)={gn0}
+.ic v(xn0.a2)={2*gn0} v(xn0.b2)={gn0} v(xn0.ga2)={gn0} v(xn0.gb2)={gn0-0.8*vdd} v(xn0.n2)={2*gn0} v(xn0.pw2)={2*gn0}
 .ic v(xn0.mc2a)={(gn0-vdd)/4} v(xn0.mc2b)={(vdd-gn0)/4} v(xn0.mg2a)={0.45*vdd} v(xn0.mg2b)={-0.45*vdd} v(xn0.a3)={3*gn0}
 .ic v(xn0.pw3)={3*gn0} v(xn0.b3)={2*gn0} v(xn0.ga3)={2*gn0} v(xn0.gb3)={2*gn0-0.8*vdd} v(xn0.mc3a)={gn0+(gn0-vdd)/4} v(xn0.mc3b)={gn0+(vdd-gn0)/4}
-.ic v(xn0.mg3a)={gn0+0.45*vdd} v(xn0.mg3b)={gn0-0.45*vdd}
-.ic v(xn2.a1)={gn2} v(xn2.b1)=0 v(xn2.ga1)=0 v(xn2.gb1)={-0.8*vdd} v(xn2.n1)={gn2}
-.ic v(xn2.a2)={2*gn2} v(xn2.b2)={gn2} v(xn2.ga2)={gn2} v(xn2.gb2)={gn2-0.8*vdd} v(xn2.n2)={2*gn2}
+.ic v(xn0.mg3a)={gn0+0.4*vdd} v(xn0.mh3a)={0.45*vdd}
+.ic v(xn0.mg3b)={gn0-0.4*vdd} v(xn0.mh3b)={-0.45*vdd}
+.ic v(xn2.a1)={gn2} v(xn2.b1)=0 v(xn2.ga1)=0 v(xn2.gb1)={-0.8*vdd} v(xn2.n1)={gn2} v(xn2.pw1)={gn2}
+.ic v(xn2.a2)={2*gn2} v(xn2.b2)={gn2} v(xn2.ga2)={gn2} v(xn2.gb2)={gn2-0.8*vdd} v(xn2.n2)={2*gn2} v(xn2.pw2)={2*gn2}
 .ic v(xn2.mc2a)={(gn2-vdd)/4} v(xn2.mc2b)={(vdd-gn2)/4} v(xn2.mg2a)={0.45*vdd} v(xn2.mg2b)={-0.45*vdd} v(xn2.a3)={3*gn2}
 .ic v(xn2.pw3)={3*gn2} v(xn2.b3)={2*gn2} v(xn2.ga3)={2*gn2} v(xn2.gb3)={2*gn2-0.8*vdd} v(xn2.mc3a)={gn2+(gn2-vdd)/4} v(xn2.mc3b)={gn2+(vdd-gn2)/4}
-.ic v(xn2.mg3a)={gn2+0.45*vdd} v(xn2.mg3b)={gn2-0.45*vdd}
-.ic v(xn4.a1)={gn4} v(xn4.b1)=0 v(xn4.ga1)=0 v(xn4.gb1)={-0.8*vdd} v(xn4.n1)={gn4}
-.ic v(xn4.a2)={2*gn4} v(xn4.b2)={gn4} v(xn4.ga2)={gn4} v(xn4.gb2)={gn4-0.8*vdd} v(xn4.n2)={2*gn4}
+.ic v(xn2.mg3a)={gn2+0.4*vdd} v(xn2.mh3a)={0.45*vdd}
+.ic v(xn2.mg3b)={gn2-0.4*vdd} v(xn2.mh3b)={-0.45*vdd}
+.ic v(xn4.a1)={gn4} v(xn4.b1)=0 v(xn4.ga1)=0 v(xn4.gb1)={-0.8*vdd} v(xn4.n1)={gn4} v(xn4.pw1)={gn4}
+.ic v(xn4.a2)={2*gn4} v(xn4.b2)={gn4} v(xn4.ga2)={gn4} v(xn4.gb2)={gn4-0.8*vdd} v(xn4.n2)={2*gn4} v(xn4.pw2)={2*gn4}
 .ic v(xn4.mc2a)={(gn4-vdd)/4} v(xn4.mc2b)={(vdd-gn4)/4} v(xn4.mg2a)={0.45*vdd} v(xn4.mg2b)={-0.45*vdd} v(xn4.a3)={3*gn4}
 .ic v(xn4.pw3)={3*gn4} v(xn4.b3)={2*gn4} v(xn4.ga3)={2*gn4} v(xn4.gb3)={2*gn4-0.8*vdd} v(xn4.mc3a)={gn4+(gn4-vdd)/4} v(xn4.mc3b)={gn4+(vdd-gn4)/4}
-.ic v(xn4.mg3a)={gn4+0.45*vdd} v(xn4.mg3b)={gn4-0.45*vdd}
-.ic v(xn6.a1)={gn6} v(xn6.b1)=0 v(xn6.ga1)=0 v(xn6.gb1)={-0.8*vdd} v(xn6.n1)={gn6}
-.ic v(xn6.a2)={2*gn6} v(xn6.b2)={gn6} v(xn6.ga2)={gn6} v(xn6.gb2)={gn6-0.8*vdd} v(xn6.n2)={2*gn6}
+.ic v(xn4.mg3a)={gn4+0.4*vdd} v(xn4.mh3a)={0.45*vdd}
+.ic v(xn4.mg3b)={gn4-0.4*vdd} v(xn4.mh3b)={-0.45*vdd}
+.ic v(xn6.a1)={gn6} v(xn6.b1)=0 v(xn6.ga1)=0 v(xn6.gb1)={-0.8*vdd} v(xn6.n1)={gn6} v(xn6.pw1)={gn6}
+.ic v(xn6.a2)={2*gn6} v(xn6.b2)={gn6} v(xn6.ga2)={gn6} v(xn6.gb2)={gn6-0.8*vdd} v(xn6.n2)={2*gn6} v(xn6.pw2)={2*gn6}
 .ic v(xn6.mc2a)={(gn6-vdd)/4} v(xn6.mc2b)={(vdd-gn6)/4} v(xn6.mg2a)={0.45*vdd} v(xn6.mg2b)={-0.45*vdd} v(xn6.a3)={3*gn6}
 .ic v(xn6.pw3)={3*gn6} v(xn6.b3)={2*gn6} v(xn6.ga3)={2*gn6} v(xn6.gb3)={2*gn6-0.8*vdd} v(xn6.mc3a)={gn6+(gn6-vdd)/4} v(xn6.mc3b)={gn6+(vdd-gn6)/4}
-.ic v(xn6.mg3a)={gn6+0.45*vdd} v(xn6.mg3b)={gn6-0.45*vdd}
+.ic v(xn6.mg3a)={gn6+0.4*vdd} v(xn6.mh3a)={0.45*vdd}
+.ic v(xn6.mg3b)={gn6-0.4*vdd} v(xn6.mh3b)={-0.45*vdd}
 .ic v(vno)={3*gno}
 * reservoirs and their midpoints at 0 V with their rails
 .ic v(lp)=0 v(xrp.m)=0 v(ln)=0 v(xrn.m)=0

@@ -15,7 +15,7 @@ pwrup: power-up of the whole circuit in each order of VDDH, VDDL and VREF, both 
 *                junction and kit diode is held by benches/post/stress.py (vfwd_max) on the raw
 *                file of each order (pw123 .. pw321: the digits give the places of VDDH, VDDL
 *                and VREF in the order; renamed to .raw for it by the bench's post command).
-*   npump_pw_mv  the same for npump_core's p-wells (n1, n2, pw3) over its deep n-well (AVSS)
+*   npump_pw_mv  the same for npump_core's p-wells (pw1, pw2, pw3) over its deep n-well (AVSS)
 *   ok_early_v   highest OK while VDDL is below 0.8 V (V): OK must stay low (under 0.4 V, below
 *                any thick NMOS threshold, so DIS stays high)
 *   ok_end_low_v VDDH - OK at the end (V): OK high once all three are up (under 0.3 V)
@@ -79,8 +79,8 @@ foreach ord 123 132 213 231 312 321
   let r = vecmax(abs(v(vti2)))
   let vrail = (vrail + r + abs(vrail - r)) / 2
   * well estimates
-  let pw = v(xdut.xnp.n1)
-  let pw = (pw + v(xdut.xnp.n2) + abs(pw - v(xdut.xnp.n2))) / 2
+  let pw = v(xdut.xnp.pw1)
+  let pw = (pw + v(xdut.xnp.pw2) + abs(pw - v(xdut.xnp.pw2))) / 2
   let pw = (pw + v(xdut.xnp.pw3) + abs(pw - v(xdut.xnp.pw3))) / 2
   let rp = vecmax(pw)
   let npw = (npw + rp + abs(npw - rp)) / 2

@@ -35,7 +35,8 @@ MOS = {
 STAGE_N_W, STAGE_P_W, CLAMP_W, SEL_W, GATE_L = 1.5, 2.0, 0.5, 0.75, 0.5
 # MIM caps (top plate first, as in the schematic): main and gate caps of each stage, side (w = l)
 CAP1, GCAP1 = 14.07, 4.4          # stage 1: single caps
-CAP23, GCAP23 = 19.9, 6.2         # stages 2 and 3: two equal caps in series
+CAP23, GCAP2 = 19.9, 6.2          # stages 2 and 3 main, stage 2 gate: two equal caps in series
+GCAP3 = 13.15                     # stage 3 gate: three equal caps in series
 # midpoint keepers: res_xhigh_po, w x l, each drawn as ONE device whose body meanders through
 # RES_SEG vertical runs joined by poly jogs (heads only at its two ends). Drawn as separate
 # straight segments in series, the extraction held 18 resistor instances a keeper (144 in all),
@@ -182,8 +183,8 @@ ring("p", nbx, Y0 - 1.0, nbx + 1.0 + len(nb) * PITCH + 0.6, ROW_TOP - 0.6, "AVSS
 xe = group(nb, nbx + 1.2, Y0)
 DRV_END = nbx + 1.0 + len(nb) * PITCH + 0.6
 
-# Stages in one deep n-well (AVSS). A stage: PMOS A (pass, clamp) | p-well: NMOS A, NMOS B
-# (stage 3: selectors between them) | PMOS B mirrored. Stage k: IN_k above, OUT_k below.
+# Stages in one deep n-well (AVSS). A stage: PMOS A (pass, clamp) | p-well: NMOS A, NMOS B (with
+# and their well selectors between them) | PMOS B mirrored. Stage k: IN_k above, OUT_k below.
 DNW_X0 = DRV_END + 5.0
 STAGE_IN = {1: "AVSS", 2: "n1", 3: "n2"}
 STAGE_OUT = {1: "n1", 2: "n2", 3: "VOUT"}
@@ -191,14 +192,14 @@ STAGE_OUT = {1: "n1", 2: "n2", 3: "VOUT"}
 
 def stage(k, x0):
     a, b, ga, gb, i = f"a{k}", f"b{k}", f"ga{k}", f"gb{k}", STAGE_IN[k]
-    well = "pw3" if k == 3 else STAGE_OUT[k]
+    well = f"pw{k}"
     o = STAGE_OUT[k]
     pa_ = [("p", STAGE_P_W, GATE_L, a, ga, i), ("p", CLAMP_W, GATE_L, ga, gb, i)]
     pb_ = [("p", CLAMP_W, GATE_L, i, ga, gb), ("p", STAGE_P_W, GATE_L, i, gb, b)]
-    nn = [("n", STAGE_N_W, GATE_L, a, b, o)]
-    if k == 3:  # the well selectors between the pair
-        nn += [("n", SEL_W, GATE_L, well, b, a), ("n", SEL_W, GATE_L, b, a, well)]
-    nn += [("n", STAGE_N_W, GATE_L, o, a, b)]
+    # the pair with its well selectors between them (the well follows the lower pumped node)
+    nn = [("n", STAGE_N_W, GATE_L, a, b, o),
+          ("n", SEL_W, GATE_L, well, b, a), ("n", SEL_W, GATE_L, b, a, well),
+          ("n", STAGE_N_W, GATE_L, o, a, b)]
     x = group(pa_, x0, Y0) + 1.6
     # p-well hole in the n-well with its p-tap ring on the stage's well node
     hx0 = x
@@ -229,7 +230,8 @@ HV_X1 = DNW_X1 + 0.5
 # ---------------- midpoint keepers --------------------------------------------------------
 RES = [("xrc2a", "mc2a", "AVSS"), ("xrc2b", "mc2b", "AVSS"), ("xrg2a", "mg2a", "AVSS"),
        ("xrg2b", "mg2b", "AVSS"), ("xrc3a", "mc3a", "n1"), ("xrc3b", "mc3b", "n1"),
-       ("xrg3a", "mg3a", "n1"), ("xrg3b", "mg3b", "n1")]
+       ("xrg3a", "mg3a", "n1"), ("xrh3a", "mh3a", "AVSS"), ("xrg3b", "mg3b", "n1"),
+       ("xrh3b", "mh3b", "AVSS")]
 HEAD = 2.2                       # resistor head (contact end) length
 RPITCH = 0.8
 
@@ -299,11 +301,16 @@ def stage_caps(k, x0, yb):
     if k == 1:
         a = [(CAP1, "a1", "p1"), (GCAP1, "ga1", "p2")]
         b = [(GCAP1, "gb1", "p1"), (CAP1, "b1", "p2")]
+    elif k == 2:
+        a = [(CAP23, "a2", "mc2a"), (CAP23, "mc2a", "p1"),
+             (GCAP2, "ga2", "mg2a"), (GCAP2, "mg2a", "p2")]
+        b = [(GCAP2, "mg2b", "p1"), (GCAP2, "gb2", "mg2b"),
+             (CAP23, "mc2b", "p2"), (CAP23, "b2", "mc2b")]
     else:
-        a = [(CAP23, f"a{k}", f"mc{k}a"), (CAP23, f"mc{k}a", "p1"),
-             (GCAP23, f"ga{k}", f"mg{k}a"), (GCAP23, f"mg{k}a", "p2")]
-        b = [(GCAP23, f"mg{k}b", "p1"), (GCAP23, f"gb{k}", f"mg{k}b"),
-             (CAP23, f"mc{k}b", "p2"), (CAP23, f"b{k}", f"mc{k}b")]
+        a = [(CAP23, "a3", "mc3a"), (CAP23, "mc3a", "p1"),
+             (GCAP3, "ga3", "mg3a"), (GCAP3, "mg3a", "mh3a"), (GCAP3, "mh3a", "p2")]
+        b = [(GCAP3, "mh3b", "p1"), (GCAP3, "mg3b", "mh3b"), (GCAP3, "gb3", "mg3b"),
+             (CAP23, "mc3b", "p2"), (CAP23, "b3", "mc3b")]
     x = x0
     for i, (s, t, bo) in enumerate(a + b):
         x = cap(x, yb, s, t, bo, i >= len(a))
@@ -312,8 +319,9 @@ def stage_caps(k, x0, yb):
 
 # ---------------- bus ----------------------------------------------------------------------
 NETS = ["AVSS", "VDDH", "CKA", "CKB", "cab", "cbb", "p1", "p2",
-        "a1", "b1", "ga1", "gb1", "n1", "a2", "b2", "ga2", "gb2", "n2", "mc2a", "mc2b", "mg2a",
-        "mg2b", "a3", "b3", "ga3", "gb3", "pw3", "mc3a", "mc3b", "mg3a", "mg3b", "VOUT"]
+        "a1", "b1", "ga1", "gb1", "pw1", "n1", "a2", "b2", "ga2", "gb2", "pw2", "n2", "mc2a", "mc2b",
+        "mg2a", "mg2b", "a3", "b3", "ga3", "gb3", "pw3", "mc3a", "mc3b", "mg3a", "mg3b", "mh3a",
+        "mh3b", "VOUT"]
 WIDE = {"AVSS": 1.0, "VDDH": 1.0, "p1": 1.0, "p2": 1.0}
 BUS0 = ROW_TOP + 1.5
 TRACK = {}

@@ -2,7 +2,8 @@
 * Three cross-coupled stages from AVSS, open circuit about -3 x alpha x VDDH. In stage k
 * (IN_k above, OUT_k below; IN_1 = AVSS, OUT_3 = VOUT):
 * - an NMOS pair passes the low node to OUT_k, each gated by the opposite node. Both sit in one
-*   isolated p-well tied to OUT_k (the stage's lower node), inside the deep n-well at AVSS.
+*   isolated p-well PW_k that a selector pair ties to the lower of A_k and B_k, inside the deep
+*   n-well at AVSS.
 * - a PMOS pair returns the high node to IN_k. Its n-well can only sit at AVSS, so its source
 *   carries |IN_k| of body bias (|Vt| up to about 1.8 V at ss_cold in stage 3); the stage's own
 *   opposite node would give it only one stage gain (about 2 V at -5.94 V) of gate drive. Its gate
@@ -17,7 +18,7 @@
 * MIM: a stage-k cap holds about |IN_k| + VDDH between plates (up to 10 V at open circuit,
 * ff_hot), so stages 2 and 3 use two equal caps in series, each twice the value, the midpoint held
 * in DC by a 3 MOhm res_xhigh_po to the node at the pair's mean (AVSS for stage 2, OUT1 for
-* stage 3); the keeper carries no DC current.
+* stage 3); stage 3's gate caps are three in series (see there); the keepers carry no DC current.
 * Flying capacitance 396 fF a branch in stage 1 and 2 x 792 fF in series in stages 2 and 3: the
 * pump toggles at most 10 MHz (one transfer a passed clock), so it needs about 2.4 times the
 * capacitance that a 20 MHz two-transfer clock needed for the same output resistance
@@ -45,9 +46,15 @@ xd4n  p2   cbb  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 
 xd4p  p2   cbb  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=14.4 as=14.4 pd=49.2 ps=49.2 nrd=0.025 nrs=0.025
 
 * ---------------- stage 1: AVSS -> n1 ------------------------------------------------------
-* lower NMOS 1.5/0.5: about 150 fC a transfer, tens of uA for a few ns; small keeps alpha up
-xn1a  a1 b1 n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
-xn1b  b1 a1 n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+* lower NMOS 1.5/0.5: about 150 fC a transfer, tens of uA for a few ns; small keeps alpha up.
+* Their p-well pw1 follows the lower of a1 and b1 (selector pair xs1a, xs1b), not n1: a falling
+* node lands below n1 by the transfer's drop, which a well on n1 would see as forward bias, and
+* from all-zero nodes a well on n1 was lifted over its deep n-well by stage 2's first kicks.
+xn1a  a1 b1 n1 pw1 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xn1b  b1 a1 n1 pw1 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+* well selector: minimum NMOS, it only follows the lower node (the well's charge and leakage)
+xs1a  pw1 b1 a1 pw1 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.45 as=0.45 pd=2.7 ps=2.7 nrd=0.8 nrs=0.8
+xs1b  pw1 a1 b1 pw1 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.45 as=0.45 pd=2.7 ps=2.7 nrd=0.8 nrs=0.8
 * upper PMOS 2/0.5, n-well at AVSS, gates from the doubler below
 xp1a  a1 ga1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 xp1b  b1 gb1 AVSS AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
@@ -62,8 +69,11 @@ xg1a  ga1 p2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xg1b  gb1 p1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
 * ---------------- stage 2: n1 -> n2 --------------------------------------------------------
-xn2a  a2 b2 n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
-xn2b  b2 a2 n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+* NMOS pair and well selector as in stage 1, the p-well pw2 on the lower of a2 and b2
+xn2a  a2 b2 n2 pw2 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xn2b  b2 a2 n2 pw2 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4
+xs2a  pw2 b2 a2 pw2 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.45 as=0.45 pd=2.7 ps=2.7 nrd=0.8 nrs=0.8
+xs2b  pw2 a2 b2 pw2 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.45 as=0.45 pd=2.7 ps=2.7 nrd=0.8 nrs=0.8
 xp2a  a2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 xp2b  b2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 xq2a  ga2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
@@ -84,8 +94,8 @@ xrg2a mg2a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrg2b mg2b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
 * ---------------- stage 3: n2 -> VOUT ------------------------------------------------------
-* The last stage's p-well is not tied to VOUT but to the lower of a3 and b3 by a selector pair
-* (xs3a, xs3b), as ppump's n-wells follow their stage's high node. With the pump stopped and the
+* The last stage's p-well, as stages 1 and 2, is not tied to VOUT but to the lower of a3 and b3 by
+* a selector pair (xs3a, xs3b), as ppump's n-wells follow their stage's high node. With the pump stopped and the
 * rail ramped up to 0 V, a p-well on VOUT would forward-bias into a3 and b3 and drag the whole
 * chain of flying capacitors up with the rail (35 pC more on VTI2 than on VTI1 in the ctot bench,
 * a 51% capacitance mismatch); on the lower pumped node it stays reverse-biased, the on switch
@@ -100,26 +110,42 @@ xp3b  b3 gb3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2
 xq3a  ga3 gb3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
 xq3b  gb3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
 * The p-wells to the deep n-well (AVSS): no element here. Magic's extraction of the drawn core
-* gives each p-well (n1, n2, pw3) a linear capacitance to the deep n-well from the p-well's area
+* gives each p-well (pw1, pw2, pw3) a linear capacitance to the deep n-well from the p-well's area
 * (0.12 fF/um2 in the kit's Magic rules; no sidewall term, no bias dependence) and no junction:
 * the kit's pw2dn diode is not extracted, nor the deep n-well's ps2dn diode to the substrate
 * (both terminals on AVSS). So the simulated netlist holds neither junction's leakage nor its
 * forward conduction; the pw2dn model misbehaves in this ngspice in any case (doc/failures.md,
 * entry 9).
-* caps up to 10 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
+* main caps up to about 8 V between plates at -6 V (VDDH - n2): two in series, 2 x 792 fF (19.9 um),
+* the midpoint held by a 3 MOhm keeper to n1, the pair's mean
 xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc3a2 mc3a p1 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc3b1 b3 mc3b sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc3b2 mc3b p2 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
-xg3a1 ga3 mg3a sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xg3a2 mg3a p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xg3b1 gb3 mg3b sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xg3b2 mg3b p1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-* midpoint keepers to n1, the pairs' mean: 3 MOhm (w 0.35, l 500 folded), time constant about 1 us
 xrc3a mc3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrc3b mc3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+* gate caps: the chain from GA3 to its plate holds VDDH - n2 + (VDDH - alpha VDDH) in steady state
+* and up to about 11 V in the whole cycle, so three equal caps in series. The doubler must swing
+* its gate nodes by more than the clamp's |Vt| (about 1.8 V at ss_cold, body at AVSS and source
+* near -4.5 V): from all-zero nodes the clamp alone carries GA3 and GB3 down as n2 falls, and
+* with 40 fF in series against about 40 fF on each gate node (wiring, clamp, bottom plates) they
+* swung only 1.4 V and stayed 1.5 V above n2 (bench loop_n, ss_cold and tt): stage 3's PMOS never
+* turned on. So 120 fF in series: each cap 360 fF (13.15 um), a swing near 0.75 VDDH.
+* The chain's nodes swing together with their plate, so each cap holds nearly DC, set by the
+* midpoints' keepers: the one next to the plate on AVSS (about VDDH / 2 on that cap), the one
+* next to the gate node on n1 (n1 - n2 plus half the gate swing, about 3.7 V at -6 V).
+xg3a1 ga3 mg3a sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+xg3a2 mg3a mh3a sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+xg3a3 mh3a p2 sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+xg3b1 gb3 mg3b sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+xg3b2 mg3b mh3b sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+xg3b3 mh3b p1 sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+* midpoint keepers, 3 MOhm (w 0.35, l 500 folded), on DC nodes (a keeper on a pumped node
+* added its body's capacitance to that node: 88 against 40 fF on a1 in the extraction)
 xrg3a mg3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrh3a mh3a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrg3b mg3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xrh3b mh3b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
 * ---------------- parasitics --------------------------------------------------------------
 * The core is drawn (layout/npump_core.py) and simulated from its extraction (C only): wire loads,

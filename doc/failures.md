@@ -283,3 +283,39 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     signoff/pending. Next: the comparator's large-input decision (entry 37) mended without
     slowing the hold nodes, checked on loop_p at all three corners before the whole cycle.
 
+
+## npump_core: start from all-zero nodes (second pass)
+
+42. **The p-wells of stages 1 and 2 sat on the stage outputs n1 and n2.** From all-zero nodes
+    stage 2's first kicks lifted n1, and with it stage 1's p-well, over the deep n-well (entry 40:
+    1.3 V in the cycle bench); and every transfer puts the falling node below OUT_k by the
+    transfer's drop, which a well on OUT_k sees as forward bias of that NMOS's drain. Fix: each
+    stage's p-well (pw1, pw2, pw3) follows the lower of its two pumped nodes through a selector
+    pair, as stage 3's did. Bench loop_n (extracted core, from enable at 1 us): the p-wells reach
+    256 mV (tt) and 137 mV (ss_cold) over AVSS in the first 50 ns after the enable, and stay under
+    -0.4 V from 1.5 us on. Not zero: see entry 45.
+43. **The first keepers of stage 3's three-cap gate chains were hung on pumped nodes** (b2, b1 and
+    a2, a1: the nodes on the same plate, which swing with the chain, so that the keepers carry
+    little AC). The keeper's body capacitance then loaded those nodes: a1 carried 88 fF against
+    40 fF in the extraction, and the core alone from all-zero nodes (a scratch bench, 10 MHz
+    toggle into 10 pF and 10 MOhm, not committed) reached -5.58 V at 12 us at tt against -6.19 V
+    before. Fix: the keepers on DC nodes, n1 next to the gate node and AVSS next to the plate.
+44. **The weak state of entry 40 was stage 3's gate doubler.** Its gate nodes swung 1.4 V (40 fF
+    in series against about 40 fF on each gate node) against its clamps' |Vt| of about 1.8 V
+    (body at AVSS, source near -4.5 V), so from all-zero nodes the clamps could not carry GA3 and
+    GB3 down as n2 fell: they stayed 1.5 V above n2 and stage 3's PMOS never turned on. Bench
+    loop_n read -5.58 V at tt and -4.89 V at ss_cold at 23 us with the loop asking for every
+    transfer (burst_max 60 / 64). Fix: stage 3's gate caps 3 x 360 fF in series (120 fF): the
+    scratch bench of entry 43 then read -7.49 V (tt) and -6.73 V (ss_cold) at 12 us, and loop_n
+    regulates at -6.003 V (tt) and -6.026 V (ss_cold), settling in 5.2 / 7.2 us, bursts of 1 to 2.
+45. **Not fixed: pumped nodes still rise over AVSS at rising kicks.** A PMOS drain of the stage
+    pairs is forward-biased into its n-well at AVSS by up to 1.25 V at the first edges after the
+    enable (bench loop_n, tt and ss_cold, a1, b1 and b3 near 1.0 us), and by 0.6 to 0.8 V in
+    regulation at a rising kick after an idle gap (b1 at 20.38 us, ss_cold; a1 at 5.23 us, tt):
+    a node kicked up by alpha VDDH from a level above AVSS - alpha VDDH (caps not yet charged, or
+    n1 relaxed toward AVSS in the gap) lands above AVSS before its PMOS returns it. The same holds
+    for the B nodes while VDDH ramps in the idle state (bench pwrup). What it needs: a start with
+    the flying caps charged before the first rising kick (plates both low while VDDH ramps, and a
+    first edge that only falls), which is clkctl's and lvlsh's idle state, and an n1 that does not
+    relax in the gaps; the junction rows (vfwd_cycle, pwrup_vfwd, pwrup_npw) stand in
+    signoff/pending.
