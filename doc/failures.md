@@ -319,3 +319,10 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     first edge that only falls), which is clkctl's and lvlsh's idle state, and an n1 that does not
     relax in the gaps; the junction rows (vfwd_cycle, pwrup_vfwd, pwrup_npw) stand in
     signoff/pending.
+46. **Not fixed: stage 3's main pair holds 5.14 V on one MIM at ff_hot** (bench loop_n, xc3a2, the
+    plate-side cap, at 20.03 us; 4.58 V at tt, 4.02 V at ss_cold). The pair's nodes swing together
+    with the plate, so each cap holds nearly DC, set by the keeper: on n1 the midpoint sits about
+    1 V below the pair's right mean ((mean(a3) + VDDH / 2) / 2, near n1 / 2), and the plate-side
+    cap holds VDDH / 2 - n1 plus the swings' difference. What it needs: a keeper node near n1 / 2
+    (a1 and b1 are, and swing with the pair, but a keeper's body capacitance on a stage-1 node
+    cost alpha in entry 43) or a third cap in the pair.
