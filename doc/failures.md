@@ -325,4 +325,5 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     1 V below the pair's right mean ((mean(a3) + VDDH / 2) / 2, near n1 / 2), and the plate-side
     cap holds VDDH / 2 - n1 plus the swings' difference. What it needs: a keeper node near n1 / 2
     (a1 and b1 are, and swing with the pair, but a keeper's body capacitance on a stage-1 node
-    cost alpha in entry 43) or a third cap in the pair.
+    costs alpha: tried, the pump bench read -7.33 V open circuit at ss_cold against the -7.5 V
+    row, not adopted) or a third cap in the pair.
