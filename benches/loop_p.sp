@@ -41,7 +41,11 @@ cw6 cka_l 0 10f
 cw7 ckb_l 0 2f
 cw8 clk1 0 20f
 
-.option noopiter
+* A latch decision needs a tight tolerance (as in the cmp bench): with the default reltol the
+* trapezoidal steps across cmp_p's evaluation (0.3 to 0.5 ns) exceed twice its regeneration time
+* and turn the regenerating difference over, so that inputs of 75 mV and more were decided the
+* wrong way and VTI1 sat at 5.60 V at ff_hot (failure note 42).
+.option noopiter reltol=1e-4
 .control
 save v(vti) v(cka) v(ckab) v(tap)
 tran 2n 24u 0 10n
