@@ -14,9 +14,9 @@
 *     a transfer lands on the tap just after a decision, and the next decision, 50 ns after it,
 *     must see it from 5 mV on the other side (cmp bench, nflip): RL 0.8 MOhm on about 20 fF
 *     (the resistor's own body, pair drain and overlap, switches, latch input, wire) is about
-*     20 ns at ss_cold, where RL is highest and the current lowest; every femtofarad on dp, dn
-*     counts there (with 10 fF more on la, lb: about 30 ns, and the first decision after the step
-*     read the old side). The first cut's 1.68 MOhm on 62 fF (110 ns) passed a second transfer
+*     21 ns at ss_cold (deck of this comparator alone), where RL is highest and the current
+*     lowest; every femtofarad on dp, dn counts there (with 10 fF more on la, lb: about 30 ns,
+*     and the first decision after the step read the old side). The first cut's 1.68 MOhm on 62 fF (110 ns) passed a second transfer
 *     (R14).
 *  2. Input switches: the latch's inputs la, lb are joined to the preamp only while the latch is
 *     reset and float, on their own capacitance, through each decision: its swing never reaches the
@@ -86,7 +86,8 @@ xdl6 DLB DL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 xdl7 DLB clkb dy AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xdl8 dy DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ---- input switches: transmission gates (NMOS on g, PMOS on p), closed only while the latch
-* is reset (from just after each decision to the next falling edge). The latch then kicks only its own inputs la, lb, which float
+* is reset (from just after each decision to the next falling edge). The latch then kicks only its
+* own inputs la, lb, which float
 * through the decision; the switches reconnect them once the reset has brought the latch back,
 * so a decision's swing never reaches the preamp and, through its pair, the tap.
 xtan dp g la AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ gate switch, minimum: its charge splits evenly, both sides alike
@@ -102,9 +103,10 @@ xs2 xb lb sx AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6
 * them as the tail turns on, which shrinks a large difference on la, lb but keeps its sign: +-75 and
 * +-200 mV at the tap were decided right at tt, ss_cold and ff_hot (deck of this comparator alone,
 * 1 kOhm tap source, reltol 1e-4). The 10 fF caps that stood here (failure note 37) slowed the
-* preamplifier's outputs to about 30 ns at ss_cold, where a transfer 35 ns before a decision went
-* unseen (row cmp_nflip_p, bursts in the loop); the wrong large-input decisions that they were
-* meant to cure were the simulator's, not the circuit's (failure note 42).
+* preamplifier's outputs to about 30 ns at ss_cold (21 ns without them, the same deck), where a
+* transfer 35 ns before a decision went unseen (row cmp_nflip_p, bursts in the loop). The wrong
+* large-input decisions that they were to cure came from the simulator's steps across the latch's
+* evaluation, not from the circuit (failure note 42; note 37's own run was not repeated).
 xs3 oa ob xa AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS, 0.6 um2: its offset, about a third at the latch input, stays under the input pair share
 xs4 ob oa xb AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled NMOS
 xs5 oa ob VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145   $ cross-coupled PMOS, 0.6 um2

@@ -287,16 +287,22 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     loop_p at ff_hot (10 fF hold caps) VTI1 sat at 5.604 V with the tap 66 to 76 mV below VREF:
     cmp_p decided "hold" in 14 of 15 clocks with la 290 to 440 mV above lb through the whole
     evaluation (loop_p at ff_hot with la, lb, oa, ob saved). The same comparator alone, with the
-    tap stepped through +-75, +-30, +-10, +-3 and +-1 mV on a 1 kOhm source and the loop's solver
-    settings (trtol 20, reltol 1e-3, 10 ns steps), decided 9 of 72 decisions on a settled input
-    wrong at ff_hot (inputs up to 75 mV), 22 at tt and 27 at ss_cold (up to 30 mV); with reltol
-    1e-4 and nothing else changed, none at ff_hot and at ss_cold. The steps across the evaluation were 0.3 to 0.5 ns, longer than the
-    latch's regeneration, and an implicit step that long can turn a regenerating difference
-    over: in a wrong case at ss_cold, oa fell below ob one step after la < lb had the right sign.
-    Entry 37's collapse at tt was most likely the same (not rerun). Fix: loop_p at reltol 1e-4,
-    as the cmp bench already was (about three times the time points). The cycle bench, which
-    simulates the same comparators, needs the same tolerance, or its regulation figures read the
-    integrator. With the hold caps gone the preamp's outputs are about 30 % faster at ss_cold,
-    where the first decision after a 35 ns step read the old side (row cmp_nflip_p): loop_p at
-    ff_hot 5.981 V, 54 mV ripple, settle 7.3 us, bursts of 1; at ss_cold 6.023 V, 38.6 mV,
-    12.1 us, bursts of 1 (schematic netlists, reltol 1e-4).
+    tap stepped through +-75, +-30, +-10, +-3 and +-1 mV on a 1 kOhm source and the loop's
+    solver settings (trtol 20, reltol 1e-3, 10 ns steps), decided 9 of 72 decisions on a settled
+    input wrong at ff_hot (inputs up to 75 mV), 22 at tt and 27 at ss_cold (up to 30 mV); with
+    reltol 1e-4 and nothing else changed, none at ff_hot and at ss_cold, and loop_p at ff_hot to
+    8 us made no wrong decision. The steps across the evaluation were 0.3 to 0.5 ns, longer than
+    the latch's regeneration, and an implicit step that long can turn a regenerating difference
+    over: in a wrong case at ss_cold, oa fell below ob one step after la < lb had the right
+    sign. Entry 37's collapse at tt was most likely the same (not rerun). Fix: loop_p at reltol
+    1e-4, as the cmp bench already was (about three times the time points). The cycle bench,
+    which simulates the same comparators, needs the same tolerance, or its regulation figures
+    read the integrator. With the hold caps gone the preamp's outputs are about 30 % faster at
+    ss_cold, where the first decision after a 35 ns step read the old side (row cmp_nflip_p).
+    Bench loop_p (schematic netlists, reltol 1e-4): tt 5.996 V, 43.3 mV ripple, settle 10.3 us;
+    ss_cold 6.023 V, 38.6 mV, 12.1 us; ff_hot 5.981 V, 54.1 mV, 7.3 us; bursts of 1 at all
+    three. Bench cmp, cmp_p: nflip 1 at ss_cold and ff_hot (2 at ss_cold before). Without the
+    hold caps the comparator alone at the loop's default settings decided every settled input of
+    3 mV and more right at all three corners, but 9 settled 1 mV inputs wrong at ff_hot: the
+    tighter tolerance stays needed. The offset over mismatch samples was not rerun without the
+    hold caps.
