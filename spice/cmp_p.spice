@@ -16,11 +16,11 @@
 *     (the resistor's own body, pair drain and overlap, switches, latch input, wire) is about
 *     21 ns at ss_cold (deck of this comparator alone), where RL is highest and the current
 *     lowest; every femtofarad on dp, dn counts there (with 10 fF more on la, lb: about 30 ns,
-*     and the first decision after the step read the old side). The first cut's 1.68 MOhm on 62 fF (110 ns) passed a second transfer
-*     (R14).
+*     and the first decision after the step read the old side). The first cut's 1.68 MOhm on
+*     62 fF (110 ns) passed a second transfer (R14).
 *  2. Input switches: the latch's inputs la, lb are joined to the preamp only while the latch is
-*     reset and float, on their own capacitance, through each decision: its swing never reaches the
-*     preamp's outputs, so it leaves no memory there and, through the pair's gate-drain
+*     reset and float, on their own capacitance, through each decision: its swing never reaches
+*     the preamp's outputs, so it leaves no memory there and, through the pair's gate-drain
 *     capacitance, no kick on the tap.
 *  3. StrongARM latch, NMOS inputs at about 1.3 V, every inner node reset to VDDL.
 *  4. Two equal inverters (the latch sees the same load whatever OUT holds), a NOR SR latch and
@@ -87,9 +87,9 @@ xdl7 DLB clkb dy AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 xdl8 dy DL AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * ---- input switches: transmission gates (NMOS on g, PMOS on p), closed only while the latch
 * is reset (from just after each decision to the next falling edge). The latch then kicks only its
-* own inputs la, lb, which float
-* through the decision; the switches reconnect them once the reset has brought the latch back,
-* so a decision's swing never reaches the preamp and, through its pair, the tap.
+* own inputs la, lb, which float through the decision; the switches reconnect them once the reset
+* has brought the latch back, so a decision's swing never reaches the preamp and, through its pair,
+* the tap.
 xtan dp g la AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58   $ gate switch, minimum: its charge splits evenly, both sides alike
 xtap dp p la VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xtbn dn g lb AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
