@@ -302,8 +302,9 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     Bench loop_p (schematic netlists, reltol 1e-4): tt 5.996 V, 43.3 mV ripple, settle 10.3 us;
     ss_cold 6.023 V, 38.6 mV, 12.1 us; ff_hot 5.981 V, 54.1 mV, 7.3 us; bursts of 1 at all
     three. Bench cmp, cmp_p: nflip 1 at tt, ss_cold and ff_hot (2 at ss_cold before); offset
-    1.02 mV sigma over ten samples at tt (1.38 mV before, a different draw: two devices fewer
-    shift the samples of every later device, and cmp_n, unchanged, read 1.71 against 1.10 mV).
-    Without the hold caps the comparator alone at the loop's default settings decided every
-    settled input of 3 mV and more right at all three corners, but 9 settled 1 mV inputs wrong
-    at ff_hot: the tighter tolerance stays needed.
+    1.02 mV sigma over ten samples at tt (1.38 mV before; not comparable sample for sample:
+    cmp_n, unchanged, read 1.71 against 1.10 mV in the same run, so the draw itself moved, most
+    likely as two devices fewer shift the samples of every later device; not checked). Without
+    the hold caps the comparator alone at the loop's default settings decided every settled
+    input of 3 mV and more right at all three corners, but 9 settled 1 mV inputs wrong at
+    ff_hot: the tighter tolerance stays needed.
