@@ -1,5 +1,5 @@
 loop_n: the negative rail's skip loop alone, from enable to a regulation window
-* One rail of the product, as wired in spice/wetrail.spice: the clock gate and2 (CLK1 = CLK and
+* One rail of the product, as wired in spice/wetrail.spice: the clock gate clkgate (CLK1 = CLK and
 * EN), cmp_n on div_n's tap against AVSS, clkctl, one lvlsh for the pump clock, npump_core, cres and
 * div_n at trim code 4 (trim levels from bench sources at VDDH level, as the trim level shifters
 * give them). Load: a 100 nA sink. Not here: the floating-gate cell (it draws nothing in its dead
@@ -31,7 +31,7 @@ rt2  th_s t2 1k
 rt1  t1 0 1k
 rt0  t0 0 1k
 
-xcg  clk en 0 0 vddl vddl clk1 sky130_fd_sc_hd__and2_1
+xcg  clk en clk1 vddl 0 clkgate
 xcmp tap 0 clk1 out need vddl 0 cmp_n
 xck  en need cka_l ckb_l vddl 0 clkctl
 xls  cka_l cka ckab vddl vddh 0 lvlsh

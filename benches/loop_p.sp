@@ -1,5 +1,5 @@
 loop_p: the positive rail's skip loop alone, from enable to a regulation window
-* One rail of the product, as wired in spice/wetrail.spice: the clock gate and2 (CLK1 = CLK and
+* One rail of the product, as wired in spice/wetrail.spice: the clock gate clkgate (CLK1 = CLK and
 * EN), cmp_p on div_p's tap against VREF, clkctl, one lvlsh for the pump clock, ppump, cres and
 * div_p at trim code 4 (trim levels from bench sources at VDDH level, as the trim level shifters
 * give them). Load: a 100 nA sink. Not here: the floating-gate cell (it draws nothing in its dead
@@ -23,7 +23,7 @@ rt2  th_s t2 1k
 rt1  t1 0 1k
 rt0  t0 0 1k
 
-xcg  clk en 0 0 vddl vddl clk1 sky130_fd_sc_hd__and2_1
+xcg  clk en clk1 vddl 0 clkgate
 xcmp tap vref clk1 out need vddl 0 cmp_p
 xck  en need cka_l ckb_l vddl 0 clkctl
 xls  cka_l cka ckab vddl vddh 0 lvlsh
@@ -41,11 +41,12 @@ cw6 cka_l 0 10f
 cw7 ckb_l 0 2f
 cw8 clk1 0 20f
 
-* A latch decision needs a tight tolerance (as in the cmp bench): with the default reltol the
-* trapezoidal steps across cmp_p's evaluation (0.3 to 0.5 ns) exceed twice its regeneration time
-* and turn the regenerating difference over, so that inputs of 75 mV and more were decided the
-* wrong way and VTI1 sat at 5.60 V at ff_hot (failure note 49).
-.option noopiter reltol=1e-4
+* A latch decision needs an integrator that does not step across it: with trapezoidal steps at
+* trtol 20 the steps across cmp_p's evaluation (0.3 to 0.5 ns) exceeded twice its regeneration
+* time and turned the regenerating difference over, so that inputs of 75 mV and more were decided
+* the wrong way and VTI1 sat at 5.60 V at ff_hot (failure note 49). The project's options
+* (signoff/wetrail.toml) now integrate with gear.
+.option noopiter
 .control
 save v(vti) v(cka) v(ckab) v(tap)
 tran 2n 24u 0 10n
