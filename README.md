@@ -46,8 +46,9 @@ cres (10 pF reservoir: two 20 pF MIM halves in series, since a MIM is rated 5 V)
 (res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step, compensated so that the
 tap follows the rail's start-up within a few mV), cmp_p, cmp_n (preamplifier, self-timed StrongARM
 latch deciding on CLK's falling edge and resetting as soon as it has decided, a need pulse NP for
-the loop and an SR latch holding the decision), clkctl (kit cells: and2 and a toggle flip-flop
-that turns CKA over on each need pulse), lvlsh (VDDL to VDDH level shifter), tdis (the matched
+the loop and an SR latch holding the decision), clkctl (the project's own thin-oxide transistors:
+an AND of EN and the need pulse, a static toggle flip-flop reset by EN that turns CKA over on each
+need pulse, matched drivers for CKA and CKB), clkgate (each rail's comparator clock, CLK and EN), lvlsh (VDDL to VDDH level shifter), tdis (the matched
 tracking discharge).
 
 The protection shares nothing with the regulation loop: ovp's STOP and pwrgd's OK live on VDDH
@@ -238,8 +239,9 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
 
 - Junction leakage of the deep n-well junctions in tdis: the kit's pw2dn model conducts in reverse
   in this ngspice (doc/failures.md), so those junctions are equal capacitance estimates.
-- Junctions of the kit's standard cells: their netlists carry no diffusion areas, so the cells'
-  internal nodes have no junction to hold them (row vthin_cycle, signoff/pending).
+- Junctions of the kit's standard cells: their netlists carry no diffusion areas. No kit cell is
+  left in the circuit (clkctl and clkgate are the project's own transistors); the comparator
+  benches still load the comparators' outputs with one kit and2 gate each, as a bench load only.
 - Noise: ngspice's devices are silent in transient; the rails' ripple here is the deterministic
   limit cycle of the skip-mode loop only.
 - res_xhigh_po's temperature coefficient, which ngspice drops.

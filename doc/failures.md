@@ -364,10 +364,14 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     8 us made no wrong decision. The steps across the evaluation were 0.3 to 0.5 ns, longer than
     the latch's regeneration, and an implicit step that long can turn a regenerating difference
     over: in a wrong case at ss_cold, oa fell below ob one step after la < lb had the right
-    sign. Entry 37's collapse at tt was most likely the same (not rerun). Fix: loop_p at reltol
-    1e-4, as the cmp bench already was (about three times the time points). The cycle bench,
-    which simulates the same comparators, needs the same tolerance, or its regulation figures
-    read the integrator. With the hold caps gone the preamp's outputs are about 30 % faster at
+    sign. Entry 37's collapse at tt was most likely the same (not rerun). First fix: loop_p at
+    reltol 1e-4, as the cmp bench already was (about three times the time points); the cycle
+    bench, which simulates the same comparators, needed the same, or its regulation figures read
+    the integrator. Adopted instead, for every bench (signoff/wetrail.toml, options): gear
+    integration at the default reltol, which on the same unit deck decided all 72 decisions
+    right at tt, ss_cold and ff_hot with 1.3 times the time points (trapezoidal at trtol 7: also
+    all right, 1.5 times), and with which loop_p at ff_hot and the first-cut cmp_p (10 fF hold
+    caps) regulated at 5.979 V (8.8 against 7.5 minutes). With the hold caps gone the preamp's outputs are about 30 % faster at
     ss_cold, where the first decision after a 35 ns step read the old side (row cmp_nflip_p).
     Bench loop_p (schematic netlists, reltol 1e-4): tt 5.996 V, 43.3 mV ripple, settle 10.3 us;
     ss_cold 6.023 V, 38.6 mV, 12.1 us; ff_hot 5.981 V, 54.1 mV, 7.3 us; bursts of 1 at all
@@ -377,4 +381,17 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     likely as two devices fewer shift the samples of every later device; not checked). Without
     the hold caps the comparator alone at the loop's default settings decided every settled
     input of 3 mV and more right at all three corners, but 9 settled 1 mV inputs wrong at
-    ff_hot: the tighter tolerance stays needed.
+    ff_hot with trapezoidal steps: the integrator's choice stays needed.
+50. **ppump's pumped nodes rise over their n-wells at every transfer, in regulation too.** Bench
+    loop_p at tt (a deck of it with ppump's nodes saved and the largest forward bias measured in
+    ngspice over 0.5-5, 5-12 and 12-24 us): a1 - nw1 up to 1.33 V at the first edge (1.0 us),
+    1.08 V from 5 to 12 us and 1.11 V from 12 to 24 us; stages 2 and 3 alike (up to 1.20 V), and
+    o2 up to 0.59 V over nw2. Cause: in skip mode the high node of each stage keeps feeding the
+    output through its on PMOS between transfers and droops (the load and divider draw 0.3 uA,
+    0.8 V in 500 ns on 187 fF); the well selector, a cross-coupled PMOS pair, conducts both ways
+    and lets the well follow it down; at the next transfer the other node jumps from its old low
+    by alpha VDDH, above the drooped well, faster than the 0.5/0.5 um selector can lift the well.
+    Attempt 1: selectors four times wider (2/0.5 um): 0.65 to 0.89 V from 5 to 24 us, not 0.
+    What it needs: a well that never follows a node down (a peak-holding well, or a well rail
+    above every node), or switches that need no n-well (NMOS transfer switches with bootstrapped
+    gates, bodies at AVSS); row vfwd_cycle stands in signoff/pending.
