@@ -69,28 +69,29 @@ ff_hot is given, or over ten fixed-seed mismatch samples at tt for the _mm rows 
 a statistic; "met" means signoff judged the row met, "pending" that it stands in signoff/pending
 with its reason.
 
-The run: `.ci/run` on a clean clone of commit ff5a325, verdict SIGNOFF FAIL only because the
-pending list of that commit did not match what failed; the commit after it set signoff/pending to
-the items that run failed (and changed only docs besides): a comparison of the new list with that
-run's report.json found every failing item listed and every listed row failing. The run was not
-repeated on that commit. Each row's text is signoff's own (from the run's report.json):
+The run: `.ci/run` on a clean clone of commit b3e2a8c, verdict SIGNOFF FAIL only because the
+pending list of that commit did not match what failed (eight rows it listed were met, and
+cmp_offset_n, not listed, missed); the commit after it set signoff/pending to the items that run
+failed (and changed only docs besides): a comparison of the new list with that run's report.json
+found every failing item listed and every listed row failing. That run took 126 minutes, over
+CI's 120 (see Run times). Each row's text is signoff's own (from the run's report.json):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
-| main_tt | 104.665 mV (at most 250) at tt | met |
-| vti1 | 5.598128 V (at least 5.82, at most 6.18) at ff_hot; 3 values from 5.5981 to 6.1627, 1 outside | missed (pending) |
-| vti1_mm | 5.835393 V (at least 5.82, at most 6.18) at tt sample 10; 10 values from 5.8354 to 6.1302 | met |
-| vti2 | -4.915266 V (at least -6.18, at most -5.82) at ss_cold; 3 values from -6.016 to -4.9153, 1 outside | missed (pending) |
-| vti2_mm | -6.024143 V (at least -6.18, at most -5.82) at tt sample 3; 10 values from -6.0241 to -5.9887 | met |
-| ripple1 | 75.04916 mV (at most 60) at ss_cold; 3 values from 42.203 to 75.049, 1 outside | missed (pending) |
-| ripple2 | 88.56571 mV (at most 60) at ss_cold; 3 values from 47.229 to 88.566, 2 outside | missed (pending) |
-| loadreg1 | 2.081328 % (at most 1) at ff_hot; 3 values from 0.17031 to 2.0813, 1 outside | missed (pending) |
-| loadreg2 | 3.28041 % (at most 1) at ss_cold; 3 values from 0.17127 to 3.2804, 1 outside | missed (pending) |
-| track | 1 of 3 runs gave no value: at ff_hot, no line 'track_dev = number' was printed (only: vti1_avg, vti2_avg, vti1_ppv, vti2_ppv, qh21, qh24, ql21, ql24 and 18 more); see build/signoff/wetrail/spec/cycle/ff_hot/run.log | missed (pending) |
-| track_mm | 152.602 mV (at most 250) at tt sample 10; 10 values from 33.136 to 152.6 | met |
-| settle1 | 17.9373 us (at most 20) at ss_cold; 3 values from 8.1794 to 17.937 | met |
-| settle2 | 19.0314 us (at most 20) at ss_cold; 3 values from 8.3788 to 19.031 | met |
-| idd | 27.17117 uA (at most 60) at tt | met |
+| main_tt | 65.3444 mV (at most 250) at tt | met |
+| vti1 | 6.027797 V (at least 5.82, at most 6.18) at ss_cold; 3 values from 5.976 to 6.0278 | met |
+| vti1_mm | 5.980029 V (at least 5.82, at most 6.18) at tt sample 9; 10 values from 5.98 to 6.0079 | met |
+| vti2 | -6.020725 V (at least -6.18, at most -5.82) at ff_hot; 3 values from -6.0207 to -5.9982 | met |
+| vti2_mm | -6.04315 V (at least -6.18, at most -5.82) at tt sample 10; 10 values from -6.0431 to -5.9826 | met |
+| ripple1 | 53.49166 mV (at most 60) at ff_hot; 3 values from 42.716 to 53.492 | met |
+| ripple2 | 66.41611 mV (at most 60) at ff_hot; 3 values from 34.5 to 66.416, 1 outside | missed (pending) |
+| loadreg1 | 0.1410045 % (at most 1) at ff_hot; 3 values from 0.1107 to 0.141 | met |
+| loadreg2 | 0.1458241 % (at most 1) at tt; 3 values from 0.048722 to 0.14582 | met |
+| track | 68.6503 mV (at most 250) at ss_cold; 3 values from 65.344 to 68.65 | met |
+| track_mm | 183.545 mV (at most 250) at tt sample 1; 10 values from 43.871 to 183.54 | met |
+| settle1 | 12.735 us (at most 20) at ss_cold; 3 values from 8.8791 to 12.735 | met |
+| settle2 | 8.32968 us (at most 20) at ff_hot; 3 values from 6.0313 to 8.3297 | met |
+| idd | 29.44057 uA (at most 60) at tt | met |
 | model_settle | there is no [[bench]] named model yet | missed (pending) |
 | search_bench | there is no [[bench]] named search yet | missed (pending) |
 | search_reset | there is no [[bench]] named reset yet | missed (pending) |
@@ -99,81 +100,79 @@ repeated on that commit. Each row's text is signoff's own (from the run's report
 | flow_setup_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_hold_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_route | there is no [[bench]] named flow yet | missed (pending) |
-| ramp1 | 6.9 us (at least 7, at most 14) at ff_hot; 3 values from 6.9 to 13.871, 1 outside | missed (pending) |
-| ramp2 | 7.48104 us (at least 7, at most 14) at ff_hot; 3 values from 7.481 to 11.471 | met |
-| delta0 | 1251.46 mV (at least -150, at most 150) at ss_cold; 3 values from -453.62 to 1251.5, 2 outside | missed (pending) |
-| tap2_min | -0.00993325 V (at least -0.1) at ff_hot; 3 values from -0.0099332 to 0.17355 | met |
-| vgs_cycle | 4.829063 V (at most 5.5) at ff_hot; 3 values from 3.9554 to 4.8291 | met |
-| vgd_cycle | 5.714027 V (at most 10.5) at ss_cold; 3 values from 5.4451 to 5.714 | met |
-| vds_cycle | 9.178862 V (at most 10.5) at ff_hot; 3 values from 7.7437 to 9.1789 | met |
-| vthin_cycle | 5.481058 V (at most 1.98) at ff_hot; 3 values from 3.5762 to 5.4811, 3 outside | missed (pending) |
-| vmim_cycle | 5.854509 V (at most 5) at ff_hot; 3 values from 5.5231 to 5.8545, 3 outside | missed (pending) |
-| vfwd_cycle | 1.324521 V (at most 0) at ss_cold; 3 values from 1.2745 to 1.3245, 3 outside | missed (pending) |
-| ctot_match | 0.9800677 % (at most 1) at ff_hot; 3 values from 0.75219 to 0.98007 | met |
-| tdis_track | 36.4937 mV (at most 145) at ff_hot; 3 values from 23.375 to 36.494 | met |
-| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 3 values from -18 to 0 | met |
-| tdis_imatch | 3.298413 % (at most 1.5) at tt, 3sigma of 10 samples; 2 values from -1.1809 to 3.2984, 1 outside | missed (pending) |
-| tdis_vend1 | -0.0021752 mV (at least -10, at most 10) at ff_hot; 3 values from -0.0021752 to -0.0009634 | met |
+| ramp1 | 7.33616 us (at least 7, at most 14) at ff_hot; 3 values from 7.3362 to 13.479 | met |
+| ramp2 | 13.6462 us (at least 7, at most 14) at ss_cold; 3 values from 7.4962 to 13.646 | met |
+| delta0 | -53.8941 mV (at least -150, at most 150) at ff_hot; 3 values from -53.894 to 1.5581 | met |
+| tap2_min | -0.0116763 V (at least -0.1) at ff_hot; 3 values from -0.011676 to -0.0025413 | met |
+| vgs_cycle | 4.767044 V (at most 5.5) at ff_hot; 3 values from 3.9007 to 4.767 | met |
+| vgd_cycle | 5.632967 V (at most 10.5) at ss_cold; 3 values from 5.5599 to 5.633 | met |
+| vds_cycle | 9.179319 V (at most 10.5) at ff_hot; 3 values from 8.3283 to 9.1793 | met |
+| vthin_cycle | 3.278293 V (at most 1.98) at ff_hot; 3 values from 2.2686 to 3.2783, 3 outside | missed (pending) |
+| vmim_cycle | 5.300822 V (at most 5) at ff_hot; 3 values from 4.9324 to 5.3008, 1 outside | missed (pending) |
+| vfwd_cycle | 1.327579 V (at most 0) at ss_cold; 3 values from 1.2191 to 1.3276, 3 outside | missed (pending) |
+| ctot_match | 0.9876928 % (at most 1) at ff_hot; 3 values from 0.75822 to 0.98769 | met |
+| tdis_track | 36.4959 mV (at most 145) at ff_hot; 3 values from 23.397 to 36.496 | met |
+| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 3 values from -18 to 4 | met |
+| tdis_imatch | 3.298421 % (at most 1.5) at tt, 3sigma of 10 samples; 2 values from -1.1809 to 3.2984, 1 outside | missed (pending) |
+| tdis_vend1 | -0.00217699 mV (at least -10, at most 10) at ff_hot; 3 values from -0.002177 to -0.0009634 | met |
 | tdis_vend2 | 8.53437 mV (at least -10, at most 10) at ff_hot; 3 values from 4.873 to 8.5344 | met |
 | tdis_leak | 0.0613935 nA (at most 1) at ss_cold; 3 values from 0.053328 to 0.061393 | met |
-| tdis_fwd | 0.1324 V (at most 0.25) at ss_cold; 3 values from 0.09636 to 0.1324 | met |
+| tdis_fwd | 0.1244 V (at most 0.25) at ss_cold; 3 values from 0.1002 to 0.1244 | met |
 | tdis_mim | 3.699 V (at most 5) at ff_hot; 3 values from 3.031 to 3.699 | met |
-| tdis_vgs | 3.61 V (at most 5.5) at ff_hot; 3 values from 3.048 to 3.61 | met |
+| tdis_vgs | 3.677 V (at most 5.5) at ff_hot; 3 values from 3.089 to 3.677 | met |
 | tdis_vgd | 5.464 V (at most 10.5) at ff_hot; 3 values from 5.345 to 5.464 | met |
-| tdis_vds | 8.913 V (at most 10.5) at ff_hot; 3 values from 8.117 to 8.913 | met |
-| lvlsh_delay | 0.866154 ns (at most 5) at ss_cold; 3 values from 0.51924 to 0.86615 | met |
-| lvlsh_duty | 0.514715 % (at most 5) at ss_cold; 3 values from 0.33787 to 0.51472 | met |
-| cmp_offset_p | 1.38261 mV (at most 1.5) at tt, sigma of 10 samples | met |
-| cmp_offset_n | 1.101157 mV (at most 1.5) at tt, sigma of 10 samples | met |
-| cmp_kick_p | 0.048 mV (at most 0.5) at ff_hot; 3 values from 0.019 to 0.048 | met |
-| cmp_kick_n | 0.069387 mV (at most 0.5) at ff_hot; 3 values from 0.052188 to 0.069387 | met |
-| cmp_tdec_p | 3.6324 ns (at most 5) at ss_cold; 3 values from 1.0294 to 3.6324 | met |
-| cmp_tdec_n | 5.9901 ns (at most 5) at ss_cold; 3 values from 1.4648 to 5.9901, 1 outside | missed (pending) |
-| cmp_nflip_p | 2 (at most 1) at ss_cold; 3 values from 1 to 2, 1 outside | missed (pending) |
+| tdis_vds | 8.914 V (at most 10.5) at ff_hot; 3 values from 8.117 to 8.914 | met |
+| lvlsh_delay | 0.886487 ns (at most 5) at ss_cold; 3 values from 0.5286 to 0.88649 | met |
+| lvlsh_duty | 0.487673 % (at most 5) at ss_cold; 3 values from 0.32628 to 0.48767 | met |
+| cmp_offset_p | 1.018148 mV (at most 1.5) at tt, sigma of 10 samples | met |
+| cmp_offset_n | 1.76876 mV (at most 1.5) at tt, sigma of 10 samples | missed (pending) |
+| cmp_kick_p | 0.05 mV (at most 0.5) at ff_hot; 3 values from 0.023 to 0.05 | met |
+| cmp_kick_n | 0.082133 mV (at most 0.5) at ff_hot; 3 values from 0.060543 to 0.082133 | met |
+| cmp_tdec_p | 3.4881 ns (at most 5) at ss_cold; 3 values from 1.2461 to 3.4881 | met |
+| cmp_tdec_n | 5.9211 ns (at most 5) at ss_cold; 3 values from 1.3835 to 5.9211, 1 outside | missed (pending) |
+| cmp_nflip_p | 1 (at most 1) at tt; 3 values from 1 to 1 | met |
 | cmp_nflip_n | 2 (at most 1) at tt; 3 values from 2 to 2, 3 outside | missed (pending) |
-| cmp_ipre_p | 1.870899 uA (at most 2) at ff_hot; 3 values from 0.6656 to 1.8709 | met |
-| cmp_ipre_n | 1.945813 uA (at most 2) at ff_hot; 3 values from 0.66678 to 1.9458 | met |
-| tap_settle_p | 0.0433807 us (at most 1) at ss_cold; 3 values from 0.032673 to 0.043381 | met |
-| tap_settle_n | 0.0056269 us (at most 1) at ss_cold; 3 values from 0.0047982 to 0.0056269 | met |
-| npump_voc | -7.697282 V (at most -7.5) at ss_cold; 3 values from -9.0624 to -7.6973 | met |
-| ppump_imean | 6.919238 uA (at least 6) at ss_cold; 3 values from 6.9192 to 8.2623 | met |
-| npump_imean | 12.16586 uA (at least 6) at ss_cold; 3 values from 12.166 to 15.274 | met |
-| ppump_qxfer | 378.7383 fC (at most 480) at ff_hot; 3 values from 303.07 to 378.74 | met |
-| npump_qxfer | 442.1027 fC (at most 480) at ff_hot; 3 values from 251.57 to 442.1 | met |
+| cmp_ipre_p | 1.86707 uA (at most 2) at ff_hot; 3 values from 0.66416 to 1.8671 | met |
+| cmp_ipre_n | 1.942508 uA (at most 2) at ff_hot; 3 values from 0.66581 to 1.9425 | met |
+| tap_settle_p | 0.0427591 us (at most 1) at ss_cold; 3 values from 0.032098 to 0.042759 | met |
+| tap_settle_n | 0.0064507 us (at most 1) at ss_cold; 3 values from 0.0056925 to 0.0064507 | met |
+| npump_voc | -7.566753 V (at most -7.5) at ss_cold; 3 values from -8.7345 to -7.5668 | met |
+| ppump_imean | 6.84384 uA (at least 6) at ss_cold; 3 values from 6.8438 to 8.1225 | met |
+| npump_imean | 12.5365 uA (at least 6) at ss_cold; 3 values from 12.537 to 14.828 | met |
+| ppump_qxfer | 373.2091 fC (at most 480) at ff_hot; 3 values from 300.59 to 373.21 | met |
+| npump_qxfer | 420.0701 fC (at most 480) at ff_hot; 3 values from 275.05 to 420.07 | met |
 | ppump_gap | -0 ns (at most 0.1) at tt; 3 values from -0 to -0 | met |
-| ppump_overlap | 0.054 ns (at most 0.1) at tt; 3 values from 0.003 to 0.054 | met |
+| ppump_overlap | 0.076 ns (at most 0.1) at ss_cold; 3 values from 0.033 to 0.076 | met |
 | npump_gap | -0 ns (at most 0.1) at tt; 3 values from -0 to -0 | met |
-| npump_overlap | 0.058 ns (at most 0.1) at ff_hot; 3 values from 0.035 to 0.058 | met |
-| ovp_trip_p | 7.16138 V (at least 6.6, at most 7.5) at ss_cold; 3 values from 7.1181 to 7.1614 | met |
-| ovp_trip_n | 7.21971 V (at least 6.6, at most 7.5) at ff_hot; 3 values from 7.1173 to 7.2197 | met |
-| ovp_dq | -3.61632 fF (at least -5, at most 5) at ff_hot; 3 values from -3.6163 to 3.3068 | met |
+| npump_overlap | 0.073 ns (at most 0.1) at tt; 3 values from 0.069 to 0.073 | met |
+| ovp_trip_p | 7.16135 V (at least 6.6, at most 7.5) at ss_cold; 3 values from 7.118 to 7.1613 | met |
+| ovp_trip_n | 7.21969 V (at least 6.6, at most 7.5) at ff_hot; 3 values from 7.1173 to 7.2197 | met |
+| ovp_dq | -3.61637 fF (at least -5, at most 5) at ff_hot; 3 values from -3.6164 to 3.307 | met |
 | ovp_irail_p | 0.0593274 nA (at most 2.5) at ff_hot; 3 values from 0.00050067 to 0.059327 | met |
 | ovp_irail_n | 1.82828 nA (at most 2.5) at ff_hot; 3 values from 0.0034847 to 1.8283 | met |
 | divn_rtop | 0.460757 kOhm (at most 30) at ss_cold; 3 values from 0.3928 to 0.46076 | met |
-| needp_vmax | 7.209242 V (at most 7.5) at ss_cold; 3 values from 7.202 to 7.2092 | met |
-| needp_vstop | 7.177522 V (at least 6.6) at ff_hot; 3 values from 7.1775 to 7.2089 | met |
-| needn_vmax | 2 of 3 runs gave no value: at tt, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/tt/run.log | missed (pending) |
-| needn_vstop | 2 of 3 runs gave no value: at tt, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/tt/run.log | missed (pending) |
-| pwrup_vrail | 39.2934 mV (at most 100) at ff_hot; 3 values from 37.234 to 39.293 | met |
-| pwrup_vwell | 85.6375 mV (at most 100) at ff_hot; 3 values from 66.195 to 85.638 | met |
-| pwrup_npw | 861.741 mV (at most 100) at ss_cold; 3 values from 690.8 to 861.74, 3 outside | missed (pending) |
-| pwrup_vfwd | 1.078 V (at most 0.1) at ss_cold; 11 values from 0.8183 to 1.078, 11 outside | missed (pending) |
-| pwrup_ok_early | 0.260825 V (at most 0.4) at ss_cold; 3 values from 0.2388 to 0.26082 | met |
-| pwrup_ok_end | 1.12848e-06 V (at most 0.3) at ff_hot; 3 values from 1.2704e-08 to 1.1285e-06 | met |
-| pwrup_dis | 0.0146732 V (at most 0.3) at tt; 3 values from 0.0081607 to 0.014673 | met |
-| vlost_vend | 8.32414 mV (at most 50) at ff_hot; 3 values from 4.5527 to 8.3241 | met |
-| vlost_dis | 0.800007 us (at most 2) at ss_cold; 3 values from 0.46501 to 0.80001 | met |
+| needp_vmax | 7.234171 V (at most 7.5) at ss_cold; 3 values from 7.1843 to 7.2342 | met |
+| needp_vstop | 7.18344 V (at least 6.6) at ff_hot; 3 values from 7.1834 to 7.2116 | met |
+| needn_vmax | 1 of 3 runs gave no value: at ss_cold, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/ss_cold/run.log | missed (pending) |
+| needn_vstop | 1 of 3 runs gave no value: at ss_cold, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/ss_cold/run.log | missed (pending) |
+| pwrup_vrail | 39.1982 mV (at most 100) at ff_hot; 3 values from 37.288 to 39.198 | met |
+| pwrup_vwell | 85.6455 mV (at most 100) at ff_hot; 3 values from 66.235 to 85.645 | met |
+| pwrup_npw | 263.989 mV (at most 100) at ff_hot; 3 values from 202.15 to 263.99, 3 outside | missed (pending) |
+| pwrup_vfwd | 1.069 V (at most 0.1) at ss_cold; 10 values from 0.8095 to 1.069, 10 outside | missed (pending) |
+| pwrup_ok_early | 0.269912 V (at most 0.4) at ss_cold; 3 values from 0.235 to 0.26991 | met |
+| pwrup_ok_end | 1.12916e-06 V (at most 0.3) at ff_hot; 3 values from 1.2792e-08 to 1.1292e-06 | met |
+| pwrup_dis | 0.0192663 V (at most 0.3) at ss_cold; 3 values from 0.014778 to 0.019266 | met |
+| vlost_vend | 8.32591 mV (at most 50) at ff_hot; 3 values from 4.8427 to 8.3259 | met |
+| vlost_dis | 0.8 us (at most 2) at ss_cold; 3 values from 0.46329 to 0.8 | met |
 | pwrgd_trip | 1.3325 V (at least 1, at most 1.5) at ss_cold; 3 values from 1.2425 to 1.3325 | met |
-| ckstop_skew_p | 0.0767 ns (at most 0.1) at ss_cold; 3 values from 0.0331 to 0.0767 | met |
-| ckstop_skew_n | 2 of 3 runs gave no value: at tt, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/tt/run.log | missed (pending) |
-| pending/pwrup_vrail | nothing fails under the pending row wetrail:spec:pwrup_vrail: remove the row | missed |
-| pending/vgs_cycle | nothing fails under the pending row wetrail:spec:vgs_cycle: remove the row | missed |
+| ckstop_skew_p | 0.0262 ns (at most 0.1) at tt; 3 values from 0.0039 to 0.0262 | met |
+| ckstop_skew_n | 1 of 3 runs gave no value: at ss_cold, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/ss_cold/run.log | missed (pending) |
 
 The negative pump core's own configuration, signoff/npump_core.toml (kind analog: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, C-only extraction, the
 open circuit of the extracted core at every corner, and the planted layout fault
 tests/faults/npump_pwell_on_vout.patch), reads SIGNOFF PASS in the same run. Its layout:
-doc/npump_core_layout.png (`make layout-plot`), 291.5 x 85.8 um.
+doc/npump_core_layout.png (`make layout-plot`), 349.4 x 88.7 um.
 
 The planted faults: tests/faults/tdis_dummy_leg_off.patch (the dummy leg's output left off VTI1)
 fails row tdis_track, and tests/faults/npump_pwell_on_vout.patch (stage 3's p-well ring tied to
@@ -223,17 +222,21 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
 ### Run times (R13, R19)
 
 - One cycle run (40 us of transient, the whole circuit, the device-ratings probes in it): about
-  30 minutes of wall time with eight at once on eight cores (the clean-clone run above: bench
-  cycle at tt 03:02 to 03:32). The goal was 10 minutes: not met. Of the first cut's profile at tt
-  (35.8k time points, 198.5k Newton iterations, 73 % of the time evaluating devices), the
-  res_xhigh_po instances took about two thirds of the evaluation (doc/failures.md 14); KLU cut
-  the matrix time by 60 % with the same points and iterations; the drawn npump_core's keepers
-  are one device each (8 res_xhigh_po in its extraction, not 144). Against that, the loop now
-  evaluates more logic each clock and the device-ratings probes add about 31 % (the same netlist
-  with and without them, bench cycle at tt: 22.0 against 28.8 minutes on a shared machine).
-- CI's whole run (.ci/run on a clean clone, 8 cores): about 78 minutes (03:02 to 04:20), against
-  the goal of 40: thirteen cycle runs (three corners and ten samples) in two rounds of about 30
-  minutes, then loadreg (a whole-circuit bench) and the short benches.
+  55 to 57 minutes of wall time with eight at once on eight cores (the clean-clone run above of
+  b3e2a8c: bench cycle at tt 07:50 to 08:47), against about 30 minutes in the run of ff5a325.
+  The goal was 10 minutes: not met. What grew since ff5a325, not yet profiled apart: gear
+  integration (1.2 times the run time of loop_p at ff_hot, doc/failures.md 49), clkctl and the
+  clock gates as transistors with their ratings probes (the kit cells were fewer devices),
+  npump_core's p-well selectors and third gate caps in the extraction. Of the first cut's
+  profile at tt (35.8k time points, 198.5k Newton iterations, 73 % of the time evaluating
+  devices), the res_xhigh_po instances took about two thirds of the evaluation (doc/failures.md
+  14); KLU cut the matrix time by 60 % with the same points and iterations; the drawn
+  npump_core's keepers are one device each; the device-ratings probes add about 31 %.
+- CI's whole run (.ci/run on a clean clone, 8 cores): 126 minutes for b3e2a8c (07:49 to 09:55),
+  over CI's limit of 120 minutes and against the goal of 40: thirteen cycle runs (three corners
+  and ten samples) in two rounds of about 55 minutes, loadreg (a whole-circuit bench) beside the
+  second, then the short benches. A commit that takes this long does not land; the cycle's cost
+  must come down before these netlists can.
 
 ## What is not modelled
 

@@ -9,23 +9,23 @@ in signoff/pending is unmet, with its reason there.
 
 | # | finding | how it is handled | shown by | state |
 |---|---|---|---|---|
-| R1 | div_n's top switched to AVSS drives TAP2 to -1 V | div_n has no switch to AVSS at its top: the string's top end reaches VREF (through a thick switch on VDDH since R18) in every mode; its extra VREF / 30-unit current is matched on VTI1 by tdis's dummy leg | cycle prints tap2_min in the ramp window; row tap2_min (at least -0.1 V, every corner) | met at every corner in the CI run (-0.010 V worst, ff_hot) |
+| R1 | div_n's top switched to AVSS drives TAP2 to -1 V | div_n has no switch to AVSS at its top: the string's top end reaches VREF (through a thick switch on VDDH since R18) in every mode; its extra VREF / 30-unit current is matched on VTI1 by tdis's dummy leg | cycle prints tap2_min in the ramp window; row tap2_min (at least -0.1 V, every corner) | met at every corner in the CI run (-0.012 V worst, ff_hot) |
 | R2 | the start difference was missing from the track budget | preamp before each StrongARM; divider ratio from 380 um2 units; the loop's last transfer at most at the disable edge | cycle prints delta0_mv; row delta0 (150 mV); rows cmp_offset_p, cmp_offset_n; track_mm | README (CI run) |
-| R3 | loop latency gave bursts of transfers | superseded by R14: one transfer a decision, the comparator deciding on CLK's falling edge and the transfer landing within a few ns of it | cycle prints burst1_max, burst2_max | bursts of 1 transfer at tt and ff_hot, up to 3 at ss_cold (CI run) |
+| R3 | loop latency gave bursts of transfers | superseded by R14: one transfer a decision, the comparator deciding on CLK's falling edge and the transfer landing within a few ns of it | cycle prints burst1_max, burst2_max | bursts of 1 transfer at every corner (CI run) |
 | R4 | tdis's outputs started through unequal paths | both outputs the same circuit from one mirror, switched on the same edge; a dummy leg on VTI1 | tdis bench: rows tdis_skew, tdis_track, tdis_vend1, tdis_vend2, tdis_imatch; planted fault tests/faults/tdis_dummy_leg_off.patch fails tdis_track | met but tdis_imatch (signoff/pending); the fault is caught (CI run) |
 | R5 | the ramp took 5 to 19 us over the corners | I_B = VREF / R_B through VGS-cancelling followers | rows ramp1, ramp2 (7 to 14 us) on the cycle | README (CI run) |
 | R6 | nothing limits a rail if the loop fails | ovp_p, ovp_n: unclocked stops with their own taps and comparators, acting in ckstop's VDDH gates between each shifter and its pump | bench ovp: rows ovp_trip_p, ovp_trip_n (6.6 to 7.5 V), ovp_dq, ovp_irail_*; benches needp, needn (the comparator asking for every transfer): rows needp_vmax, needn_vmax (7.5 V), needp_vstop, needn_vstop (6.6 V) | trips 7.10 to 7.24 V over the three corners and the four crossings (bench ovp); needp at tt 7.20 V; README (CI run) |
 | R7 | the disabled state is undefined without VDDL | pwrgd (VDDH domain) drives OK; ckstop holds the pumps' idle state and turns the discharge on (DIS = not (ENH and OK)) while OK is low; trim switches thick-oxide in the VDDH domain | bench ovp: row pwrgd_trip; bench pwrup (each order of VDDH, VDDL, VREF): rows pwrup_*; bench vlost (VDDL lost at +-6 V): rows vlost_vend, vlost_dis | pwrup_vrail, pwrup_npw, pwrup_vfwd missed (npump_core's start from 0 V, signoff/pending); the rest met in the protection benches' runs; README |
 | R8 | comparator kickback on a high-impedance tap | a preamplifier, switches that join the latch to the preamp only while it is reset, compensated dividers | cmp bench: rows cmp_kick_p, cmp_kick_n (0.5 mV), cmp_offset_*; tapstep: rows tap_settle_p, tap_settle_n (1 us) | met at the three corners and the four crossings (cmp, tapstep) |
 | R9 | the capacitance match was spent on a junction only VTI2 has | an equal junction estimate on VTI1; a stopped npump keeps its charge | ctot bench: row ctot_match (1 %) | README (CI run) |
-| R10 | npump lacked ppump's headroom | npump budgeted on its own: 396 fF and 2 x 792 fF a branch, a negative doubler for its PMOS gates | pump: npump_voc (-7.5 V), npump_imean; npump_core's own configuration: row voc on the extracted core | npump_voc -7.70 V at ss_cold (pump, before the CI run); voc -7.63 V at ss_cold (npcore, extracted, CI run); but in the whole cycle at ss_cold npump_core, started from 0 V, stopped near -4.9 V (row vti2, signoff/pending) |
+| R10 | npump lacked ppump's headroom | npump budgeted on its own: 396 fF and 2 x 792 fF a branch, a negative doubler for its PMOS gates | pump: npump_voc (-7.5 V), npump_imean; npump_core's own configuration: row voc on the extracted core | npump_voc -7.58 V at ss_cold (pump bench, extracted core with selector p-wells, before the CI run); in the whole cycle VTI2 now regulates at every corner (-6.010 V at ss_cold, CI run): the weak state at ss_cold was stage 3's gate doubler (doc/failures.md 46) |
 | R11 | the settle budget used typical MIM | 6 uA mean at ss_cold with the cap-high corner | pump: ppump_imean, npump_imean; cycle: settle1, settle2 | imean 6.92 / 12.2 uA at ss_cold (pump); cycle: README |
-| R12 | the thin-oxide rating sat below the logic supply | thin-oxide devices held to 1.98 V on every terminal pair | cycle: row vthin_cycle (every 1.8 V device, the kit cells' included, at every time point) | missed: inside the kit's flip-flop and clock-gate cells, whose netlists carry no junctions (signoff/pending) |
+| R12 | the thin-oxide rating sat below the logic supply | thin-oxide devices held to 1.98 V on every terminal pair | cycle: row vthin_cycle (every 1.8 V device, the kit cells' included, at every time point) | missed (signoff/pending). The kit cells, the worst in the first measurement (their netlists carry no junctions), are replaced by the project's own transistors (clkctl, clkgate); the worst is then inside cmp_n (3.74 V, cycle at ff_hot before the last merges), and at ff_hot VDDL equals the rating, so an edge's overshoot past a rail exceeds it (doc/failures.md 42) |
 | R13 | the CI cost rested on an unmeasured run time | the cycle's run time measured and cut (R19) | README, run times | README |
-| R14 | the skip loop released a transfer that no decision saw, and the preamp was slow | one transfer a decision (clkctl's toggle flip-flop on the comparator's need pulse NP); self-timed comparators that reset as soon as they have decided; faster preamps | cycle prints burst1_max, burst2_max; cmp bench: rows cmp_nflip_p, cmp_nflip_n (the first decision after a step 35 ns before it must flip); ripple rows; loop_p, loop_n benches | bursts of 1 transfer at tt and ff_hot, up to 3 at ss_cold (CI run); cmp_nflip_p met at tt and ff_hot, missed at ss_cold; cmp_nflip_n missed (cmp_n's long PMOS pair); ripple rows missed at ss_cold (and ripple2 at ff_hot): signoff/pending |
+| R14 | the skip loop released a transfer that no decision saw, and the preamp was slow | one transfer a decision (clkctl's toggle flip-flop on the comparator's need pulse NP); self-timed comparators that reset as soon as they have decided; faster preamps | cycle prints burst1_max, burst2_max; cmp bench: rows cmp_nflip_p, cmp_nflip_n (the first decision after a step 35 ns before it must flip); ripple rows; loop_p, loop_n benches | bursts of 1 transfer at every corner (CI run); cmp_nflip_p met at every corner; cmp_nflip_n missed (cmp_n's long PMOS pair); ripple1 met (53.5 mV worst, ff_hot), ripple2 missed at ff_hot (66.4 mV): signoff/pending. Wrong latch decisions in the loop were the integrator's (doc/failures.md 49): every bench integrates with gear |
 | R15 | ten samples hide a 3-sigma tracking miss | tdis_imatch at 3 sigma; make mc30 runs the cycle over 30 samples | row tdis_imatch (3 sigma, ten samples); make mc30 | tdis_imatch missed (signoff/pending). The 30-sample run was not run: at about 25 minutes a cycle run it takes about two hours on eight cores, more than this session had |
 | R16 | tdis's GB node was kicked above AVSS at every enable | GB held by RG and driven by MZ2 in both states; CK kicked from a DIS2 inverter; the tdis bench enables from 0 V before it ramps | tdis bench: rows tdis_fwd, tdis_mim, tdis_vgs, tdis_vgd, tdis_vds | met at the three corners and the four crossings (tdis) |
-| R17 | the pumps' plates did not switch together | P1 and P2 from two matched inverter chains on the shifter's true and complementary outputs | pump bench: rows ppump_gap, ppump_overlap, npump_gap, npump_overlap (0.1 ns) | met at the three corners (gap 0, overlap 0.003 to 0.058 ns); ppump_overlap 0.122 ns at the crossing ss_cold_hv (doc/crossings.md) |
+| R17 | the pumps' plates did not switch together | P1 and P2 from two matched inverter chains on the shifter's true and complementary outputs | pump bench: rows ppump_gap, ppump_overlap, npump_gap, npump_overlap (0.1 ns) | met at the three corners (gap 0, overlap 0.003 to 0.058 ns); ppump_overlap 0.122 ns at the crossing ss_cold_hv (doc/crossings.md); the plates switch together, but in skip mode the pumped nodes still cross their wells at transfers after an idle gap (row vfwd_cycle, signoff/pending; doc/failures.md 47, 50) |
 | R18 | VREF before VDDH lifted VTI2 | div_n's top reaches VREF through a thick NMOS gated by VDDH | bench ovp: row divn_rtop; bench pwrup | met (divn_rtop); pwrup: R7's row |
 | R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings as compiled probes, not B-sources | README, run times | README |
-| R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp | cycle: vti1_avg, vti2_avg at every corner | README (CI run); the 30-sample run (R15) was not run |
+| R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp | cycle: vti1_avg, vti2_avg at every corner | VTI1 5.996 V, VTI2 -5.998 V at tt (within 0.5 %), every corner and sample within 3 % (CI run); the 30-sample run (R15) was not run |
