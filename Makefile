@@ -1,6 +1,5 @@
 # wetrail: build and check.
-#   make build     compile the floating-gate load (va/fgcell.va) and the ratings probe
-#                  (va/ratmax.va) with OpenVAF into build/
+#   make build     compile the floating-gate load (va/fgcell.va) with OpenVAF into build/
 #   make ratings   regenerate the cycle bench's device-ratings include (benches/cycle_ratings.inc)
 #                  from the netlists: spice/*.spice and the kit's sky130_fd_sc_hd cells
 #   make test      the measurement code's own tests
@@ -19,7 +18,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: build ratings layout layout-plot test signoff check cycle crossings mc30 clean
 
-build: build/fgcell.osdi build/ratmax.osdi
+build: build/fgcell.osdi
 
 build/%.osdi: va/%.va
 	mkdir -p build

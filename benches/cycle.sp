@@ -6,8 +6,9 @@ cycle: the whole wetrail circuit through enable, regulation, disable and the tra
 * current in the regulation window). Prints (benches/post/cycle.py, from cycle.raw): settle1_us,
 * settle2_us, delta0_mv, track_dev (mV), ramp1_us, ramp2_us, ramp_us, tap2_min (V), burst1_max,
 * burst2_max (transfers).
-* Prints (benches/cycle_ratings.inc, computed in ngspice at every time point, included after the
-* .control section): the device ratings over the whole run, vgs_thick_max, vgd_thick_max,
+* Prints (benches/cycle_ratings.inc, included after the .control section: it saves the nodes that
+* the ratings read and takes each device's stress over every time point of the run): the device
+* ratings over the whole run, vgs_thick_max, vgd_thick_max,
 * vds_thick_max, vthin_max, vmim_max, vfwd_max (V), and into run.log the devices that held the worst
 * of each. Generated from the netlists by benches/post/ratings_gen.py (make ratings).
 .include ../spice/wetrail.spice

@@ -16,8 +16,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import ratings_gen  # noqa: E402
 
 
-def generate(deck, out, cells="spice/*.spice", kit=None, mode="osdi"):
-    args = [sys.executable, GEN, deck, out, "--cells", cells, "--mode", mode]
+def generate(deck, out, cells="spice/*.spice", kit=None):
+    args = [sys.executable, GEN, deck, out, "--cells", cells]
     if kit is not None:
         args += ["--kit", kit]
     return subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
@@ -36,7 +36,7 @@ def test_committed_include_is_current(tmp_path):
     assert not re.search(r"/(work|tmp|opt|home)/", "\n".join(committed))
 
 
-def run_case(tmp_path, edit=None, include_edit=None, mode="osdi"):
+def run_case(tmp_path, edit=None, include_edit=None):
     """Generate the case's include, run ngspice on the case's deck; (return code, figures, log)."""
     for name in ("cells.spice", "tiny.sp"):
         shutil.copy(os.path.join(CASE, name), tmp_path / name)
@@ -45,14 +45,12 @@ def run_case(tmp_path, edit=None, include_edit=None, mode="osdi"):
         deck = edit(deck)
     (tmp_path / "tiny.sp").write_text(deck)
     done = generate(str(tmp_path / "tiny.sp"), str(tmp_path / "tiny_ratings.inc"),
-                    cells=str(tmp_path / "*.spice"), kit="none", mode=mode)
+                    cells=str(tmp_path / "*.spice"), kit="none")
     assert done.returncode == 0, done.stderr
     if include_edit:
         inc = tmp_path / "tiny_ratings.inc"
         inc.write_text(include_edit(inc.read_text()))
-    probe = os.path.join(ROOT, "build", "ratmax.osdi")
-    assert os.path.exists(probe), "run `make build` first"
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi '{probe}'\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     run = subprocess.run(["ngspice", "-b", "tiny.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=120)
     log = run.stdout + run.stderr
@@ -60,9 +58,8 @@ def run_case(tmp_path, edit=None, include_edit=None, mode="osdi"):
     return run.returncode, figures, log
 
 
-@pytest.mark.parametrize("mode", ["osdi", "b"])
-def test_known_answers(tmp_path, mode):
-    code, out, log = run_case(tmp_path, mode=mode)
+def test_known_answers(tmp_path):
+    code, out, log = run_case(tmp_path)
     assert code == 0, log
     # xm4 (isolated p-well at -1 V): source -1, gate N = P / 2 up to 3.5: Vgs 4.5
     assert out["vgs_thick_max"] == pytest.approx(4.5, abs=1e-3)
@@ -90,9 +87,11 @@ def test_isolated_pwell_forward_is_flagged(tmp_path):
 
 
 def test_missing_node_fails_the_run(tmp_path):
-    # a name that is not in the circuit must void the run, never read 0
-    code, out, log = run_case(tmp_path, include_edit=lambda t: re.sub(r"(?<=[ (])xdut\.xb\.n(?=[ )])", "xdut.xb.nx", t))
-    assert "vmim_max" not in out and "vthin_max" not in out, log
+    # a name that is not in the circuit must void the run, never read 0: the figures that read it
+    # are not printed, and ngspice writes an error line (which voids a run under signoff)
+    code, out, log = run_case(tmp_path, include_edit=lambda t: re.sub(r"(?<=[ (])xdut\.xb\.n(?=[ )\[])", "xdut.xb.nx", t))
+    assert "vthin_max" not in out and "vfwd_max" not in out, log
+    assert re.search(r"(?m)^Error: ", log), log
 
 
 def test_missing_subcircuit_fails(tmp_path):

@@ -1,17 +1,17 @@
-"""Writes the device-ratings include of a bench: ngspice computes the ratings at every time point.
+"""Writes the device-ratings include of a bench: ngspice computes the ratings from the run's node voltages.
 
     python3 benches/post/ratings_gen.py benches/cycle.sp benches/cycle_ratings.inc   (make ratings)
 
 Reads the bench deck for the instance of the circuit (an X line whose subcircuit is one of the
 project's), the project's subcircuits (spice/*.spice) and the kit's standard cells
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), expands the whole
-hierarchy down to the kit's devices, and writes an include file that holds:
+hierarchy down to the kit's devices, and writes an include file (after the deck's .endc) that holds:
 
-- behavioural voltage sources in nodes of the bench's own (rat_*), outside the circuit: they only
-  read node voltages and load nothing. Each chunk source gives the largest stress of one kind over
-  a few devices of one block; a tree of sources gives the largest over all (rat_KIND);
-- .save lines for those nodes, and a .control section (run after the deck's own, so the include
-  goes after the deck's .endc) that prints, one 'name = number' a line (V, largest over the run):
+- .save lines for every node that a rating reads, so the run keeps those voltages at every time
+  point in memory (nothing is added to the circuit, and nothing of them is written to a file);
+- a .control section, run after the deck's own, that takes each device's stress over the whole run
+  from those vectors (the largest of each term over the time points, compared term by term) and
+  prints, one 'name = number' a line (V, largest over the run):
 
   vgs_thick_max  |Vgs| on a g5v0d10v5 device, the source being the terminal that acts as one (the
                  lower for an NMOS, the higher for a PMOS) (rating 5.5 V)
@@ -29,8 +29,8 @@ hierarchy down to the kit's devices, and writes an include file that holds:
 The substrate is the node on the circuit's AVSS port. An isolated p-well sits in a deep n-well
 on the substrate unless DEEP_NWELL says otherwise; wells with no device in them (a dummy junction
 drawn for its capacitance) are listed in EXTRA_JUNCTIONS. Node names are those ngspice gives
-(xdut.xnp.a1); a name that is not in the circuit leaves ngspice a node with no connection, a
-singular matrix, and a failed run, never a zero.
+(xdut.xnp.a1); a name that is not in the circuit leaves ngspice no vector to read, an error
+line ('RHS ... invalid') and no figure, never a zero.
 
 Any subcircuit that can't be found, any kit device with no rating here, or a circuit with no
 instance in the deck is an error (exit 1).
@@ -56,7 +56,7 @@ KIT = re.compile(r"sky130_fd_pr__\w+$")
 
 KINDS = [("vgs_thick_max", "vgs_thick"), ("vgd_thick_max", "vgd_thick"), ("vds_thick_max", "vds_thick"),
          ("vthin_max", "vthin"), ("vmim_max", "vmim"), ("vfwd_max", "vfwd")]
-CHUNK = 8          # terms a chunk source holds, and inputs a source of the tree takes
+CHUNK = 8          # terms a chunk holds: the unit whose devices the log names for the worst
 
 # Junctions of wells with no device in them, per cell: (p side, n side) in the cell's node names.
 EXTRA_JUNCTIONS = {
@@ -165,15 +165,7 @@ def diff(a, b):
     return f"{ref(a)} - {ref(b)}"
 
 
-def tree(fn, items):
-    """fn(a, b) applied as a balanced tree over items (ngspice's max and min take two)."""
-    if len(items) == 1:
-        return items[0]
-    half = len(items) // 2
-    return f"{fn}({tree(fn, items[:half])}, {tree(fn, items[half:])})"
-
-
-# A term is a tuple (k, nodes...), k as in va/ratmax.va:
+# A term is a tuple (k, nodes...):
 #   (1, a, b)        V(a) - V(b)                    forward bias, a the p side
 #   (2, a, b)        |V(a) - V(b)|
 #   (3, g, x, y)     |V(g) - min(V(x), V(y))|       NMOS gate to source, PMOS gate to drain
@@ -247,29 +239,22 @@ def terms(devices, junctions, substrate, deep_nwell):
     return out
 
 
-def expression(term):
-    """A term as a B-source expression."""
+def extremes(term):
+    """The term's largest value over the run, as ngspice vector expressions (vecmax of each; the
+    term's maximum is the largest of them)."""
     k, nodes = term[0], term[1:]
     if k == 1:
-        return diff(*nodes)
+        return [f"vecmax({diff(*nodes)})"]
     if k == 2:
-        return f"abs({diff(*nodes)})"
+        return [f"vecmax(abs({diff(*nodes)}))"]
     if k in (3, 4):
-        fn = "min" if k == 3 else "max"
-        return f"abs({ref(nodes[0])} - {fn}({ref(nodes[1])}, {ref(nodes[2])}))"
-    refs = [ref(n) for n in sorted(set(nodes))]
-    return f"{tree('max', refs)} - {tree('min', refs)}"
-
-
-def source(node, chunk, mode):
-    """One line that puts the largest of up to CHUNK terms on node."""
-    if mode == "b":
-        return f"b{node} {node} 0 v = {tree('max', [expression(t) for t in chunk])}"
-    nodes = []
-    for k in range(CHUNK):
-        nodes += list(chunk[k][1:]) + ["0"] * (5 - len(chunk[k])) if k < len(chunk) else ["0"] * 4
-    ks = " ".join(f"k{k + 1}={t[0]}" for k, t in enumerate(chunk))
-    return f"n{node} {node} {' '.join(nodes)} ratm {ks}"
+        # min(x, y) = (x + y - |x - y|) / 2 and max(x, y) = (x + y + |x - y|) / 2, point by point
+        x, y = ref(nodes[1]), ref(nodes[2])
+        sign = "-" if k == 3 else "+"
+        return [f"vecmax(abs({ref(nodes[0])} - ({x} + {y} {sign} abs({diff(nodes[1], nodes[2])})) / 2))"]
+    # the largest of max - min over the run is the largest |V(a) - V(b)| over the pairs
+    ns = sorted(set(nodes))
+    return [f"vecmax(abs({diff(a, b)}))" for i, a in enumerate(ns) for b in ns[i + 1:]]
 
 
 def describe(users, limit=12):
@@ -287,19 +272,16 @@ def describe(users, limit=12):
     return "; ".join(parts)
 
 
-def include(kinds, command, sources, mode="osdi"):
+def include(kinds, command, sources):
     """The include file's text."""
     lines = [f"* Generated by `{command}` (make ratings): do not edit.",
-             "* Device ratings computed in ngspice at every time point, from "
+             "* Device ratings from the run's node voltages at every time point, from "
              + ", ".join(sources) + ".",
-             "* Probes in nodes of the bench's own (rat_*), outside the circuit: they read node voltages",
-             "* and load nothing. Each chunk gives the largest stress of one kind over the devices named",
-             "* above it; rat_KIND is the largest of all. Include after the deck's .endc.",
+             "* The .save lines keep the voltages that the ratings read; the .control section, run after",
+             "* the deck's own, takes each term's largest value over the run. Each chunk is the largest",
+             "* over the devices named above it. Include after the deck's .endc.",
              ""]
-    if mode == "osdi":
-        lines[2:2] = ["* The probes are va/ratmax.va (compiled by make build, loaded as the bench's OSDI)."]
-        lines += [".model ratm ratmax", ""]
-    saves, control = [], []
+    nodes, control = [], []
     for figure, kind in KINDS:
         found = kinds[kind]
         if not found:
@@ -315,36 +297,38 @@ def include(kinds, command, sources, mode="osdi"):
             block = users[0][0]
             current.append((expr, users))
         chunks.append(current)
-        lines.append(f"* ---- {figure}: {sum(len(c) for c in chunks)} terms in {len(chunks)} chunks")
-        names = []
-        for k, chunk in enumerate(chunks, 1):
-            node = f"rat_{kind}_c{k}"
-            users = [u for _, us in chunk for u in us]
-            lines.append(f"* {describe(users)}")
-            lines.append(source(node, [t for t, _ in chunk], mode))
-            names.append((node, describe(users)))
-        level, inputs = 1, [n for n, _ in names]
-        while len(inputs) > CHUNK:
-            out = []
-            for k in range(0, len(inputs), CHUNK):
-                node = f"rat_{kind}_r{level}_{k // CHUNK + 1}"
-                lines.append(source(node, [(1, n, "0") for n in inputs[k:k + CHUNK]], mode))
-                out.append(node)
-            inputs, level = out, level + 1
-        lines.append(source(f"rat_{kind}", [(1, n, "0") for n in inputs], mode))
-        lines.append("")
-        saves.append(f"rat_{kind}")
-        saves.extend(n for n, _ in names)
-        control.append(f"meas tran {figure} max v(rat_{kind})")
+        control.append(f"* ---- {figure}: {sum(len(c) for c in chunks)} terms in {len(chunks)} chunks")
         control.append("let rat_best = -1e30")
         control.append("set rat_worst = \"none\"")
-        for node, text in names:
-            control.append(f"let rat_g = vecmax(v({node}))")
+        for chunk in chunks:
+            users = [u for _, us in chunk for u in us]
+            text = describe(users)
+            control.append(f"* {text}")
+            control.append("let rat_g = -1e30")
+            for term, _ in chunk:
+                nodes.extend(n for n in term[1:] if n not in ("0", "gnd"))
+                for extreme in extremes(term):
+                    control.append(f"let rat_t = {extreme}")
+                    control.append("if rat_t > rat_g")
+                    control.append("let rat_g = rat_t")
+                    control.append("end")
             control.append("if rat_g > rat_best")
             control.append("let rat_best = rat_g")
             control.append(f"set rat_worst = \"{text.replace(';', ',').replace(':', '')}\"")
             control.append("end")
+        # the figure is defined only if every node the kind reads is a vector of the run: a name
+        # that is missing leaves its check undefined, so the figure's let fails and nothing prints
+        used = list(dict.fromkeys(n for chunk in chunks for term, _ in chunk for n in term[1:]
+                                  if n not in ("0", "gnd")))
+        checks = []
+        for k in range(0, len(used), 12):
+            checks.append(f"rat_z_{kind}_{k // 12 + 1}")
+            control.append(f"let {checks[-1]} = 0 * (" + " + ".join(f"{ref(n)}[0]" for n in used[k:k + 12]) + ")")
+        control.append(f"let {figure} = rat_best + " + " + ".join(checks))
+        control.append(f"print {figure}")
         control.append(f"echo \"ratings: {figure} worst in $rat_worst (largest $&rat_best V)\"")
+    saves = list(dict.fromkeys(nodes))
+    lines.append(f"* {len(saves)} nodes")
     for k in range(0, len(saves), 6):
         lines.append(".save " + " ".join(f"v({n})" for n in saves[k:k + 6]))
     lines += ["", ".control"] + control + [".endc", ""]
@@ -376,8 +360,6 @@ def main(argv):
     parser.add_argument("deck", help="the bench deck, e.g. benches/cycle.sp")
     parser.add_argument("out", help="the include file to write, e.g. benches/cycle_ratings.inc")
     parser.add_argument("--cells", default="spice/*.spice", help="the project's subcircuits (a glob, from the project's root)")
-    parser.add_argument("--mode", choices=["osdi", "b"], default="osdi",
-                        help="probes: va/ratmax.va instances (osdi) or ngspice B-sources (b)")
     parser.add_argument("--kit", default=KIT_CELLS, help="the kit's standard-cell netlist ('none': no kit cells)")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
@@ -399,9 +381,7 @@ def main(argv):
     sources = [f"{args.cells} ({count} kit devices under {args.deck}'s circuit)"]
     if kit:
         sources.append("the kit's sky130_fd_sc_hd cells")
-    if args.mode != "osdi":
-        command += f" --mode {args.mode}"
-    text = include(kinds, command, sources, args.mode)
+    text = include(kinds, command, sources)
     with open(args.out, "w") as f:
         f.write(text)
     return 0

@@ -185,11 +185,12 @@ hours on eight cores).
 How the device ratings are measured: benches/post/ratings_gen.py reads the bench deck,
 spice/*.spice and the kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit
 device and writes benches/cycle_ratings.inc (`make ratings`; a test checks that the committed
-file is current). The include holds probes in nodes of the bench's own: instances of
-va/ratmax.va, each the largest of up to eight stress terms of node voltages, in a tree whose roots
-are the six figures; ngspice measures each root's maximum over the run, and run.log names the
-group of devices that held the worst of each. The probes draw nothing from the circuit. A node
-name that is not in the circuit fails the run. npump_core's extraction keeps the schematic's net
+file is current). The include saves the voltages of the nodes that the ratings read (379 in the
+cycle, kept in memory, never written) and, in a .control section run after the deck's own, takes
+each device's stress terms over every time point of the run, largest first by group of devices;
+the six figures are the largest over all, and run.log names the group of devices that held the
+worst of each. Nothing is added to the circuit. A node name that is not in the circuit leaves its
+figures unprinted and an error line in the log, which voids the run. npump_core's extraction keeps the schematic's net
 names, so the include made from its schematic reads the extracted core's nodes.
 
 ## Running it

@@ -395,3 +395,25 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     What it needs: a well that never follows a node down (a peak-holding well, or a well rail
     above every node), or switches that need no n-well (NMOS transfer switches with bootstrapped
     gates, bodies at AVSS); row vfwd_cycle stands in signoff/pending.
+
+## Whole circuit: simulation cost (third pass)
+
+51. **The cycle bench outgrew CI's time.** A clean-clone CI run of b3e2a8c took 126 minutes, over
+    CI's 120, with each cycle run at 55 to 57 minutes (eight at once). Profile of the first 12 us
+    of the cycle at tt (b3e2a8c's netlists, four runs at once, ngspice `rusage all`):
+    gear with the compiled ratings probes 893 s (23.2k time points, 138.3k Newton iterations);
+    gear without them 738 s (23.3k, 134.5k); trapezoidal without them 431 s (13.3k, 81.4k);
+    trapezoidal with every res_xhigh_po replaced by a linear resistor, as a measurement only,
+    454 s: the kit's resistors no longer cost anything that shows (entry 14 is history), and
+    device evaluation is 81 % of the time, over the MOS. So the probes cost 21 % and gear 71 %.
+    Gear stays: a deck of the two comparators alone on their dividers (benches/decide.sp, 30
+    settled decisions a comparator from 3 to 75 mV) with the benches' options decides all right
+    at tt and ff_hot with gear at trtol 20, but with trapezoidal steps at trtol 20 cmp_n decided
+    16 to 18 of 30 wrong at ff_hot with 37 mV between its latch's inputs (0.2 to 0.3 ns steps
+    through the regeneration; xmu 0.4 and 0.3 did not help: 22 and 12 wrong); gear at trtol 40
+    decided 9 wrong at ff_hot and at trtol 80 5 at ss_cold; trapezoidal at trtol 10 decided one
+    wrong at ss_cold, and at trtol 7 none, with more time points than gear at 20. Fixes: the
+    ratings are taken after the run from the saved voltages of the 379 nodes they read (the same
+    time points and iterations as without probes, the same six figures within 0.5 mV at 12 us),
+    and va/ratmax.va is gone; the decide bench is a row of its own (decide_p, decide_n) so that
+    no later change of options or comparators passes unseen.
