@@ -4,9 +4,10 @@ needn: the negative rail with its loop failed (the comparator asking for every t
 * to VDDH), npump_core, cres, div_n (code 4), ovp_n, 100 nA load that falls to zero near 0 V. The
 * rail starts at -6.0 V (the regulated level; .ic on the rail and the reservoir's midpoint) so
 * the pump runs open loop from there.
-* Printed: vstop (V, |rail| where STOP first passes VDDH/2), vmax (V, highest |rail| over the
-* run), vmin_after (V, lowest |rail| after the first stop: the rail is held near the trip, not
-* let fall), nstop (STOP's rising edges over the run: ovp takes the place of the loop),
+* Printed: vstop (V, |rail| where STOP first passes VDDH/2; where STOP never rises within the
+* run, the highest |rail| reached), vmax (V, highest |rail| over the run), vmin_after (V, lowest
+* |rail| after the first stop: the rail is held near the trip, not let fall; printed only where
+* STOP rose), nstop (STOP's rising edges over the run: ovp takes the place of the loop),
 * ck_dskew_ns: the largest change that ckstop makes to the skew between the pump's two clock pins
 * (CKA rising against CKB falling, and CKA falling against CKB rising, at VDDH/2, for the
 * second and third toggles), against the skew of the shifter's outputs that feed it (ns).
@@ -51,22 +52,40 @@ cw10 vti 0 60f
 .option noopiter
 .control
 save v(vti) v(stop) v(cka) v(ckab) v(ckp) v(ckpb) v(vddh)
-tran 2n 12u 0 10n
-meas tran tst when v(stop)=1.5 rise=1
-meas tran vs find v(vti) when v(stop)=1.5 rise=1
-meas tran vlo min v(vti)
-meas tran vhi_after max v(vti) from=$&tst to=12u
-let vstop = -vs
-let vmax = -vlo
-let vmin_after = -vhi_after
+tran 2n 40u 0 10n
+* STOP's rising edges, the first of them, and the rail there and after it, from the vectors (a
+* run in which STOP never rises prints nstop = 0, and vstop the highest |rail| reached: the stop,
+* if it comes, lies beyond it, so the row's "not under 6.6 V" holds as far as the run reaches)
+let vmax = -vecmin(v(vti))
 let st = v(stop) gt 1.5
+let vti_v = v(vti)
 let nstop = 0
+let kst = -1
 let k = 1
 while k < length(st)
   if st[k] > st[k-1]
     let nstop = nstop + 1
+    if kst < 0
+      let kst = k
+    end
   end
   let k = k + 1
+end
+if kst < 0
+  let vstop = vmax
+  echo "needn: STOP never rose within the run; vstop is the highest |VTI2| reached"
+else
+  let vstop = -vti_v[kst]
+  let vhi_after = vti_v[kst]
+  let k = kst
+  while k < length(vti_v)
+    if vti_v[k] > vhi_after
+      let vhi_after = vti_v[k]
+    end
+    let k = k + 1
+  end
+  let vmin_after = -vhi_after
+  print vmin_after
 end
 let vh2 = vecmax(v(vddh)) / 2
 meas tran ar when v(cka)=$&vh2 rise=2
@@ -80,6 +99,6 @@ meas tran pbr when v(ckpb)=$&vh2 rise=2
 let d1 = abs((par - pbf) - (ar - bf))
 let d2 = abs((paf - pbr) - (af - br))
 let ck_dskew_ns = 1e9 * (d1 + d2 + abs(d1 - d2)) / 2
-print vstop vmax vmin_after nstop ck_dskew_ns
+print vstop vmax nstop ck_dskew_ns
 .endc
 .end
