@@ -27,5 +27,5 @@ in signoff/pending is unmet, with its reason there.
 | R16 | tdis's GB node was kicked above AVSS at every enable | GB held by RG and driven by MZ2 in both states; CK kicked from a DIS2 inverter; the tdis bench enables from 0 V before it ramps | tdis bench: rows tdis_fwd, tdis_mim, tdis_vgs, tdis_vgd, tdis_vds | met at the three corners and the four crossings (tdis) |
 | R17 | the pumps' plates did not switch together | P1 and P2 from two matched inverter chains on the shifter's true and complementary outputs | pump bench: rows ppump_gap, ppump_overlap, npump_gap, npump_overlap (0.1 ns) | met at the three corners (gap 0, overlap 0.003 to 0.058 ns); ppump_overlap 0.122 ns at the crossing ss_cold_hv (doc/crossings.md); the plates switch together, but in skip mode the pumped nodes still cross their wells at transfers after an idle gap (row vfwd_cycle, signoff/pending; doc/failures.md 47, 50) |
 | R18 | VREF before VDDH lifted VTI2 | div_n's top reaches VREF through a thick NMOS gated by VDDH | bench ovp: row divn_rtop; bench pwrup | met (divn_rtop); pwrup: R7's row |
-| R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings as compiled probes, not B-sources | README, run times | README |
+| R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings taken after the run from the saved voltages of the nodes they read (no probe in the circuit: the same time points and iterations as without ratings); gear integration kept, as the cheaper settings turn the comparators' decisions over (doc/failures.md 51) | README, run times; bench decide: rows decide_count, decide_p, decide_n | README |
 | R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp | cycle: vti1_avg, vti2_avg at every corner | VTI1 5.996 V, VTI2 -5.998 V at tt (within 0.5 %), every corner and sample within 3 % (CI run); the 30-sample run (R15) was not run |
