@@ -417,3 +417,14 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     time points and iterations as without probes, the same six figures within 0.5 mV at 12 us),
     and va/ratmax.va is gone; the decide bench is a row of its own (decide_p, decide_n) so that
     no later change of options or comparators passes unseen.
+52. **Series-stack nodes of the comparators' logic swing past the rails.** Row vthin_cycle read
+    2.48 V at tt on cmp_p's self-timed logic. Bench loop_p at tt (a copy of its deck with every
+    node saved, 14 us): the node between two series devices, isolated while both are off, takes
+    the channel charge and the gate coupling of the device that turns off: gm, inside the weak
+    NOR pull-up (0.42/1 um PMOS: about 3.6 fF of channel against well under 1 fF on the node),
+    reached 2.48 V while its gate clkl sat at 0 V; em (NOR2 of CLK and DL) 2.08 V; na and nbb
+    (the SR latch's PMOS stacks) 2.0 V; the NMOS stack nodes dx, dy (DL latch) and nx, ny (need
+    latch) down to -0.43 V. Each is clamped near 0.6 V past its rail by its own junction, so the
+    thin oxide beside it sees up to 2.48 V. Not mended yet: it needs stacks whose inner node
+    cannot float past a rail (the switching device at the output side, or a keeper on the node),
+    and the same look at clkctl, clkgate and cmp_n; row vthin_cycle stands in signoff/pending.
