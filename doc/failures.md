@@ -428,3 +428,30 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     thin oxide beside it sees up to 2.48 V. Not mended yet: it needs stacks whose inner node
     cannot float past a rail (the switching device at the output side, or a keeper on the node),
     and the same look at clkctl, clkgate and cmp_n; row vthin_cycle stands in signoff/pending.
+53. **cmp_n's preamp cannot both follow a 35 ns step and keep its offset (attempts on the cmp
+    bench, not merged).** Rows cmp_nflip_n (2), cmp_tdec_n (5.92 ns at ss_cold) and
+    cmp_offset_n (1.77 mV) miss. Diagnosis on the cmp bench's cmp_n half (step part, reltol
+    1e-4 and the benches' options): dp - dn is -17.7 mV at 5 mV in; when a step lands it first
+    jumps the wrong way (to -32 mV: the 20/5 um pair's channel charge, about 2.3 times the input
+    step), then settles with about 19 ns, so at the decision it still reads -3.6 mV; an ac run
+    at the reset operating point gives 28.5 fF on dp (latch input gate 10 fF, hold cap 4 fF,
+    pair drain, load and wire 12.4 fF). Attempts: (1) pair 40/2.5 um, same area: the wrong-way
+    jump falls to -8 mV but dp carries 36.5 fF, nflip 2; (2) the pair's n-well on the tail: no
+    gain, nflip 2; (3) the off PMOS at L 0.25 um (about 0.6 uA less leakage at ff_hot,
+    estimated) paying for five tail copies (0.95 uA) and RL 0.42 MOhm: nflip 1 at tt and
+    ss_cold, but tdec 7.75 ns at ss_cold (the flip's decision has only about 1 mV on the
+    latch); (4) the same without hold caps: tdec 11.5 ns; (5) a low-threshold latch input pair:
+    no decision at ss_cold; (6) without the tail-node reset: tdec 7.4 to 8.1 ns; (7) low-threshold
+    cross-coupled pairs in the latch: nflip 1 and tdec 2.04 / 4.63 / 1.43 ns at tt / ss_cold /
+    ff_hot, but the offset rose to 2.59 mV sigma over the first six samples at tt (the kit's
+    low-threshold PMOS mismatch is 10.89 mV um against 5.856), and under the whole-circuit
+    options (reltol 1e-3) it stalled at tt with 1.7 mV on the latch (nflip 10) and decided 4 of
+    the settled +1 mV inputs wrong; (8) RL 0.69/134 um for matching: nflip 2 at ss_cold; (9)
+    larger low-threshold cross pairs: nflip 2 at ss_cold, tdec 4.9 to 5.8 ns; (10) cross pairs
+    with bodies on their sources: tdec 8.2 ns or no decision. What it needs: a preamp about
+    twice as fast at ss_cold at the same gain (3.5 or more), so that the latch sees several mV at
+    the decision: the leakage saving of (3), a bias whose current does not spread 0.67 / 0.97 /
+    1.94 uA over ss_cold / tt / ff_hot (a constant-gm bias gives ss_cold the typical current),
+    less capacitance on the latch inputs, standard-threshold cross pairs, and load resistors of
+    more area (0.35 x 57 um is about 1.0 % each by the kit's coefficient, some 0.8 mV at the
+    input). cmp_n is unchanged; the three rows stand in signoff/pending.
