@@ -455,3 +455,26 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     less capacitance on the latch inputs, standard-threshold cross pairs, and load resistors of
     more area (0.35 x 57 um is about 1.0 % each by the kit's coefficient, some 0.8 mV at the
     input). cmp_n is unchanged; the three rows stand in signoff/pending.
+54. **ppump's n-wells on well pumps of their own: stage 1 mended, stages 2 and 3 and the first edge
+    not (attempt 2 on row vfwd_cycle, not merged).** The selectors of note 50 were replaced by an
+    unloaded cross-coupled pair for each well (NMOS 0.5/0.5 to the stage input, PMOS 0.5/0.5 into
+    the well, gated by each other) on caps chained from the plates (200, 400, 600 fF), so that
+    each well holds its peak near IN_k + 0.8 VDDH. Bench loop_p (schematic netlists, a copy that
+    prints ppump's largest forward bias) from 1.2 us: stage 1 at 0.07 / 0.17 / 0.07 V at tt /
+    ss_cold / ff_hot (1.1 to 1.2 V before); stage 2 at 0.44 / 0.29 / 0.59 V and stage 3 at
+    0.69 / 0.76 / 0.74 V: in a skip gap of 1.2 to 1.4 us a stage's two pumped nodes drift
+    together (the series caps' midpoints relax through their 3 MOhm keepers, and at 6 V out
+    the cross-coupled gates hold about 1.2 V, under the NMOS threshold), so the next kick starts
+    up to 0.8 V high (loop_p at tt, 12.18 us: b3 from 4.78 to 5.54 V, then 7.9 V against NW3 at
+    7.33 V). The first edge from the all-zero operating point still gave 1.29 / 1.34 / 1.20 V,
+    every pumped node kicked about 2.7 V over a well still at 0 V. Cost: pump bench imean_p
+    7.04 / 6.20 / 7.50 uA against 7.68 / 6.84 / 8.12 before (body effect at low output; row 6
+    uA), voc_p and qxfer_p within 2 %; loop_p regulated as before. Also tried on a pump-only
+    deck: well pumps gated by the stage's own pumped nodes (0.77 V: the off side drained the
+    well once it sat a threshold above the drooping node); main gates on the well-pump nodes
+    (worse, 0.53 to 0.68 V); wells fed from two well pumps (1.21 V: the self-gated switches
+    conduct both ways and joined the wells); a holder NMOS on each pumped node (0.18 to 0.17
+    V). Not merged: the row's figure, the whole run's worst, is the first edge's and did not
+    move, and the pump lost most of its current margin. What it needs: keepers that hold the
+    pumped pairs through a gap (or switches held on), and wells precharged before the first
+    kick (or flying caps charged before it, as note 47 says for npump_core).
