@@ -283,3 +283,198 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     signoff/pending. Next: the comparator's large-input decision (entry 37) mended without
     slowing the hold nodes, checked on loop_p at all three corners before the whole cycle.
 
+
+## clkctl and the clock gates in transistors
+
+42. **vthin_cycle read 3.58 / 5.29 / 5.48 V at tt / ss_cold / ff_hot** (bench cycle, clean-clone
+    run of ff5a325), its worst devices inside the kit cells of clkctl (dfrbp_1, buf_2, and2_1)
+    and of the top's clock gates (and2_1). Cause: the kit's cell netlists carry no diffusion
+    areas, so in this ngspice a node between two off devices has no junction and drifts far
+    outside the rails; not shown to be a real stress, but the row cannot be met with it. Fix:
+    clkctl (static master-slave toggle flip-flop with transmission gates, reset by EN in the
+    slave's own loop; matched CKA/CKB drivers) and a new leaf clkgate (CLK1, CLK2) written in
+    the kit's thin-oxide devices, each with its diffusion and every net's wire load. The toggle
+    keeps its function: needp at tt / ss_cold / ff_hot reads vmax 7.202 / 7.206 / 7.202 V and
+    ckstop skew 0.044 / 0.064 / 0.022 ns (bench needp, schematic netlists); lvlsh reads 0.634 /
+    0.883 / 0.526 ns of delay and 0.411 / 0.567 / 0.347 % of duty error; loop_p at tt regulates
+    at 5.947 V, 43.5 mV peak to peak, settles in 10.14 us, bursts of one. Not met yet: bench
+    cycle at ff_hot (schematic netlists, this netlist) reads vthin_max 3.737 V, now held by
+    cmp_n (xdl3, xdl4, xdl5, xdl7, xdl8, xtan, xtap, xtbn); and clkctl's own latch nodes swing
+    up to 0.19 V outside the rails at ff_hot (clock feedthrough at GC's edges on ma and mf, sa
+    at the reset edge; development deck), so at VDDL = 1.98 V its devices see up to about
+    2.17 V: the row leaves no room above the ff_hot supply for any edge's overshoot.
+43. **Minimum-length thin PMOS leaks at ff_hot.** A pfet_01v8 of W 1 um, L 0.15 um, off with
+    1.98 V across it, passes 57 nA at ff_hot (operating point, development deck); at L 0.25 um,
+    4.5 pA; an nfet_01v8 of the same size passes 48 pA at L 0.15 um. The first draft of clkctl
+    and clkgate had its PMOS at L 0.15 um. Fix: every PMOS of both cells at L 0.25 um. clkgate's
+    NAND also had CK on the device next to its output: with EN low the clock still charged and
+    discharged the stack's middle node each cycle (about 50 nA of VDDL current at ff_hot,
+    development bench, a window of under two clocks); EN is now on that device.
+## npump_core: start from all-zero nodes (second pass)
+
+44. **The p-wells of stages 1 and 2 sat on the stage outputs n1 and n2.** From all-zero nodes
+    stage 2's first kicks lifted n1, and with it stage 1's p-well, over the deep n-well (entry 40:
+    1.3 V in the cycle bench); and every transfer puts the falling node below OUT_k by the
+    transfer's drop, which a well on OUT_k sees as forward bias of that NMOS's drain. Fix: each
+    stage's p-well (pw1, pw2, pw3) follows the lower of its two pumped nodes through a selector
+    pair, as stage 3's did. Bench loop_n (extracted core, from enable at 1 us): the p-wells reach
+    256 mV (tt) and 137 mV (ss_cold) over AVSS in the first 50 ns after the enable, and stay under
+    -0.4 V from 1.5 us on. Not zero: see entry 47.
+45. **The first keepers of stage 3's three-cap gate chains were hung on pumped nodes** (b2, b1 and
+    a2, a1: the nodes on the same plate, which swing with the chain, so that the keepers carry
+    little AC). The keeper's body capacitance then loaded those nodes: a1 carried 88 fF against
+    40 fF in the extraction, and the core alone from all-zero nodes (a scratch bench, 10 MHz
+    toggle into 10 pF and 10 MOhm, not committed) reached -5.58 V at 12 us at tt against -6.19 V
+    before. Fix: the keepers on DC nodes, n1 next to the gate node and AVSS next to the plate.
+46. **The weak state of entry 40 was stage 3's gate doubler.** Its gate nodes swung 1.4 V (40 fF
+    in series against about 40 fF on each gate node) against its clamps' |Vt| of about 1.8 V
+    (body at AVSS, source near -4.5 V), so from all-zero nodes the clamps could not carry GA3 and
+    GB3 down as n2 fell: they stayed 1.5 V above n2 and stage 3's PMOS never turned on. Bench
+    loop_n read -5.58 V at tt and -4.89 V at ss_cold at 23 us with the loop asking for every
+    transfer (burst_max 60 / 64). Fix: stage 3's gate caps 3 x 360 fF in series (120 fF): the
+    scratch bench of entry 45 then read -7.49 V (tt) and -6.73 V (ss_cold) at 12 us, and loop_n
+    regulates at -6.003 V (tt) and -6.026 V (ss_cold), settling in 5.2 / 7.2 us, bursts of 1 to 2.
+47. **Not fixed: pumped nodes still rise over AVSS at rising kicks.** A PMOS drain of the stage
+    pairs is forward-biased into its n-well at AVSS by up to 1.25 V at the first edges after the
+    enable (bench loop_n, tt and ss_cold, a1, b1 and b3 near 1.0 us), and by 0.6 to 0.8 V in
+    regulation at a rising kick after an idle gap (b1 at 20.38 us, ss_cold; a1 at 5.23 us, tt):
+    a node kicked up by alpha VDDH from a level above AVSS - alpha VDDH (caps not yet charged, or
+    n1 relaxed toward AVSS in the gap) lands above AVSS before its PMOS returns it. The same holds
+    for the B nodes while VDDH ramps in the idle state (bench pwrup). What it needs: a start with
+    the flying caps charged before the first rising kick (plates both low while VDDH ramps, and a
+    first edge that only falls), which is clkctl's and lvlsh's idle state, and an n1 that does not
+    relax in the gaps; the junction rows (vfwd_cycle, pwrup_vfwd, pwrup_npw) stand in
+    signoff/pending.
+48. **Not fixed: stage 3's main pair holds 5.14 V on one MIM at ff_hot** (bench loop_n, xc3a2, the
+    plate-side cap, at 20.03 us; 4.58 V at tt, 4.02 V at ss_cold). The pair's nodes swing together
+    with the plate, so each cap holds nearly DC, set by the keeper: on n1 the midpoint sits about
+    1 V below the pair's right mean ((mean(a3) + VDDH / 2) / 2, near n1 / 2), and the plate-side
+    cap holds VDDH / 2 - n1 plus the swings' difference. What it needs: a keeper node near n1 / 2
+    (a1 and b1 are, and swing with the pair, but a keeper's body capacitance on a stage-1 node
+    costs alpha: tried, the pump bench read -7.33 V open circuit at ss_cold against the -7.5 V
+    row, not adopted) or a third cap in the pair.
+49. **Large inputs decided the wrong way in the loop benches: the simulator's, not cmp_p's.** In
+    loop_p at ff_hot (10 fF hold caps) VTI1 sat at 5.604 V with the tap 66 to 76 mV below VREF:
+    cmp_p decided "hold" in 14 of 15 clocks with la 290 to 440 mV above lb through the whole
+    evaluation (loop_p at ff_hot with la, lb, oa, ob saved). The same comparator alone, with the
+    tap stepped through +-75, +-30, +-10, +-3 and +-1 mV on a 1 kOhm source and the loop's
+    solver settings (trtol 20, reltol 1e-3, 10 ns steps), decided 9 of 72 decisions on a settled
+    input wrong at ff_hot (inputs up to 75 mV), 22 at tt and 27 at ss_cold (up to 30 mV); with
+    reltol 1e-4 and nothing else changed, none at ff_hot and at ss_cold, and loop_p at ff_hot to
+    8 us made no wrong decision. The steps across the evaluation were 0.3 to 0.5 ns, longer than
+    the latch's regeneration, and an implicit step that long can turn a regenerating difference
+    over: in a wrong case at ss_cold, oa fell below ob one step after la < lb had the right
+    sign. Entry 37's collapse at tt was most likely the same (not rerun). First fix: loop_p at
+    reltol 1e-4, as the cmp bench already was (about three times the time points); the cycle
+    bench, which simulates the same comparators, needed the same, or its regulation figures read
+    the integrator. Adopted instead, for every bench (signoff/wetrail.toml, options): gear
+    integration at the default reltol, which on the same unit deck decided all 72 decisions
+    right at tt, ss_cold and ff_hot with 1.3 times the time points (trapezoidal at trtol 7: also
+    all right, 1.5 times), and with which loop_p at ff_hot and the first-cut cmp_p (10 fF hold
+    caps) regulated at 5.979 V (8.8 against 7.5 minutes). With the hold caps gone the preamp's outputs are about 30 % faster at
+    ss_cold, where the first decision after a 35 ns step read the old side (row cmp_nflip_p).
+    Bench loop_p (schematic netlists, reltol 1e-4): tt 5.996 V, 43.3 mV ripple, settle 10.3 us;
+    ss_cold 6.023 V, 38.6 mV, 12.1 us; ff_hot 5.981 V, 54.1 mV, 7.3 us; bursts of 1 at all
+    three. Bench cmp, cmp_p: nflip 1 at tt, ss_cold and ff_hot (2 at ss_cold before); offset
+    1.02 mV sigma over ten samples at tt (1.38 mV before; not comparable sample for sample:
+    cmp_n, unchanged, read 1.71 against 1.10 mV in the same run, so the draw itself moved, most
+    likely as two devices fewer shift the samples of every later device; not checked). Without
+    the hold caps the comparator alone at the loop's default settings decided every settled
+    input of 3 mV and more right at all three corners, but 9 settled 1 mV inputs wrong at
+    ff_hot with trapezoidal steps: the integrator's choice stays needed.
+50. **ppump's pumped nodes rise over their n-wells at every transfer, in regulation too.** Bench
+    loop_p at tt (a deck of it with ppump's nodes saved and the largest forward bias measured in
+    ngspice over 0.5-5, 5-12 and 12-24 us): a1 - nw1 up to 1.33 V at the first edge (1.0 us),
+    1.08 V from 5 to 12 us and 1.11 V from 12 to 24 us; stages 2 and 3 alike (up to 1.20 V), and
+    o2 up to 0.59 V over nw2. Cause: in skip mode the high node of each stage keeps feeding the
+    output through its on PMOS between transfers and droops (the load and divider draw 0.3 uA,
+    0.8 V in 500 ns on 187 fF); the well selector, a cross-coupled PMOS pair, conducts both ways
+    and lets the well follow it down; at the next transfer the other node jumps from its old low
+    by alpha VDDH, above the drooped well, faster than the 0.5/0.5 um selector can lift the well.
+    Attempt 1: selectors four times wider (2/0.5 um): 0.65 to 0.89 V from 5 to 24 us, not 0.
+    What it needs: a well that never follows a node down (a peak-holding well, or a well rail
+    above every node), or switches that need no n-well (NMOS transfer switches with bootstrapped
+    gates, bodies at AVSS); row vfwd_cycle stands in signoff/pending.
+
+## Whole circuit: simulation cost (third pass)
+
+51. **The cycle bench outgrew CI's time.** A clean-clone CI run of b3e2a8c took 126 minutes, over
+    CI's 120, with each cycle run at 55 to 57 minutes (eight at once). Profile of the first 12 us
+    of the cycle at tt (b3e2a8c's netlists, four runs at once, ngspice `rusage all`):
+    gear with the compiled ratings probes 893 s (23.2k time points, 138.3k Newton iterations);
+    gear without them 738 s (23.3k, 134.5k); trapezoidal without them 431 s (13.3k, 81.4k);
+    trapezoidal with every res_xhigh_po replaced by a linear resistor, as a measurement only,
+    454 s: the kit's resistors no longer cost anything that shows (entry 14 is history), and
+    device evaluation is 81 % of the time, over the MOS. So the probes cost 21 % and gear 71 %.
+    Gear stays: a deck of the two comparators alone on their dividers (benches/decide.sp, 30
+    settled decisions a comparator from 3 to 75 mV) with the benches' options decides all right
+    at tt and ff_hot with gear at trtol 20, but with trapezoidal steps at trtol 20 cmp_n decided
+    16 to 18 of 30 wrong at ff_hot with 37 mV between its latch's inputs (0.2 to 0.3 ns steps
+    through the regeneration; xmu 0.4 and 0.3 did not help: 22 and 12 wrong); gear at trtol 40
+    decided 9 wrong at ff_hot and at trtol 80 5 at ss_cold; trapezoidal at trtol 10 decided one
+    wrong at ss_cold, and at trtol 7 none, with more time points than gear at 20. Fixes: the
+    ratings are taken after the run from the saved voltages of the 379 nodes they read (the same
+    time points and iterations as without probes, the same six figures within 0.5 mV at 12 us),
+    and va/ratmax.va is gone; the decide bench is a row of its own (decide_p, decide_n) so that
+    no later change of options or comparators passes unseen.
+52. **Series-stack nodes of the comparators' logic swing past the rails.** Row vthin_cycle read
+    2.48 V at tt on cmp_p's self-timed logic. Bench loop_p at tt (a copy of its deck with every
+    node saved, 14 us): the node between two series devices, isolated while both are off, takes
+    the channel charge and the gate coupling of the device that turns off: gm, inside the weak
+    NOR pull-up (0.42/1 um PMOS: about 3.6 fF of channel against well under 1 fF on the node),
+    reached 2.48 V while its gate clkl sat at 0 V; em (NOR2 of CLK and DL) 2.08 V; na and nbb
+    (the SR latch's PMOS stacks) 2.0 V; the NMOS stack nodes dx, dy (DL latch) and nx, ny (need
+    latch) down to -0.43 V. Each is clamped near 0.6 V past its rail by its own junction, so the
+    thin oxide beside it sees up to 2.48 V. Not mended yet: it needs stacks whose inner node
+    cannot float past a rail (the switching device at the output side, or a keeper on the node),
+    and the same look at clkctl, clkgate and cmp_n; row vthin_cycle stands in signoff/pending.
+53. **cmp_n's preamp cannot both follow a 35 ns step and keep its offset (attempts on the cmp
+    bench, not merged).** Rows cmp_nflip_n (2), cmp_tdec_n (5.92 ns at ss_cold) and
+    cmp_offset_n (1.77 mV) miss. Diagnosis on the cmp bench's cmp_n half (step part, reltol
+    1e-4 and the benches' options): dp - dn is -17.7 mV at 5 mV in; when a step lands it first
+    jumps the wrong way (to -32 mV: the 20/5 um pair's channel charge, about 2.3 times the input
+    step), then settles with about 19 ns, so at the decision it still reads -3.6 mV; an ac run
+    at the reset operating point gives 28.5 fF on dp (latch input gate 10 fF, hold cap 4 fF,
+    pair drain, load and wire 12.4 fF). Attempts: (1) pair 40/2.5 um, same area: the wrong-way
+    jump falls to -8 mV but dp carries 36.5 fF, nflip 2; (2) the pair's n-well on the tail: no
+    gain, nflip 2; (3) the off PMOS at L 0.25 um (about 0.6 uA less leakage at ff_hot,
+    estimated) paying for five tail copies (0.95 uA) and RL 0.42 MOhm: nflip 1 at tt and
+    ss_cold, but tdec 7.75 ns at ss_cold (the flip's decision has only about 1 mV on the
+    latch); (4) the same without hold caps: tdec 11.5 ns; (5) a low-threshold latch input pair:
+    no decision at ss_cold; (6) without the tail-node reset: tdec 7.4 to 8.1 ns; (7) low-threshold
+    cross-coupled pairs in the latch: nflip 1 and tdec 2.04 / 4.63 / 1.43 ns at tt / ss_cold /
+    ff_hot, but the offset rose to 2.59 mV sigma over the first six samples at tt (the kit's
+    low-threshold PMOS mismatch is 10.89 mV um against 5.856), and under the whole-circuit
+    options (reltol 1e-3) it stalled at tt with 1.7 mV on the latch (nflip 10) and decided 4 of
+    the settled +1 mV inputs wrong; (8) RL 0.69/134 um for matching: nflip 2 at ss_cold; (9)
+    larger low-threshold cross pairs: nflip 2 at ss_cold, tdec 4.9 to 5.8 ns; (10) cross pairs
+    with bodies on their sources: tdec 8.2 ns or no decision. What it needs: a preamp about
+    twice as fast at ss_cold at the same gain (3.5 or more), so that the latch sees several mV at
+    the decision: the leakage saving of (3), a bias whose current does not spread 0.67 / 0.97 /
+    1.94 uA over ss_cold / tt / ff_hot (a constant-gm bias gives ss_cold the typical current),
+    less capacitance on the latch inputs, standard-threshold cross pairs, and load resistors of
+    more area (0.35 x 57 um is about 1.0 % each by the kit's coefficient, some 0.8 mV at the
+    input). cmp_n is unchanged; the three rows stand in signoff/pending.
+54. **ppump's n-wells on well pumps of their own: stage 1 mended, stages 2 and 3 and the first edge
+    not (attempt 2 on row vfwd_cycle, not merged).** The selectors of note 50 were replaced by an
+    unloaded cross-coupled pair for each well (NMOS 0.5/0.5 to the stage input, PMOS 0.5/0.5 into
+    the well, gated by each other) on caps chained from the plates (200, 400, 600 fF), so that
+    each well holds its peak near IN_k + 0.8 VDDH. Bench loop_p (schematic netlists, a copy that
+    prints ppump's largest forward bias) from 1.2 us: stage 1 at 0.07 / 0.17 / 0.07 V at tt /
+    ss_cold / ff_hot (1.1 to 1.2 V before); stage 2 at 0.44 / 0.29 / 0.59 V and stage 3 at
+    0.69 / 0.76 / 0.74 V: in a skip gap of 1.2 to 1.4 us a stage's two pumped nodes drift
+    together (the series caps' midpoints relax through their 3 MOhm keepers, and at 6 V out
+    the cross-coupled gates hold about 1.2 V, under the NMOS threshold), so the next kick starts
+    up to 0.8 V high (loop_p at tt, 12.18 us: b3 from 4.78 to 5.54 V, then 7.9 V against NW3 at
+    7.33 V). The first edge from the all-zero operating point still gave 1.29 / 1.34 / 1.20 V,
+    every pumped node kicked about 2.7 V over a well still at 0 V. Cost: pump bench imean_p
+    7.04 / 6.20 / 7.50 uA against 7.68 / 6.84 / 8.12 before (body effect at low output; row 6
+    uA), voc_p and qxfer_p within 2 %; loop_p regulated as before. Also tried on a pump-only
+    deck: well pumps gated by the stage's own pumped nodes (0.77 V: the off side drained the
+    well once it sat a threshold above the drooping node); main gates on the well-pump nodes
+    (worse, 0.53 to 0.68 V); wells fed from two well pumps (1.21 V: the self-gated switches
+    conduct both ways and joined the wells); a holder NMOS on each pumped node (0.18 to 0.17
+    V). Not merged: the row's figure, the whole run's worst, is the first edge's and did not
+    move, and the pump lost most of its current margin. What it needs: keepers that hold the
+    pumped pairs through a gap (or switches held on), and wells precharged before the first
+    kick (or flying caps charged before it, as note 47 says for npump_core).
