@@ -69,29 +69,28 @@ ff_hot is given, or over ten fixed-seed mismatch samples at tt for the _mm rows 
 a statistic; "met" means signoff judged the row met, "pending" that it stands in signoff/pending
 with its reason.
 
-The run: `.ci/run` on a clean clone of commit b3e2a8c, verdict SIGNOFF FAIL only because the
-pending list of that commit did not match what failed (eight rows it listed were met, and
-cmp_offset_n, not listed, missed); the commit after it set signoff/pending to the items that run
-failed (and changed only docs besides): a comparison of the new list with that run's report.json
-found every failing item listed and every listed row failing. That run took 126 minutes, over
-CI's 120 (see Run times). Each row's text is signoff's own (from the run's report.json):
+The run: `.ci/run` on a clean clone of commit f578fc9 with ../shared beside it, CI=true and an
+empty HOME, on 8 cores, 13:45 to 15:23 UTC (5894 s): npump_core SIGNOFF PASS, wetrail SIGNOFF OPEN
+(every failing item stands in signoff/pending, and every row there failed). The commit after it
+changed only signoff/pending's reasons (figures of this run) and the docs. The table below was
+written from that run's report.json by `python3 doc/results.py` (each row's text is signoff's own):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
-| main_tt | 65.3444 mV (at most 250) at tt | met |
-| vti1 | 6.027797 V (at least 5.82, at most 6.18) at ss_cold; 3 values from 5.976 to 6.0278 | met |
-| vti1_mm | 5.980029 V (at least 5.82, at most 6.18) at tt sample 9; 10 values from 5.98 to 6.0079 | met |
-| vti2 | -6.020725 V (at least -6.18, at most -5.82) at ff_hot; 3 values from -6.0207 to -5.9982 | met |
-| vti2_mm | -6.04315 V (at least -6.18, at most -5.82) at tt sample 10; 10 values from -6.0431 to -5.9826 | met |
-| ripple1 | 53.49166 mV (at most 60) at ff_hot; 3 values from 42.716 to 53.492 | met |
-| ripple2 | 66.41611 mV (at most 60) at ff_hot; 3 values from 34.5 to 66.416, 1 outside | missed (pending) |
+| main_tt | 69.2565 mV (at most 250) at tt | met |
+| vti1 | 6.027772 V (at least 5.82, at most 6.18) at ss_cold; 3 values from 5.9759 to 6.0278 | met |
+| vti1_mm | 5.979907 V (at least 5.82, at most 6.18) at tt sample 9; 10 values from 5.9799 to 6.0075 | met |
+| vti2 | -6.021373 V (at least -6.18, at most -5.82) at ff_hot; 3 values from -6.0214 to -5.9976 | met |
+| vti2_mm | -6.041883 V (at least -6.18, at most -5.82) at tt sample 10; 10 values from -6.0419 to -5.9833 | met |
+| ripple1 | 53.49243 mV (at most 60) at ff_hot; 3 values from 40.925 to 53.492 | met |
+| ripple2 | 68.10183 mV (at most 60) at ff_hot; 3 values from 34.421 to 68.102, 1 outside | missed (pending) |
 | loadreg1 | 0.1410045 % (at most 1) at ff_hot; 3 values from 0.1107 to 0.141 | met |
 | loadreg2 | 0.1458241 % (at most 1) at tt; 3 values from 0.048722 to 0.14582 | met |
-| track | 68.6503 mV (at most 250) at ss_cold; 3 values from 65.344 to 68.65 | met |
-| track_mm | 183.545 mV (at most 250) at tt sample 1; 10 values from 43.871 to 183.54 | met |
-| settle1 | 12.735 us (at most 20) at ss_cold; 3 values from 8.8791 to 12.735 | met |
-| settle2 | 8.32968 us (at most 20) at ff_hot; 3 values from 6.0313 to 8.3297 | met |
-| idd | 29.44057 uA (at most 60) at tt | met |
+| track | 71.1458 mV (at most 250) at ss_cold; 3 values from 67.446 to 71.146 | met |
+| track_mm | 183.493 mV (at most 250) at tt sample 1; 10 values from 52.984 to 183.49 | met |
+| settle1 | 12.7349 us (at most 20) at ss_cold; 3 values from 8.8791 to 12.735 | met |
+| settle2 | 8.37962 us (at most 20) at ff_hot; 3 values from 6.031 to 8.3796 | met |
+| idd | 29.36783 uA (at most 60) at tt | met |
 | model_settle | there is no [[bench]] named model yet | missed (pending) |
 | search_bench | there is no [[bench]] named search yet | missed (pending) |
 | search_reset | there is no [[bench]] named reset yet | missed (pending) |
@@ -100,16 +99,16 @@ CI's 120 (see Run times). Each row's text is signoff's own (from the run's repor
 | flow_setup_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_hold_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_route | there is no [[bench]] named flow yet | missed (pending) |
-| ramp1 | 7.33616 us (at least 7, at most 14) at ff_hot; 3 values from 7.3362 to 13.479 | met |
-| ramp2 | 13.6462 us (at least 7, at most 14) at ss_cold; 3 values from 7.4962 to 13.646 | met |
-| delta0 | -53.8941 mV (at least -150, at most 150) at ff_hot; 3 values from -53.894 to 1.5581 | met |
-| tap2_min | -0.0116763 V (at least -0.1) at ff_hot; 3 values from -0.011676 to -0.0025413 | met |
-| vgs_cycle | 4.767044 V (at most 5.5) at ff_hot; 3 values from 3.9007 to 4.767 | met |
-| vgd_cycle | 5.632967 V (at most 10.5) at ss_cold; 3 values from 5.5599 to 5.633 | met |
-| vds_cycle | 9.179319 V (at most 10.5) at ff_hot; 3 values from 8.3283 to 9.1793 | met |
-| vthin_cycle | 3.278293 V (at most 1.98) at ff_hot; 3 values from 2.2686 to 3.2783, 3 outside | missed (pending) |
-| vmim_cycle | 5.300822 V (at most 5) at ff_hot; 3 values from 4.9324 to 5.3008, 1 outside | missed (pending) |
-| vfwd_cycle | 1.327579 V (at most 0) at ss_cold; 3 values from 1.2191 to 1.3276, 3 outside | missed (pending) |
+| ramp1 | 7.33104 us (at least 7, at most 14) at ff_hot; 3 values from 7.331 to 13.47 | met |
+| ramp2 | 13.6362 us (at least 7, at most 14) at ss_cold; 3 values from 7.4962 to 13.636 | met |
+| delta0 | -53.4166 mV (at least -150, at most 150) at ff_hot; 3 values from -53.417 to 3.7749 | met |
+| tap2_min | -0.0115906 V (at least -0.1) at ff_hot; 3 values from -0.011591 to -0.0017692 | met |
+| vgs_cycle | 4.767395 V (at most 5.5) at ff_hot; 3 values from 3.9041 to 4.7674 | met |
+| vgd_cycle | 5.713948 V (at most 10.5) at ss_cold; 3 values from 5.5808 to 5.7139 | met |
+| vds_cycle | 9.180775 V (at most 10.5) at ff_hot; 3 values from 8.3287 to 9.1808 | met |
+| vthin_cycle | 3.279846 V (at most 1.98) at ff_hot; 3 values from 2.2711 to 3.2798, 3 outside | missed (pending) |
+| vmim_cycle | 5.300874 V (at most 5) at ff_hot; 3 values from 4.9568 to 5.3009, 1 outside | missed (pending) |
+| vfwd_cycle | 1.32758 V (at most 0) at ss_cold; 3 values from 1.2191 to 1.3276, 3 outside | missed (pending) |
 | ctot_match | 0.9876928 % (at most 1) at ff_hot; 3 values from 0.75822 to 0.98769 | met |
 | tdis_track | 36.4959 mV (at most 145) at ff_hot; 3 values from 23.397 to 36.496 | met |
 | tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 3 values from -18 to 4 | met |
@@ -131,6 +130,9 @@ CI's 120 (see Run times). Each row's text is signoff's own (from the run's repor
 | cmp_tdec_p | 3.4881 ns (at most 5) at ss_cold; 3 values from 1.2461 to 3.4881 | met |
 | cmp_tdec_n | 5.9211 ns (at most 5) at ss_cold; 3 values from 1.3835 to 5.9211, 1 outside | missed (pending) |
 | cmp_nflip_p | 1 (at most 1) at tt; 3 values from 1 to 1 | met |
+| decide_count | 30 (at least 30, at most 30) at tt; 3 values from 30 to 30 | met |
+| decide_p | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| decide_n | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | cmp_nflip_n | 2 (at most 1) at tt; 3 values from 2 to 2, 3 outside | missed (pending) |
 | cmp_ipre_p | 1.86707 uA (at most 2) at ff_hot; 3 values from 0.66416 to 1.8671 | met |
 | cmp_ipre_n | 1.942508 uA (at most 2) at ff_hot; 3 values from 0.66581 to 1.9425 | met |
@@ -153,8 +155,8 @@ CI's 120 (see Run times). Each row's text is signoff's own (from the run's repor
 | divn_rtop | 0.460757 kOhm (at most 30) at ss_cold; 3 values from 0.3928 to 0.46076 | met |
 | needp_vmax | 7.234171 V (at most 7.5) at ss_cold; 3 values from 7.1843 to 7.2342 | met |
 | needp_vstop | 7.18344 V (at least 6.6) at ff_hot; 3 values from 7.1834 to 7.2116 | met |
-| needn_vmax | 1 of 3 runs gave no value: at ss_cold, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/ss_cold/run.log | missed (pending) |
-| needn_vstop | 1 of 3 runs gave no value: at ss_cold, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/ss_cold/run.log | missed (pending) |
+| needn_vmax | 7.245126 V (at most 7.5) at ff_hot; 3 values from 6.9259 to 7.2451 | met |
+| needn_vstop | 6.925919 V (at least 6.6) at ss_cold; 3 values from 6.9259 to 7.2203 | met |
 | pwrup_vrail | 39.1982 mV (at most 100) at ff_hot; 3 values from 37.288 to 39.198 | met |
 | pwrup_vwell | 85.6455 mV (at most 100) at ff_hot; 3 values from 66.235 to 85.645 | met |
 | pwrup_npw | 263.989 mV (at most 100) at ff_hot; 3 values from 202.15 to 263.99, 3 outside | missed (pending) |
@@ -166,7 +168,7 @@ CI's 120 (see Run times). Each row's text is signoff's own (from the run's repor
 | vlost_dis | 0.8 us (at most 2) at ss_cold; 3 values from 0.46329 to 0.8 | met |
 | pwrgd_trip | 1.3325 V (at least 1, at most 1.5) at ss_cold; 3 values from 1.2425 to 1.3325 | met |
 | ckstop_skew_p | 0.0262 ns (at most 0.1) at tt; 3 values from 0.0039 to 0.0262 | met |
-| ckstop_skew_n | 1 of 3 runs gave no value: at ss_cold, the measure tst, vs, vhi_after found nothing, and other figures rest on it; see build/signoff/wetrail/spec/needn/ss_cold/run.log | missed (pending) |
+| ckstop_skew_n | 0.0274 ns (at most 0.1) at tt; 3 values from 0.0083 to 0.0274 | met |
 
 The negative pump core's own configuration, signoff/npump_core.toml (kind analog: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, C-only extraction, the
@@ -220,24 +222,30 @@ runs the benches at the specification's corners and mismatch samples and holds e
 the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list.
 
+The whole-circuit benches rely on the solver options in signoff/wetrail.toml deciding the
+comparators right; bench decide checks that on the two comparators alone (rows decide_p,
+decide_n): change the options or a comparator, and run it at the three corners first.
+
 ### Run times (R13, R19)
 
-- One cycle run (40 us of transient, the whole circuit, the device-ratings probes in it): about
-  55 to 57 minutes of wall time with eight at once on eight cores (the clean-clone run above of
-  b3e2a8c: bench cycle at tt 07:50 to 08:47), against about 30 minutes in the run of ff5a325.
-  The goal was 10 minutes: not met. What grew since ff5a325, not yet profiled apart: gear
-  integration (1.2 times the run time of loop_p at ff_hot, doc/failures.md 49), clkctl and the
-  clock gates as transistors with their ratings probes (the kit cells were fewer devices),
-  npump_core's p-well selectors and third gate caps in the extraction. Of the first cut's
-  profile at tt (35.8k time points, 198.5k Newton iterations, 73 % of the time evaluating
-  devices), the res_xhigh_po instances took about two thirds of the evaluation (doc/failures.md
-  14); KLU cut the matrix time by 60 % with the same points and iterations; the drawn
-  npump_core's keepers are one device each; the device-ratings probes add about 31 %.
-- CI's whole run (.ci/run on a clean clone, 8 cores): 126 minutes for b3e2a8c (07:49 to 09:55),
-  over CI's limit of 120 minutes and against the goal of 40: thirteen cycle runs (three corners
-  and ten samples) in two rounds of about 55 minutes, loadreg (a whole-circuit bench) beside the
-  second, then the short benches. A commit that takes this long does not land; the cycle's cost
-  must come down before these netlists can.
+- One cycle run (40 us of transient, the whole circuit): 40 to 42 minutes of wall time with eight
+  at once on eight cores in the clean-clone run of f578fc9 above (bench cycle at tt and the
+  first five samples 13:45 to 14:25-14:27; ss_cold, the slowest, about 53 minutes); 38 minutes
+  for one run at tt beside that run's start (`signoff sim ... cycle --corner tt --samples 0`,
+  2274 s). The goal was 10 minutes: not met. Where the time goes (doc/failures.md 51; first
+  12 us at tt, four runs at once): device evaluation is 81 % of it, over the MOS (the kit's
+  res_xhigh_po no longer shows); gear integration costs 1.7 times the time points of
+  trapezoidal steps, and stays, because the cheaper settings turn the comparators' decisions
+  over (bench decide); the device ratings are taken after the run from saved node voltages,
+  which costs nothing in the transient (as compiled probes in the circuit they cost 21 %).
+  Over the whole run at tt (gear, 48.6k time points): 27 a clock before enable and through the
+  ramp (the clock's edges alone, the pumps and comparators idle), 64 to 89 a clock through the
+  start-up and 56 in regulation.
+- CI's whole run (.ci/run on a clean clone, 8 cores): 98 minutes for f578fc9 (5894 s), against
+  CI's limit of 120 and the goal of 40: thirteen cycle runs (three corners and ten samples) in two
+  rounds of about 41 minutes, loadreg (a whole-circuit bench, three corners) beside the second,
+  then the short benches; the last to end were needn (40 us) and pwrup. The goal of 40 minutes
+  is not met: it needs a cycle run near 15 minutes with eight at once.
 
 ## What is not modelled
 
@@ -254,7 +262,8 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
 
 - doc/review.md: the design reviews' findings R1 to R20, each with the bench, figure or fault that
   shows it handled, and its state.
-- doc/results_table.md: signoff's table of every row from the clean-clone run.
+- doc/results_table.md: signoff's table of every row from the clean-clone run, and the README's
+  results table: both written by doc/results.py from that run's build folder.
 - doc/crossings.md: each block's short bench at the crossings of the specification's ranges.
 - doc/design_review.rst: the second review's cases that held.
 - doc/failures.md: each design failure met, with its cause and fix.
