@@ -478,3 +478,15 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     move, and the pump lost most of its current margin. What it needs: keepers that hold the
     pumped pairs through a gap (or switches held on), and wells precharged before the first
     kick (or flying caps charged before it, as note 47 says for npump_core).
+55. **Smaller flying caps in npump_core cut ripple2 but cost the open circuit (attempt 1 on row
+    ripple2, not merged).** Every main flying cap of the drawn core at 0.72 times its area
+    (stage 1 11.94 um a side for 14.07, stages 2 and 3 16.89 for 19.9; gate caps unchanged;
+    layout/npump_core.py and the schematic alike, core 321.1 x 85.7 um, DRC and LVS clean).
+    Bench loop_n (extracted core, 21 to 24 us): ff_hot 55.2 mV of ripple against 93.6 mV, stage
+    3's MIM 4.96 V against 5.12 V, level -5.982 V, settling 6.6 us; ss_cold 28.7 mV against
+    36.1 mV, but settling 10.6 us against 6.9 us and a burst of 2 transfers (1 before: cmp_n's
+    late decisions, note 53, now meet a slower pump). npump_core's own row voc failed: -7.38 V
+    at ss_cold against -7.5 V (-7.57 V before): the switches' and wells' junctions do not
+    shrink with the caps, so each stage's share of the swing falls. Not merged. What it needs:
+    the charge per transfer cut without the open circuit (the caps' parasitic share held, or a
+    stage's swing raised), together with a cmp_n that decides in time (note 53).
