@@ -71,8 +71,8 @@ with its reason.
 
 The run: `.ci/run` on a clean clone of commit f578fc9 with ../shared beside it, CI=true and an
 empty HOME, on 8 cores, 13:45 to 15:23 UTC (5894 s): npump_core SIGNOFF PASS, wetrail SIGNOFF OPEN
-(every failing item stands in signoff/pending, and every row there failed). The commit after it
-changed only signoff/pending's reasons (figures of this run) and the docs. The table below was
+(every failing item stands in signoff/pending, and every row there failed). The commits after it
+change only signoff/pending's reasons (figures of this run and the attempts since) and the docs. The table below was
 written from that run's report.json by `python3 doc/results.py` (each row's text is signoff's own):
 
 | row | figure (worst, where; range over the runs) | state |
