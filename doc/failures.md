@@ -490,3 +490,15 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     shrink with the caps, so each stage's share of the swing falls. Not merged. What it needs:
     the charge per transfer cut without the open circuit (the caps' parasitic share held, or a
     stage's swing raised), together with a cmp_n that decides in time (note 53).
+56. **A shorter device on the VDDL side of the weak NOR does not keep gm inside the rails (attempt
+    1 on row vthin_cycle, not merged).** Following note 52: in g = NOR(clkl, e1), e1 rises
+    first and clkl last, so gm is left isolated when xig1 (gate clkl, on VDDL) turns off; xig1
+    at 0.42/0.15 um in place of 0.42/1 um (the weak pull-up left in xig2) took less channel
+    charge there. Bench loop_p at tt (its deck with cmp_p's stack nodes saved): gm up to 2.34 V
+    (2.48 V before), and the other stacks as before or worse in that run's trajectory: dy (the
+    DL latch's NMOS stack, an n+ node over the substrate, which no junction clamps going up)
+    2.59 V, em 2.07 V, na and nbb 2.02 V, g down to -0.45 V; VTI1 5.996 V, 49.9 mV of ripple.
+    Bench cmp at the three corners: cmp_p's rows as before (nflip 1, tdec 1.83 / 3.53 / 1.24
+    ns, kick within 0.051 mV). Not merged: the row's figure would not move under 1.98 V. What it
+    needs: logic whose inner nodes cannot float (no series stacks in the self-timed paths, or a
+    keeper on each stack node), in cmp_p, cmp_n, clkctl and clkgate alike.
