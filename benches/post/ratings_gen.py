@@ -306,7 +306,6 @@ def include(kinds, command, sources):
             control.append(f"* {text}")
             control.append("let rat_g = -1e30")
             for term, _ in chunk:
-                nodes.extend(n for n in term[1:] if n not in ("0", "gnd"))
                 for extreme in extremes(term):
                     control.append(f"let rat_t = {extreme}")
                     control.append("if rat_t > rat_g")
@@ -320,6 +319,7 @@ def include(kinds, command, sources):
         # that is missing leaves its check undefined, so the figure's let fails and nothing prints
         used = list(dict.fromkeys(n for chunk in chunks for term, _ in chunk for n in term[1:]
                                   if n not in ("0", "gnd")))
+        nodes.extend(used)
         checks = []
         for k in range(0, len(used), 12):
             checks.append(f"rat_z_{kind}_{k // 12 + 1}")
