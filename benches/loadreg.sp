@@ -1,8 +1,14 @@
 loadreg: load regulation of both rails, 0 A then 1 uA
 * The whole circuit starts near regulation (.ic on the rails and the reservoirs' midpoints) with
 * both enables high. Each rail carries one floating-gate cell plus a bench sink that steps from 0
-* to 1 uA at 8 us (the sink falls to zero within about 50 mV of 0 V, as a real load does).
-* Level at 0 A: mean over 4 to 8 us; at 1 uA: mean over 11 to 16 us.
+* to 1 uA at 5 us (the sink falls to zero within about 50 mV of 0 V, as a real load does).
+* Level at 0 A: mean over 2 to 5 us; at 1 uA: mean over 7 to 10 us (60 clocks each, several
+* periods of the skip loop's limit cycle; the loop takes up the step within a few clocks).
+* Time step at most 10 ns, as in the cycle bench. Cost (doc/failures.md 64): at tt this deck took
+* 9.0 minutes with six other runs beside it, against 17.8 for the earlier one (0.5 ns steps, 16 us,
+* windows 4 to 8 and 11 to 16 us), whose figures it repeats within the limit cycle's phase
+* resolution (about 2 mV on the levels, 0.03 % on the figures): vti1_pct 0.155 against 0.132,
+* vti2_pct 0.164 against 0.146, levels at 0 A 6.0221 / -6.0146 V against 6.0191 / -6.0141 V.
 * Prints vti1_pct, vti2_pct: |level(1 uA) - level(0 A)| as a share of level(0 A), in %.
 .include ../spice/wetrail.spice
 
@@ -31,8 +37,8 @@ xdut vti1 vti2 vddh vddl 0 clk en1 en2 vref trimp2 trimp1 trimp0 trimn2 trimn1 t
 nfg  vti1 vti2 0 fgd 0 fgc
 vfgd fgd_s 0 1.0
 rfgd fgd_s fgd 10k
-* load step: 0 A until 8 us, 1 uA from 8.01 us
-vstep step 0 pwl(0 0 8u 0 8.01u 1)
+* load step: 0 A until 5 us, 1 uA from 5.01 us
+vstep step 0 pwl(0 0 5u 0 5.01u 1)
 bld1 vti1 0 i = 1u * v(step) * tanh(v(vti1) / 0.05)
 bld2 0 vti2 i = -1u * v(step) * tanh(v(vti2) / 0.05)
 
@@ -43,11 +49,11 @@ bld2 0 vti2 i = -1u * v(step) * tanh(v(vti2) / 0.05)
 .option noopiter
 .control
 save v(vti1) v(vti2)
-tran 0.5n 16u
-meas tran v1a avg v(vti1) from=4u to=8u
-meas tran v1b avg v(vti1) from=11u to=16u
-meas tran v2a avg v(vti2) from=4u to=8u
-meas tran v2b avg v(vti2) from=11u to=16u
+tran 2n 10u 0 10n
+meas tran v1a avg v(vti1) from=2u to=5u
+meas tran v1b avg v(vti1) from=7u to=10u
+meas tran v2a avg v(vti2) from=2u to=5u
+meas tran v2b avg v(vti2) from=7u to=10u
 let vti1_pct = abs(v1b - v1a) / abs(v1a) * 100
 let vti2_pct = abs(v2b - v2a) / abs(v2a) * 100
 let vti1_0a = v1a
