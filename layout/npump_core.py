@@ -35,14 +35,17 @@ MOS = {
 STAGE_N_W, STAGE_P_W, CLAMP_W, SEL_W, GATE_L = 1.5, 2.0, 0.5, 0.75, 0.5
 # MIM caps (top plate first, as in the schematic): main and gate caps of each stage, side (w = l)
 CAP1, GCAP1 = 14.07, 4.4          # stage 1: single caps
-CAP23, GCAP2 = 19.9, 6.2          # stages 2 and 3 main, stage 2 gate: two equal caps in series
-GCAP3 = 13.15                     # stage 3 gate: three equal caps in series
+CAP23, GCAP2 = 19.9, 8.77         # stages 2 and 3 main, stage 2 gate: two equal caps in series
+GCAP3 = 16.1                      # stage 3 gate: three equal caps in series
 # midpoint keepers: res_xhigh_po, w x l, each drawn as ONE device whose body meanders through
-# RES_SEG vertical runs joined by poly jogs (heads only at its two ends). Drawn as separate
-# straight segments in series, the extraction held 18 resistor instances a keeper (144 in all),
-# and each instance of the kit's res_xhigh_po costs about twenty MOS evaluations in ngspice.
+# vertical runs joined by poly jogs (heads only at its two ends). Drawn as separate straight
+# segments in series, the extraction held 18 resistor instances a keeper (144 in all), and each
+# instance of the kit's res_xhigh_po costs about twenty MOS evaluations in ngspice.
+# 3 MOhm keepers: l 500 in 18 runs; stage 2's main-pair keepers 1 MOhm: l 166.7 in 6 runs of
+# nearly the same height.
 RES_W, RES_L, RES_SEG = 0.35, 500.0, 18
-RES_L_DRAWN = RES_L + 5.44        # Magic extracts a meander 5.44 um short of its centre line
+RES_L1, RES_SEG1 = 166.7, 6
+JOG_SHORT = 5.44 / 17             # Magic extracts a meander 0.32 um a jog short of its centre line
 
 # ---------------- layers --------------------------------------------------------------------
 L = dict(nwell=(64, 20), dnw=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
@@ -228,47 +231,49 @@ ring("n", DNW_X0 + 0.5, DY0 + 0.5, DNW_X1 - 0.5, DY1 - 0.5, "AVSS", DNW_X0 + 1.1
 HV_X1 = DNW_X1 + 0.5
 
 # ---------------- midpoint keepers --------------------------------------------------------
-RES = [("xrc2a", "mc2a", "AVSS"), ("xrc2b", "mc2b", "AVSS"), ("xrg2a", "mg2a", "AVSS"),
-       ("xrg2b", "mg2b", "AVSS"), ("xrc3a", "mc3a", "n1"), ("xrc3b", "mc3b", "n1"),
-       ("xrg3a", "mg3a", "n1"), ("xrh3a", "mh3a", "AVSS"), ("xrg3b", "mg3b", "n1"),
-       ("xrh3b", "mh3b", "AVSS")]
+RES = [("xrc2a", "mc2a", "AVSS", RES_L1, RES_SEG1), ("xrc2b", "mc2b", "AVSS", RES_L1, RES_SEG1),
+       ("xrg2a", "mg2a", "AVSS", RES_L, RES_SEG), ("xrg2b", "mg2b", "AVSS", RES_L, RES_SEG),
+       ("xrc3a", "mc3a", "n1", RES_L, RES_SEG), ("xrc3b", "mc3b", "n1", RES_L, RES_SEG),
+       ("xrg3a", "mg3a", "n1", RES_L, RES_SEG), ("xrh3a", "mh3a", "AVSS", RES_L, RES_SEG),
+       ("xrg3b", "mg3b", "n1", RES_L, RES_SEG), ("xrh3b", "mh3b", "AVSS", RES_L, RES_SEG)]
 HEAD = 2.2                       # resistor head (contact end) length
 RPITCH = 0.8
 
 
-def make_res(x0, ytop, a, b):
-    """One res_xhigh_po whose body meanders down and up through RES_SEG vertical runs, joined by
+def make_res(x0, ytop, a, b, length, nseg):
+    """One res_xhigh_po whose body meanders down and up through nseg vertical runs, joined by
     poly jogs alternately at the bottom and the top; its two heads are at the top of the first
-    and the last run, HEAD long beyond the body's marker. The body's centre line is RES_L_DRAWN
-    long, so that the length Magic extracts (it counts the corners short) is the schematic's."""
-    run = (RES_L_DRAWN - (RES_SEG - 1) * RPITCH) / RES_SEG   # centre-line length of a run
+    and the last run, HEAD long beyond the body's marker. The body's centre line is
+    length + (nseg - 1) JOG_SHORT long, so that the length Magic extracts (it counts the corners
+    short) is the schematic's."""
+    run = (length + (nseg - 1) * JOG_SHORT - (nseg - 1) * RPITCH) / nseg   # centre line of a run
     y1 = ytop - HEAD                               # top of the body (heads above it)
     yb = y1 - RES_W / 2 - run                      # centre line of the bottom jogs
-    for i in range(RES_SEG):
+    for i in range(nseg):
         x = x0 + i * RPITCH
-        top_end = ytop if i in (0, RES_SEG - 1) else y1
+        top_end = ytop if i in (0, nseg - 1) else y1
         rect("poly", x, yb - RES_W / 2, x + RES_W, top_end)
-        if i < RES_SEG - 1:
+        if i < nseg - 1:
             yj = yb - RES_W / 2 if i % 2 == 0 else y1 - RES_W
             rect("poly", x, yj, x + RPITCH + RES_W, yj + RES_W)
-    rect("polyres", x0 - 0.1, yb - RES_W / 2 - 0.1, x0 + (RES_SEG - 1) * RPITCH + RES_W + 0.1, y1)
-    for x in (x0, x0 + (RES_SEG - 1) * RPITCH):
+    rect("polyres", x0 - 0.1, yb - RES_W / 2 - 0.1, x0 + (nseg - 1) * RPITCH + RES_W + 0.1, y1)
+    for x in (x0, x0 + (nseg - 1) * RPITCH):
         yc = ytop - HEAD / 2
         rect("licon", x + 0.08, yc - 1.0, x + 0.27, yc + 1.0)
         rect("li", x, yc - 1.08, x + RES_W, yc + 1.08)
-    for x, net in ((x0, a), (x0 + (RES_SEG - 1) * RPITCH, b)):
+    for x, net in ((x0, a), (x0 + (nseg - 1) * RPITCH, b)):
         yc = ytop - 0.3
         rect("mcon", x + 0.09, yc - 0.085, x + 0.26, yc + 0.085)
         pin(net, x + RES_W / 2, yc - 0.16)
     # the block keeps the extent that the straight segments had (the rings are drawn around it)
-    return x0 + (RES_SEG - 1) * RPITCH + RES_W, y1 - RES_L / RES_SEG - HEAD
+    return x0 + (nseg - 1) * RPITCH + RES_W, y1 - RES_L / RES_SEG - HEAD
 
 
 RX0 = HV_X1 + 4.0
 rx = RX0
 RTOP = ROW_TOP - 0.6
-for name, a, b in RES:
-    xe, ybot = make_res(rx, RTOP, a, b)
+for name, a, b, length, nseg in RES:
+    xe, ybot = make_res(rx, RTOP, a, b, length, nseg)
     rx = xe + 2.0
 RX1 = rx - 2.0
 rect("urpm", RX0 - 0.6, ybot - 0.6, RX1 + 0.6, RTOP + 0.6)

@@ -38,7 +38,7 @@ xd1n  cab  CKA  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 p
 xd1p  cab  CKA  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
 xd3n  cbb  CKB  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 nrd=0.2 nrs=0.2
 xd3p  cbb  CKB  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 nrd=0.1 nrs=0.1
-* plate drivers: about 1.4 pF a plate line (main caps and gate caps); 12/24 um gives edges near
+* plate drivers: about 1.7 pF a plate line (main caps and gate caps); 12/24 um gives edges near
 * 1 ns, small against the 50 ns half-period of a 10 MHz toggle
 xd2n  p1   cab  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 nrd=0.05 nrs=0.05
 xd2p  p1   cab  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=14.4 as=14.4 pd=49.2 ps=49.2 nrd=0.025 nrs=0.025
@@ -78,18 +78,28 @@ xp2a  a2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2
 xp2b  b2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 xq2a  ga2 gb2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
 xq2b  gb2 ga2 n1 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2
-* caps up to 7 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 80 fF (6.2 um)
+* caps up to 7 V between plates: two in series, main 2 x 792 fF (19.9 um), gate 2 x 160 fF
+* (8.77 um). The gate caps set the swing of GA2 and GB2 against about 40 fF on each gate node:
+* at 2 x 80 fF (6.2 um) GA2 swung 1.5 V, barely over the PMOS |Vt| with n1 as source (body at
+* AVSS), so xp2a/xp2b returned a2/b2 to n1 only in weak inversion and the core crept to its open
+* circuit with a time constant near 10 us from the idle state (-7.45 V at 40 us, ss_cold); at
+* 2 x 160 fF the swing is 2.0 V (with the 1 MOhm keepers below, a copy of the extraction read
+* -7.497 V at 12 us and -7.519 V at 40 us, ss_cold; doc/failures.md 61).
 xc2a1 a2 mc2a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc2a2 mc2a p1 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc2b1 b2 mc2b sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 xc2b2 mc2b p2 sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
-xg2a1 ga2 mg2a sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xg2a2 mg2a p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xg2b1 gb2 mg2b sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xg2b2 mg2b p1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-* midpoint keepers to AVSS, the pairs' mean: 3 MOhm (w 0.35, l 500 folded), time constant about 1 us
-xrc2a mc2a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
-xrc2b mc2b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xg2a1 ga2 mg2a sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77
+xg2a2 mg2a p2 sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77
+xg2b1 gb2 mg2b sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77
+xg2b2 mg2b p1 sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77
+* midpoint keepers to AVSS: the main pair's midpoint starts at AVSS from the idle state but its
+* charge-neutral level is about (mean(a2) + VDDH / 2) / 2, near -1.2 V at the open circuit, so its
+* keeper must carry that charge (about 1.8 pC) after every start: 1 MOhm (w 0.35, l 166.7 folded)
+* for a time constant near 3 us with both caps (3 MOhm gave about 8 us); the gate pair's midpoint
+* sits near AVSS anyway, 3 MOhm (l 500).
+xrc2a mc2a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=166.7
+xrc2b mc2b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=166.7
 xrg2a mg2a AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xrg2b mg2b AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
@@ -130,16 +140,20 @@ xrc3b mc3b n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
 * near -4.5 V): from all-zero nodes the clamp alone carries GA3 and GB3 down as n2 falls, and
 * with 40 fF in series against about 40 fF on each gate node (wiring, clamp, bottom plates) they
 * swung only 1.4 V and stayed 1.5 V above n2 (bench loop_n, ss_cold and tt): stage 3's PMOS never
-* turned on. So 120 fF in series: each cap 360 fF (13.15 um), a swing near 0.75 VDDH.
+* turned on. So 120 fF in series: each cap 360 fF (13.15 um), a swing near 0.75 VDDH. With the
+* passives' low corner at ss_cold (ss_cold_lowrc) that swing was still too small for the clamps to
+* carry GA3 and GB3 down with n2 from the idle state: the open circuit crept from -6.30 V at
+* 10 us to -6.62 V at 40 us. Now 3 x 540 fF (16.1 um, 180 fF in series): -7.22 V from 8 us on
+* (doc/failures.md 61).
 * The chain's nodes swing together with their plate, so each cap holds nearly DC, set by the
 * midpoints' keepers: the one next to the plate on AVSS (about VDDH / 2 on that cap), the one
 * next to the gate node on n1 (n1 - n2 plus half the gate swing, about 3.7 V at -6 V).
-xg3a1 ga3 mg3a sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
-xg3a2 mg3a mh3a sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
-xg3a3 mh3a p2 sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
-xg3b1 gb3 mg3b sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
-xg3b2 mg3b mh3b sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
-xg3b3 mh3b p1 sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+xg3a1 ga3 mg3a sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xg3a2 mg3a mh3a sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xg3a3 mh3a p2 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xg3b1 gb3 mg3b sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xg3b2 mg3b mh3b sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xg3b3 mh3b p1 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 * midpoint keepers, 3 MOhm (w 0.35, l 500 folded), on DC nodes (a keeper on a pumped node
 * added its body's capacitance to that node: 88 against 40 fF on a1 in the extraction)
 xrg3a mg3a n1 AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
