@@ -1,12 +1,12 @@
-pump: ppump and npump_core at the loop's fastest rate: open circuit, output current against output voltage, charging time into the real load
+pump: ppump and npump_core at the loop's fastest rate: output current against output voltage, charging time into the real load
 * Each pump is driven as the level shifter drives it while the loop passes every decision: CKA
 * and CKB complementary VDDH-level square waves at 10 MHz (the toggle flip-flop turns CKA over once
-* a 20 MHz clock, so 20 million transfers a second), 1 ns edges through 1 kOhm. One short transient holds five copies of each pump:
-*  - open circuit, no load: voc_p, voc_n (V, signed), mean over the measuring window;
+* a 20 MHz clock, so 20 million transfers a second), 1 ns edges through 1 kOhm. One short transient holds four copies of each pump:
 *  - output held by a source through 1 kOhm at 0, 2, 4 and 5.94 V (negative pump: 0, -2, -4,
 *    -5.94 V): the mean output current I(V) at each (uA, as magnitudes). ip594_ua, in594_ua are
-*    I at +-5.94 V; qxfer_p_fc, qxfer_n_fc = that current / 20 MHz (fC, one transfer: the charge
-*    that one "pump" decision releases into the rail at the level);
+*    I at +-5.94 V (that current / 20 MHz is a transfer in continuous pumping; the charge that one
+*    decision releases after a skip gap, and the open circuit from the idle state, are bench
+*    pumpskip's);
 *  - the real load of each rail (cres, a res_xhigh_po divider stand-in, 100 nA) on a source that
 *    holds 0 V, ramps to +-5.94 V and holds there: its capacitance C (charge over the ramp less the
 *    resistive part) and its current IL(V) at 0 V and +-5.94 V, linear between them.
@@ -16,8 +16,9 @@ pump: ppump and npump_core at the loop's fastest rate: open circuit, output curr
 * I(V) falls to IL(V) anywhere below 5.94 V (the rail would never get there).
 * Every pump copy starts near its steady state (.ic on the stage nodes: equal gain per stage,
 * each node at the level of its phase at t = 0, CKA low), so 0.6 us settles its inner nodes and
-* the mean is taken over the next 0.8 us (8 cycles, 16 transfers).
-* Plates (R17): on the open-circuit copy of each pump, each plate line's 50 % crossings at the
+* the mean is taken over the next 0.8 us (8 cycles, 16 transfers). The real start of both pumps,
+* from the idle state with no node preset, is bench pumpskip's (and npcore's for the core).
+* Plates (R17): on the copy of each pump held at +-5.94 V, each plate line's 50 % crossings at the
 * edges of the last cycle: gap_p_ns, gap_n_ns = the longer time that both plates sit below half
 * of VDDH at one edge (0 when they cross the other way), ovl_p_ns, ovl_n_ns = the longer time that
 * both sit above it.
@@ -30,10 +31,6 @@ vref vr0 0 1.2
 rref vr0 vref 1k
 
 * ---------------- positive pump ----------------------------------------------------------
-* open circuit
-ra_po cka ca_po 1k
-rb_po ckb cb_po 1k
-xpo vpo vddh 0 ca_po cb_po ppump
 * held at 0, 2, 4, 5.94 V: pump -> meter -> 1 kOhm -> source
 ra_p0 cka ca_p0 1k
 rb_p0 ckb cb_p0 1k
@@ -67,9 +64,6 @@ xdp lp 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=4066
 ilp lp 0 100n
 
 * ---------------- negative pump ----------------------------------------------------------
-ra_no cka ca_no 1k
-rb_no ckb cb_no 1k
-xno vno vddh 0 ca_no cb_no npump_core
 ra_n0 cka ca_n0 1k
 rb_n0 ckb cb_n0 1k
 xn0 on0 vddh 0 ca_n0 cb_n0 npump_core
@@ -111,21 +105,15 @@ iln 0 ln 100n
 *    its two plates' offsets from their own means (plate: VDDH / 2, pumped node: g / 2, gate
 *    node: 0.8 VDDH / 2); in stage 3's gate-cap chains of three, whose nodes swing together
 *    with the plate, each midpoint at its keeper's node moved by about half that swing.
-* Open circuit: g = 0.75 VDDH (ppump), -0.85 VDDH (npump_core); held copies: g = (V - VDDH) / 3
-* and V / 3.
-.param gpo = {0.75*vdd}
+* Held copies: g = (V - VDDH) / 3 (ppump) and V / 3 (npump_core).
 .param gp0 = {(0-vdd)/3}
 .param gp2 = {(2-vdd)/3}
 .param gp4 = {(4-vdd)/3}
 .param gp6 = {(5.94-vdd)/3}
-.param gno = {-0.85*vdd}
 .param gn0 = 0
 .param gn2 = {-2/3}
 .param gn4 = {-4/3}
 .param gn6 = -1.98
-.ic v(xpo.a1)={vdd} v(xpo.b1)={vdd+gpo} v(xpo.o1)={vdd+gpo} v(xpo.nw1)={vdd+max(gpo,0)} v(xpo.a2)={vdd+gpo}
-.ic v(xpo.b2)={vdd+2*gpo} v(xpo.o2)={vdd+2*gpo} v(xpo.nw2)={vdd+gpo+max(gpo,0)} v(xpo.m2a)={vdd-(gpo+vdd)/4} v(xpo.m2b)={vdd+(gpo+vdd)/4}
-.ic v(xpo.a3)={vdd+2*gpo} v(xpo.b3)={vdd+3*gpo} v(xpo.nw3)={vdd+2*gpo+max(gpo,0)} v(xpo.m3a)={vdd+gpo-(gpo+vdd)/4} v(xpo.m3b)={vdd+gpo+(gpo+vdd)/4}
 .ic v(xp0.a1)={vdd} v(xp0.b1)={vdd+gp0} v(xp0.o1)={vdd+gp0} v(xp0.nw1)={vdd+max(gp0,0)} v(xp0.a2)={vdd+gp0}
 .ic v(xp0.b2)={vdd+2*gp0} v(xp0.o2)={vdd+2*gp0} v(xp0.nw2)={vdd+gp0+max(gp0,0)} v(xp0.m2a)={vdd-(gp0+vdd)/4} v(xp0.m2b)={vdd+(gp0+vdd)/4}
 .ic v(xp0.a3)={vdd+2*gp0} v(xp0.b3)={vdd+3*gp0} v(xp0.nw3)={vdd+2*gp0+max(gp0,0)} v(xp0.m3a)={vdd+gp0-(gp0+vdd)/4} v(xp0.m3b)={vdd+gp0+(gp0+vdd)/4}
@@ -138,13 +126,6 @@ iln 0 ln 100n
 .ic v(xp6.a1)={vdd} v(xp6.b1)={vdd+gp6} v(xp6.o1)={vdd+gp6} v(xp6.nw1)={vdd+max(gp6,0)} v(xp6.a2)={vdd+gp6}
 .ic v(xp6.b2)={vdd+2*gp6} v(xp6.o2)={vdd+2*gp6} v(xp6.nw2)={vdd+gp6+max(gp6,0)} v(xp6.m2a)={vdd-(gp6+vdd)/4} v(xp6.m2b)={vdd+(gp6+vdd)/4}
 .ic v(xp6.a3)={vdd+2*gp6} v(xp6.b3)={vdd+3*gp6} v(xp6.nw3)={vdd+2*gp6+max(gp6,0)} v(xp6.m3a)={vdd+gp6-(gp6+vdd)/4} v(xp6.m3b)={vdd+gp6+(gp6+vdd)/4}
-.ic v(vpo)={vdd+3*gpo}
-.ic v(xno.a1)={gno} v(xno.b1)=0 v(xno.ga1)=0 v(xno.gb1)={-0.8*vdd} v(xno.n1)={gno} v(xno.pw1)={gno}
-.ic v(xno.a2)={2*gno} v(xno.b2)={gno} v(xno.ga2)={gno} v(xno.gb2)={gno-0.8*vdd} v(xno.n2)={2*gno} v(xno.pw2)={2*gno}
-.ic v(xno.mc2a)={(gno-vdd)/4} v(xno.mc2b)={(vdd-gno)/4} v(xno.mg2a)={0.45*vdd} v(xno.mg2b)={-0.45*vdd} v(xno.a3)={3*gno}
-.ic v(xno.pw3)={3*gno} v(xno.b3)={2*gno} v(xno.ga3)={2*gno} v(xno.gb3)={2*gno-0.8*vdd} v(xno.mc3a)={gno+(gno-vdd)/4} v(xno.mc3b)={gno+(vdd-gno)/4}
-.ic v(xno.mg3a)={gno+0.4*vdd} v(xno.mh3a)={0.45*vdd}
-.ic v(xno.mg3b)={gno-0.4*vdd} v(xno.mh3b)={-0.45*vdd}
 .ic v(xn0.a1)={gn0} v(xn0.b1)=0 v(xn0.ga1)=0 v(xn0.gb1)={-0.8*vdd} v(xn0.n1)={gn0} v(xn0.pw1)={gn0}
 .ic v(xn0.a2)={2*gn0} v(xn0.b2)={gn0} v(xn0.ga2)={gn0} v(xn0.gb2)={gn0-0.8*vdd} v(xn0.n2)={2*gn0} v(xn0.pw2)={2*gn0}
 .ic v(xn0.mc2a)={(gn0-vdd)/4} v(xn0.mc2b)={(vdd-gn0)/4} v(xn0.mg2a)={0.45*vdd} v(xn0.mg2b)={-0.45*vdd} v(xn0.a3)={3*gn0}
@@ -169,13 +150,12 @@ iln 0 ln 100n
 .ic v(xn6.pw3)={3*gn6} v(xn6.b3)={2*gn6} v(xn6.ga3)={2*gn6} v(xn6.gb3)={2*gn6-0.8*vdd} v(xn6.mc3a)={gn6+(gn6-vdd)/4} v(xn6.mc3b)={gn6+(vdd-gn6)/4}
 .ic v(xn6.mg3a)={gn6+0.4*vdd} v(xn6.mh3a)={0.45*vdd}
 .ic v(xn6.mg3b)={gn6-0.4*vdd} v(xn6.mh3b)={-0.45*vdd}
-.ic v(vno)={3*gno}
 * reservoirs and their midpoints at 0 V with their rails
 .ic v(lp)=0 v(xrp.m)=0 v(ln)=0 v(xrn.m)=0
 
 .control
 save i(vmp0) i(vmp2) i(vmp4) i(vmp6) i(vmn0) i(vmn2) i(vmn4) i(vmn6) i(vlp) i(vln)
-save v(vddh) v(vpo) v(vno) v(lp) v(ln) v(xpo.p1) v(xpo.p2) v(xno.p1) v(xno.p2)
+save v(vddh) v(lp) v(ln) v(xp6.p1) v(xp6.p2) v(xn6.p1) v(xn6.p2)
 tran 0.5n 1.4u
 * Trapezoidal sums over the time points: dt and mid-point times of each step, and the weights of
 * each window: pumps 0.6 to 1.4 us; load at 0 V 0.05 to 0.2 us, ramp 0.2 to 0.6 us (settled 0.1 us
@@ -187,11 +167,7 @@ let wp = dt*(tm gt 0.6u)
 let wl0 = dt*(tm gt 0.05u)*(tm lt 0.2u)
 let wr = dt*(tm gt 0.2u)*(tm lt 0.6u)
 let wl1 = dt*(tm gt 0.7u)
-* pumps: open circuit (V) and held current (A, as magnitudes)
-let x = v(vpo)
-let vocp = mean(wp*(x[1,n-1] + x[0,n-2])/2)/mean(wp)
-let x = v(vno)
-let vocn = mean(wp*(x[1,n-1] + x[0,n-2])/2)/mean(wp)
+* pumps: held current (A, as magnitudes)
 foreach s p0 p2 p4 p6
   let x = i(vm$s)
   let i$s = mean(wp*(x[1,n-1] + x[0,n-2])/2)/mean(wp)
@@ -255,14 +231,14 @@ end
 * rising edge P1 rises and P2 falls; both are low between P2's fall and P1's rise if P2 falls first
 let x = v(vddh)[0]/2
 set half = "$&x"
-meas tran r1po when v(xpo.p1)=$half rise=1 from=1.29u
-meas tran f2po when v(xpo.p2)=$half fall=1 from=1.29u
-meas tran f1po when v(xpo.p1)=$half fall=1 from=1.34u
-meas tran r2po when v(xpo.p2)=$half rise=1 from=1.34u
-meas tran r1no when v(xno.p1)=$half rise=1 from=1.29u
-meas tran f2no when v(xno.p2)=$half fall=1 from=1.29u
-meas tran f1no when v(xno.p1)=$half fall=1 from=1.34u
-meas tran r2no when v(xno.p2)=$half rise=1 from=1.34u
+meas tran r1po when v(xp6.p1)=$half rise=1 from=1.29u
+meas tran f2po when v(xp6.p2)=$half fall=1 from=1.29u
+meas tran f1po when v(xp6.p1)=$half fall=1 from=1.34u
+meas tran r2po when v(xp6.p2)=$half rise=1 from=1.34u
+meas tran r1no when v(xn6.p1)=$half rise=1 from=1.29u
+meas tran f2no when v(xn6.p2)=$half fall=1 from=1.29u
+meas tran f1no when v(xn6.p1)=$half fall=1 from=1.34u
+meas tran r2no when v(xn6.p2)=$half rise=1 from=1.34u
 let e1 = (r1po - f2po)*1e9
 let e2 = (r2po - f1po)*1e9
 let gap_p_ns = e1*(e1 gt 0) + (e2 - e1*(e1 gt 0))*(e2 gt e1*(e1 gt 0))
@@ -273,18 +249,10 @@ let gap_n_ns = e1*(e1 gt 0) + (e2 - e1*(e1 gt 0))*(e2 gt e1*(e1 gt 0))
 let ovl_n_ns = -e1*(e1 lt 0) + (-e2 + e1*(e1 lt 0))*(-e2 gt -e1*(e1 lt 0))
 print gap_p_ns ovl_p_ns gap_n_ns ovl_n_ns
 * figures
-let voc_p = vocp
-let voc_n = vocn
 let ip594_ua = ip6*1e6
 let in594_ua = in6*1e6
-let qxfer_p_fc = ip6/20e6*1e15
-let qxfer_n_fc = in6/20e6*1e15
-print voc_p
-print voc_n
 print ip594_ua
 print in594_ua
 print imean_p_ua
 print imean_n_ua
-print qxfer_p_fc
-print qxfer_n_fc
 .endc

@@ -502,3 +502,78 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     ns, kick within 0.051 mV). Not merged: the row's figure would not move under 1.98 V. What it
     needs: logic whose inner nodes cannot float (no series stacks in the self-timed paths, or a
     keeper on each stack node), in cmp_p, cmp_n, clkctl and clkgate alike.
+
+## npump_core and the pumps: true figures from a real start (review R21, R23)
+
+61. **npump_core's open circuit was read from a preset state (R21).** Benches npcore and pump
+    preset every stage node with .ic and averaged within 1.4 us. From the idle operating point
+    (clocks idle, every node at AVSS; no .ic), the extracted core crept to its open circuit: at
+    ss_cold -7.228 V at 10 us, -7.380 V at 20 us, -7.455 V at 40 us and still moving 2 mV/us (a
+    scratch deck of the core alone, 40 us). Old figures against true ones (old core, V):
+
+    | corner | npcore, .ic, 0.3-0.5 us | pump voc_n, .ic, 0.6-1.4 us | from idle, 24-25 us (pumpskip) |
+    |---|---|---|---|
+    | tt | -8.234 | -8.187 | -8.161 |
+    | ss_cold | -7.561 | -7.567 | -7.415 |
+    | ff_hot | -8.842 | -8.735 | -8.691 |
+    | ss_cold_lowrc | -7.456 | -7.391 | -6.356 |
+
+    Cause, from the saved inner nodes (ss_cold, 10 to 40 us): stage 1's and stage 3's gains had
+    settled by 10 us, stage 2's (n2 - n1) went from -2.26 to -2.50 V. Its gate doubler (2 x 80 fF
+    in series against about 40 fF on each gate node) swung GA2 by 1.5 V, hardly over the |Vt| of
+    xp2a/xp2b with n1 as source and the body at AVSS, so a2 and b2 returned to n1 only in weak
+    inversion (a2's high level 0.3 V above n1 at 10 us). With the passives' low corner (ss_cold_lowrc)
+    stage 3's doubler was the slow part: GA3's high level stayed 0.75 V above n2 at 40 us (its
+    clamps, body at AVSS, could not carry it down with n2) and the output still moved 12 mV every
+    2 us there. A third, smaller mode: stage 2's main-pair midpoints start at AVSS, but their
+    charge-neutral level is near -1.2 V, and the 3 MOhm keepers took about 8 us to carry that
+    charge. Variants on scratch copies of the extraction, 40 us from idle: at ss_cold stage 2's
+    gate caps doubled: -7.48 V at 12 us, -7.519 V at 40 us; keepers of stage 2's main pair at
+    1 MOhm alone: -7.473 V at 40 us, still moving; both: -7.497 / -7.519 V. At ss_cold_lowrc
+    (with both): stage 3's gate caps 3 x 540 fF: -7.215 V at 12 us, -7.221 V at 40 us; 3 x
+    720 fF: -7.244 / -7.249 V; its clamps four times wider: -6.755 V at 40 us, still moving.
+    Fix: stage 2's gate caps 2 x 160 fF (8.77 um), stage 2's main-pair keepers 1 MOhm (6 runs of
+    the meander), stage 3's gate caps 3 x 540 fF (16.1 um); drawn (core 377.4 x 88.7 um against
+    349.4 x 88.7), DRC (KLayout and Magic) and LVS clean (`signoff run signoff/npump_core.toml
+    --only drc,lvs,pex`). Benches npcore and pumpskip start from the idle operating point with no
+    node preset and average over 24 to 25 us; the npcore deck run to 35 us read -7.5332 against
+    -7.5318 V at ss_cold (1.4 mV). True figures of the new core, bench npcore (extracted):
+    tt -8.091, ss_cold -7.532, ff_hot -8.586, ss_cold_lowrc -7.198 V. Not fixed: the row
+    (-7.5 V) is missed at ss_cold_lowrc by 0.30 V (rows npump_voc and npump_core's voc stand
+    in signoff/pending); tt and ff_hot read 70 to 100 mV less than the old core from idle (cause not
+    separated). What it needs: more gain from the stages at the low capacitance corner without
+    larger transfers (R26: a fourth stage, or more strength only while the loop asks on
+    consecutive decisions), not larger flying caps.
+62. **The charge-per-transfer rows read continuous pumping (R23).** Bench pump printed
+    qxfer_p_fc, qxfer_n_fc as the mean current at +-5.94 V over 20 MHz with the pump clocked every
+    cycle; in skip mode the inner nodes recover in the idle clocks, so an isolated transfer is
+    larger. Bench pumpskip now clocks a copy of each pump every cycle for 6 us (the loop's start),
+    then one toggle every 20 clocks into its real load held at +-5.94 V by a source through
+    50 kOhm, and reads the largest of the transfers from the fifth on (charge from 5 ns before
+    each toggle to 300 ns after). Old figures (bench pump, continuous) against true ones (fC):
+
+    | corner | ppump cont. | ppump isolated | npump_core cont. (old core) | isolated, old core | isolated, new core (note 61) |
+    |---|---|---|---|---|---|
+    | tt | 345.9 | 442.5 | 371.2 | 535.4 | 421.0 |
+    | ss_cold | 300.6 | 396.2 | 275.1 | 382.3 | 388.8 |
+    | ff_hot | 373.2 | 469.7 | 420.1 | 666.9 | 588.0 |
+    | ss_cold_lowrc | 231.2 | 316.9 | 157.1 | 334.1 | 352.2 |
+
+    (ppump isolated: old-core run; the new-core run read 442.1 / 396.6 / 470.2 / 316.1.) The
+    negative pump's transfers alternate with the toggle's direction: at tt (new core) 419 to
+    423 fC on CKA's rising edges and 272 to 286 fC on its falling ones within 300 ns, and over
+    the whole 1 us gap the rail gives back about 90 fC after a rising edge and about 75 fC
+    after a falling one (at ff_hot up to 370 fC after a falling one); where that charge goes in
+    the gap (the keepers' midpoints, the last stage's switch on VOUT) was not measured; ppump's
+    transfers alternate by about 4 %. Not fixed: npump_qxfer is missed at
+    ff_hot (588 fC against 480 fC; row npump_qxfer in signoff/pending), as loop_n's transfers of
+    440 to 700 fC at ff_hot already showed. What it needs: a transfer that does not grow with the
+    corner's open circuit (R26), and the A/B asymmetry of the gap's give-back removed, without
+    costing the open circuit at ss_cold_lowrc.
+63. **The fourth corner (ss_cold_lowrc: ss, 3.0 V, -40 C, resistors and capacitors low).**
+    Added to signoff/wetrail.toml (review R26). Run there so far: benches npcore, pump and
+    pumpskip only (the cycle, loop, loadreg and need benches not run at this corner yet). Missed
+    there: npump_voc and npump_core's voc (note 61), and ppump_imean, 5.167 uA against 6 uA
+    (bench pump, 5.165 uA before the changes of note 61, which do not touch ppump): ppump's
+    flying caps at the low capacitance corner. Its pump-bench rows otherwise met (npump_imean
+    8.90 uA, plates' overlap 0.092 / 0.074 ns).
