@@ -543,7 +543,12 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     in signoff/pending); tt and ff_hot read 70 to 100 mV less than the old core from idle (cause not
     separated). What it needs: more gain from the stages at the low capacitance corner without
     larger transfers (R26: a fourth stage, or more strength only while the loop asks on
-    consecutive decisions), not larger flying caps.
+    consecutive decisions), not larger flying caps. Ratings, open: the new core alone at open
+    circuit from idle (a scratch deck, 40 us, every cap node saved) put 5.92 V on xc3b2 (stage
+    3's plate-side main cap, mc3b to p2) at 1.52 us at ff_hot and 5.16 V at ss_cold (the
+    start's transient; 5.00 V on xc3a2 at 40 us at ff_hot; note 48's cap); the old core was not
+    run in that deck, so whether the change moved it is not known; the cycle (row vmim_cycle)
+    was not run.
 62. **The charge-per-transfer rows read continuous pumping (R23).** Bench pump printed
     qxfer_p_fc, qxfer_n_fc as the mean current at +-5.94 V over 20 MHz with the pump clocked every
     cycle; in skip mode the inner nodes recover in the idle clocks, so an isolated transfer is
