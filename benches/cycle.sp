@@ -19,8 +19,15 @@ rh   vddh_s vddh 0.5
 vl   vddl_s 0 {vlogic}
 rl   vddl_s vddl 0.5
 
-* 20 MHz clock, 1 ns edges through 1 kOhm; enables up at 1 us, down at 24 us
-vck  clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
+* 20 MHz clock, 1 ns edges through 1 kOhm; enables up at 1 us, down at 24 us. The clock stops
+* low after its 500th period (25 us), 1 us after both enables fall: with both rails disabled it
+* reaches nothing but the two clock gates' inputs (clkgate holds CLK1 and CLK2 low while EN is
+* low), and its edges' breakpoints were 20 % of the run's time points, each edge costing about
+* nine. At tt the run with the clock stopped printed every figure as the run with the clock
+* running, to the printed digit, but track_dev 69.249 against 69.257 mV and the ramps 9.985 /
+* 10.135 against 9.981 / 10.131 us, with 13 % fewer time points and 15 % less analysis time
+* (doc/failures.md 64). The bench thus covers a use in which CLK stops once both enables are low.
+vck  clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n 500)
 rck  clk_s clk 1k
 ven1 en1_s 0 pulse(0 {vlogic} 1u 1n 1n 23u 100u)
 ren1 en1_s en1 1k

@@ -582,3 +582,39 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     (bench pump, 5.165 uA before the changes of note 61, which do not touch ppump): ppump's
     flying caps at the low capacitance corner. Its pump-bench rows otherwise met (npump_imean
     8.90 uA, plates' overlap 0.092 / 0.074 ns).
+
+## Whole circuit: simulation cost (fourth pass, review R19)
+
+64. **The kit's res_xhigh_po body is nearly half of the whole circuit's evaluation time, and
+    the clock's breakpoints a fifth of its time points.** Profile of the cycle at tt (commit
+    1e6f220's netlists, `rusage all`, one run beside six others on eight cores): 48,564 time
+    points (7,988 rejected, all by the truncation-error test: `itl4=30` gave the same count),
+    264,878 Newton iterations (5.45 a point), 1,380 s of analysis, 23.1 minutes of wall time.
+    Accepted points a clock: 27 before the enable and 26 through the ramp (the clock's own
+    edges: about nine points after each breakpoint, the step growing back from a tenth of the
+    last one), 89 in the first 3 us of the start-up, 75 to 84 up to 12 us, 57 in regulation
+    (15 at CLK's rise, 33 in the 7.5 ns after its fall, where both comparators decide and the
+    pumps transfer). Where the evaluation time goes, on the first 6 us of the same deck (11,817
+    points, 70,376 iterations, 392 s): with the body of every res_xhigh_po replaced by a linear
+    resistor, as a measurement only, the same points and iterations took 214 s, so the kit's
+    behavioural body expression (ngspice evaluates it and its four derivatives at every
+    iteration for each of the 65 instances) costs 45 % of the run; `perf` on the running
+    ngspice put 28 % of its samples in one expression-evaluation routine. (Note 51 had found no
+    difference with linear resistors on another measurement; this one keeps every other line
+    of the deck.) Options tried on the 6 us deck: abstol 1e-10 (iterations -0.3 %), vntol 1e-5
+    (-2.5 %), itl4 30 (no change), a 25 ns step limit (-0.5 % points), gear maxord 3 (-1 % points,
+    no faster): none kept. Kept: (1) the cycle's clock stops 1 us after both enables fall
+    (benches/cycle.sp): at tt 42,267 points, 243,326 iterations, 1,168 s (-13 %, -8 %, -15 %),
+    every figure the same to the printed digit but track_dev 69.249 against 69.257 mV and the
+    ramps 9.985 / 10.135 against 9.981 / 10.131 us; (2) loadreg at steps of at most 10 ns (it
+    had 0.5 ns, ngspice's default of the print step) over 10 us instead of 16 (benches/loadreg.sp):
+    9.0 against 17.8 minutes at tt, vti1_pct 0.155 against 0.132 %, vti2_pct 0.164 against
+    0.146 %, levels at 0 A 6.0221 / -6.0146 against 6.0191 / -6.0141 V, within the skip loop's
+    phase resolution (about 2 mV). Not reached: CI's simulation at 60 % of the corners landing's
+    432 core-minutes with the fourth corner in it. What is left is device evaluation in
+    whole-circuit runs whose length the rows fix (settling within 20 us, the regulation window
+    after it, a ramp of up to 14 us): the 65 kit resistors (45 %, one expression each whatever
+    its size: the dividers' 20 trim segments are the largest group) and about 600 MOS, stepped
+    at the comparators' decisions and the pumps' transfers on every clock. Fewer resistor
+    instances (a binary trim of three segments a divider instead of the eight-tap string, 15
+    instances fewer) is the next measured lever; it changes both dividers and was not done here.
