@@ -25,6 +25,8 @@ ren ens en 1k
 vnd nds 0 pulse(0 {vlogic} 28n 1n 1n 21n 50n)
 rnd nds need 1k
 rok vddh ok 1k
+* VREF in range: the over-range check's output held high (vrefchk has its own benches)
+rvok vddh vok 1k
 renh vddh enh 1k
 rt2 vddh t2 1k
 rt1 t1 0 1k
@@ -35,7 +37,7 @@ xcs cka ckab enh stop ok ckp ckpb dis vddh 0 ckstop
 xnp vti vddh 0 ckp ckpb npump_core
 xrp vti 0 cres
 xdn vti tap vref 0 vddh t2 t1 t0 div_n
-xov vti vref vddh 0 stop ovp_n
+xov vti vref vddh 0 vok stop ovp_n
 bld 0 vti i = -100n * tanh(v(vti) / 0.05)
 * the top's wire loads on these nets
 cw1 ckal 0 10f

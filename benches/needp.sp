@@ -24,6 +24,8 @@ ren ens en 1k
 vnd nds 0 pulse(0 {vlogic} 28n 1n 1n 21n 50n)
 rnd nds need 1k
 rok vddh ok 1k
+* VREF in range: the over-range check's output held high (vrefchk has its own benches)
+rvok vddh vok 1k
 renh vddh enh 1k
 rt2 vddh t2 1k
 rt1 t1 0 1k
@@ -34,7 +36,7 @@ xcs cka ckab enh stop ok ckp ckpb dis vddh 0 ckstop
 xpp vti vddh 0 ckp ckpb ppump
 xrp vti 0 cres
 xdp vti tap 0 vddh t2 t1 t0 div_p
-xov vti vref vddh 0 stop ovp_p
+xov vti vref vddh 0 vok stop ovp_p
 bld vti 0 i = 100n * tanh(v(vti) / 0.05)
 * the top's wire loads on these nets
 cw1 ckal 0 10f

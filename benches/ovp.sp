@@ -1,5 +1,6 @@
 ovp: the over-voltage stops alone (trip levels, load on each rail, supply current), div_n's top switch, pwrgd's trip
-* Two copies of each cell, VDDH {vdd}, VREF 1.2 V through 1 kOhm.
+* Two copies of each cell, VDDH {vdd}, VREF 1.2 V through 1 kOhm, VOK (vrefchk's output) tied to
+* the cell's supply (VREF in range).
 *  - trip copies (XTP, XTN): rail held at +-6 V for 2 us, then ramped to +-7.8 V in 8 us
 *    (0.225 V/us, slower than any pump): trip_p, trip_n = |rail| where STOP first passes VDDH/2
 *    (V, magnitudes).
@@ -23,12 +24,12 @@ vp rp 0 pwl(0 6 2u 6 10u 7.8)
 rp rp vp 1k
 vn rn 0 pwl(0 -6 2u -6 10u -7.8)
 rn rn vn 1k
-xtp vp vref vddh 0 stp ovp_p
-xtn vn vref vddh 0 stn ovp_n
+xtp vp vref vddh 0 vddh stp ovp_p
+xtn vn vref vddh 0 vddh stn ovp_n
 vlp lp 0 pwl(0 0 1u 0 2u 6)
 vln ln 0 pwl(0 0 1u 0 2u -6)
-xlp lp vref vdl 0 slp ovp_p
-xln ln vref vdl 0 sln ovp_n
+xlp lp vref vdl 0 vdl slp ovp_p
+xln ln vref vdl 0 vdl sln ovp_n
 * pwrgd alone, its VDDL from its own source (swept in DC)
 vpgl pgl 0 0
 xpg pgl vddh 0 okx pwrgd

@@ -1,7 +1,8 @@
-* ovp_n: over-voltage stop of the negative rail VTI2. Ports: VTI VREF VDDH AVSS STOP
-* STOP (VDDH level) is high while VTI is below about -7.1 V (-6 x VREF, less the comparator's
-* built-in 25 mV on the tap: -7.07 V at tt in bench ovp); unclocked, sharing no
-* divider, comparator, latch or gate with the regulation loop.
+* ovp_n: over-voltage stop of the negative rail VTI2. Ports: VTI VREF VDDH AVSS VOK STOP
+* STOP (VDDH level) is high while VOK is low (VREF over range: vrefchk, R22) or VTI is
+* below about -7.1 V (-6 x VREF, less the comparator's built-in 25 mV on the tap: -7.07 V at
+* tt in bench ovp); unclocked, sharing no divider, comparator, latch or gate with the regulation
+* loop.
 * Tap: a stack of 14 equal diode-connected thick NMOS from VREF (t0) to VTI (t14), each in its
 * own p-well tied to its own source, all in one deep n-well on VREF (the stack's highest node,
 * so no p-well ever sits above it, and the deep n-well never below the substrate). Equal
@@ -18,7 +19,7 @@
 * n-well junctions are capacitance estimates (the kit's pw2dn model misbehaves in this ngspice:
 * doc/failures.md), leakage not simulated.
 * Comparator as in ovp_p, its pair at common mode 0 V: M1 on AVSS, M2 on the tap.
-.subckt ovp_n VTI VREF VDDH AVSS STOP
+.subckt ovp_n VTI VREF VDDH AVSS VOK STOP
 * ---- tap stack: device k between t(k-1) (gate and drain) and t(k) (source and its p-well)
 xd1 VREF VREF t1 t1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2.04 ps=2.04 nrd=1.43 nrs=1.43
 xd2 t1 t1 t2 t2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2.04 ps=2.04 nrd=1.43 nrs=1.43
@@ -82,9 +83,13 @@ xm4 co d1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps
 * no current flows in it while the rail is below the trip (co low)
 xm5 cb co AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
 xm6 cb nb VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
-* ---- output inverter: STOP = not cb, W 1/2 (drives two gate inputs of ckstop)
+* ---- output gate: STOP = NAND(cb, VOK), high with the rail past the trip (cb low) or with
+* VREF over range (VOK low, from vrefchk, R22). PMOS W 2 each as the inverter it replaces; the
+* series NMOS W 2 each pull down like its W 1 (drives two gate inputs of ckstop)
 xi2p STOP cb VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
-xi2n STOP cb AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
+xi3p STOP VOK VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xi2n STOP cb xo AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xi3n xo VOK AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 
 * ---- estimated wire loads (metal1/2, about 0.1 fF/um)
 cwv VTI AVSS 5f    $ rail to the stack end and C_top, about 50 um

@@ -1,8 +1,9 @@
-* ovp_p: over-voltage stop of the positive rail VTI1. Ports: VTI VREF VDDH AVSS STOP
-* STOP (VDDH level) is high while VTI is above about 7.1 V (6 x VREF, less the comparator's
-* built-in 25 mV on the tap: 7.13 V at tt in bench ovp); unclocked, and it shares no
-* divider, comparator, latch or gate with the regulation loop. With VREF absent the comparator
-* reads the tap above VREF and STOP goes high (the safe side).
+* ovp_p: over-voltage stop of the positive rail VTI1. Ports: VTI VREF VDDH AVSS VOK STOP
+* STOP (VDDH level) is high while VOK is low (VREF over range: vrefchk, R22) or VTI is
+* above about 7.1 V (6 x VREF, less the comparator's built-in 25 mV on the tap: 7.13 V at tt
+* in bench ovp); unclocked, and it shares no divider, comparator, latch or gate with the
+* regulation loop. With VREF absent the comparator reads the tap above VREF and STOP goes high
+* (the safe side).
 * Tap: a stack of 12 equal diode-connected thick PMOS from VTI (node s12) to AVSS (s0), each in
 * its own n-well tied to its own source, so every device has the same Vgs = Vds and no body
 * effect: the stack divides the rail into 12 equal parts by matching alone, at any process and
@@ -20,7 +21,7 @@
 * Comparator: PMOS pair (tap against VREF, common mode 1.2 V) on an NMOS mirror, a gain stage and
 * an inverter; bias from VDDH through its own 30 MOhm. The two cells draw 0.76 uA from VDDH at
 * tt, 0.53 at ss_cold, 1.06 at ff_hot (bench ovp, idd_ua).
-.subckt ovp_p VTI VREF VDDH AVSS STOP
+.subckt ovp_p VTI VREF VDDH AVSS VOK STOP
 * ---- tap stack: device k between s(k-1) (gate and drain) and s(k) (source and its n-well);
 * W/L 0.42/4: the least gate area that keeps the current in picoamperes, so the stack's gate
 * capacitance (which moves with process and temperature) stays small against the MIM divider
@@ -81,9 +82,13 @@ xm4 co d1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps
 * no current flows in it while the rail is below the trip (co low)
 xm5 cb co AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
 xm6 cb nb VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
-* ---- output inverter: STOP = not cb, W 1/2 (drives two gate inputs of ckstop)
+* ---- output gate: STOP = NAND(cb, VOK), high with the rail past the trip (cb low) or with
+* VREF over range (VOK low, from vrefchk, R22). PMOS W 2 each as the inverter it replaces; the
+* series NMOS W 2 each pull down like its W 1 (drives two gate inputs of ckstop)
 xi2p STOP cb VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
-xi2n STOP cb AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6
+xi3p STOP VOK VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xi2n STOP cb xo AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
+xi3n xo VOK AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3
 
 * ---- estimated wire loads (metal1/2, about 0.1 fF/um)
 cwv VTI AVSS 5f    $ rail to the stack top and C_top, about 50 um

@@ -26,8 +26,8 @@ xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
 xcs1   CKA1 CKA1B EN1H STOP1 OK CKP1 CKP1B DIS1 VDDH AVSS ckstop
 xpp    VTI1 VDDH AVSS CKP1 CKP1B ppump
 * over-voltage stop: its own tap and comparator on the rail (trip at about 7.1 V: 6 x VREF less
-* its comparator's built-in 25 mV on the tap)
-xovp   VTI1 VREF VDDH AVSS STOP1 ovp_p
+* its comparator's built-in 25 mV on the tap); VOK low (VREF over range) forces STOP1 too
+xovp   VTI1 VREF VDDH AVSS VOK STOP1 ovp_p
 xrp    VTI1 AVSS cres
 xdp    VTI1 TAP1 AVSS VDDH TP2 TP1 TP0 div_p
 xltp2  TRIMP2 TP2 TP2B VDDL VDDH AVSS lvlsh
@@ -40,7 +40,7 @@ xckn   EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
 xlsa2  CKA2L CKA2 CKA2B VDDL VDDH AVSS lvlsh
 xcs2   CKA2 CKA2B EN2H STOP2 OK CKP2 CKP2B DIS2 VDDH AVSS ckstop
 xnp    VTI2 VDDH AVSS CKP2 CKP2B npump_core
-xovn   VTI2 VREF VDDH AVSS STOP2 ovp_n
+xovn   VTI2 VREF VDDH AVSS VOK STOP2 ovp_n
 xrn    VTI2 AVSS cres
 xdn    VTI2 TAP2 VREF AVSS VDDH TN2 TN1 TN0 div_n
 xltn2  TRIMN2 TN2 TN2B VDDL VDDH AVSS lvlsh
@@ -55,6 +55,11 @@ xtd    VTI1 VTI2 VDDH VREF AVSS DIS1 DIS2 tdis
 
 * ---- VDDL-good detector (VDDH domain): OK low while VDDL is absent or low
 xpg    VDDL VDDH AVSS OK pwrgd
+
+* ---- VREF over-range check (VDDH domain, R22): VOK falls once VREF passes about 1.4 V (the rails
+* aimed past +-7 V) and raises STOP1 and STOP2 through both ovp output gates; it loads VREF with
+* one gate only
+xvc    VREF VDDH AVSS VOK vrefchk
 
 * ---- estimated wiring between the blocks (about 300 um of metal2 each, 0.1 fF/um; the rails
 * and VREF run about 600 um across the macro)
@@ -89,4 +94,6 @@ cw25 EN2H AVSS 3f
 cw26 STOP1 AVSS 20f
 cw27 STOP2 AVSS 20f
 cw28 OK AVSS 40f
+* VOK from vrefchk to both ovp cells (about 400 um)
+cw29 VOK AVSS 40f
 .ends wetrail

@@ -39,7 +39,10 @@ Leaf blocks, one file each in spice/: ppump, npump_core (the negative pump core,
 layout/npump_core.py and simulated from its C-only extraction everywhere),
 ovp_p, ovp_n (unclocked over-voltage stops, each with its own tap: a stack of equal
 diode-connected thick devices for the DC ratio and a MIM divider of the same ratio for speed, and
-its own comparator against VREF; STOP at about 7.1 V), pwrgd (VDDL-good detector in the VDDH
+its own comparator against VREF; STOP at about 7.1 V, or whenever vrefchk's VOK is low),
+vrefchk (VREF over-range check in the VDDH domain against a reference of its own, a thick NMOS
+drop plus a resistor ratio: VOK falls at VREF 1.39 to 1.42 V over the four corners, which
+raises STOP on both rails), pwrgd (VDDL-good detector in the VDDH
 domain), ckstop (each rail's stop gate between its level shifter and its pump: STOP or not-OK
 holds the pump's idle state through two matched paths, and not-OK turns the discharge on),
 cres (10 pF reservoir: two 20 pF MIM halves in series, since a MIM is rated 5 V), div_p, div_n
@@ -54,7 +57,9 @@ tracking discharge).
 The protection shares nothing with the regulation loop: ovp's STOP and pwrgd's OK live on VDDH
 and act in ckstop, in thick-oxide gates between the level shifters and each pump; no 1.8 V device
 ever sees them (clkctl has no STOP input). div_n's top reaches VREF through a thick switch gated
-by VDDH, so VREF up before VDDH cannot lift VTI2 (review R18).
+by VDDH, so VREF up before VDDH cannot lift VTI2 (review R18). Both stops' thresholds follow VREF,
+as the loop's aim does (VTI1 = 5 x VREF), so a high VREF is caught by vrefchk, which shares
+nothing with VREF but the gate it reads (review R22: benches vrefchk, vrefp, vrefn).
 
 Parts not built yet (each stands in signoff/pending): the real-number model of both rails, the
 programming-search logic and its flow, the planted faults that go with them, and the datasheet.
@@ -187,7 +192,7 @@ hours on eight cores).
 How the device ratings are measured: benches/post/ratings_gen.py reads the bench deck,
 spice/*.spice and the kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit
 device and writes benches/cycle_ratings.inc (`make ratings`; a test checks that the committed
-file is current). The include saves the voltages of the nodes that the ratings read (379 in the
+file is current). The include saves the voltages of the nodes that the ratings read (386 in the
 cycle, kept in memory, never written) and, in a .control section run after the deck's own, takes
 each device's stress terms over every time point of the run, largest first by group of devices;
 the six figures are the largest over all, and run.log names the group of devices that held the
