@@ -116,6 +116,8 @@ xq3b  gb3 ga3 n2 AVSS sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=
 * (both terminals on AVSS). So the simulated netlist holds neither junction's leakage nor its
 * forward conduction; the pw2dn model misbehaves in this ngspice in any case (doc/failures.md,
 * entry 9).
+* The wells as the ratings generator reads them (benches/post/ratings_gen.py):
+* @dnw AVSS : pw1 pw2 pw3
 * main caps up to about 8 V between plates at -6 V (VDDH - n2): two in series, 2 x 792 fF (19.9 um),
 * the midpoint held by a 3 MOhm keeper to n1, the pair's mean
 xc3a1 a3 mc3a sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9

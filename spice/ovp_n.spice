@@ -60,6 +60,9 @@ cj12 t12 VREF 6.5f
 cj13 t13 VREF 6.5f
 cj14 VTI VREF 6.5f
 cjd VREF AVSS 25f   $ deep n-well to substrate, about 450 um2
+* the deep n-well as the ratings generator reads it (benches/post/ratings_gen.py): each p-well
+* against VREF, and VREF against the substrate
+* @dnw VREF : t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 VTI
 * ---- the stack's comparator
 * ---- bias: I_B = (VDDH - VSG(MB)) / R, R = 30 MOhm (w 0.35, l 4068): about 70 nA at tt
 xrb nb AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.35 l=4068

@@ -142,6 +142,11 @@ xmz1c SZ12 G1 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1.04 l=16 ad=0.62 as=0.62
 * capacitance estimates: 1.82 pC over 0 to 6 V is 0.30 pF each. Their leakage is not simulated.
 cjw2 VTI2 AVSS 0.30p
 cjw1 VTI1 AVSS 0.30p
+* the two wells as the ratings generator reads them (benches/post/ratings_gen.py): VTI2's p-well
+* in its deep n-well at AVSS, and the twin's p-well at AVSS (no device in it) in its deep
+* n-well at VTI1
+* @dnw AVSS : VTI2
+* @dnw VTI1 : AVSS
 
 * ---- estimated wire loads (metal1/2, about 0.1 fF/um; nets in the isolated p-well to VTI2) ----
 * bias: A, B, C about 20-40 um each; P1 runs along all four mirror rows (150 um)

@@ -108,3 +108,91 @@ def test_unrated_kit_device_fails(tmp_path):
         "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_05v0_nvt"))
     done = generate(str(tmp_path / "tiny.sp"), str(tmp_path / "out.inc"), cells=str(tmp_path / "*.spice"), kit="none")
     assert done.returncode == 1 and "no rating known" in done.stderr
+
+
+# ---- deep n-wells: each leaf declares its own ('* @dnw NODE : PWELL ...'), R25 ----------------
+
+DNW_SUBSTRATE = "* @dnw VSS : PW"
+
+
+def edited_cells(tmp_path, declaration):
+    """The case's deck and its cells with blk's deep n-well declaration replaced (None: removed)."""
+    shutil.copy(os.path.join(CASE, "tiny.sp"), tmp_path / "tiny.sp")
+    cells = open(os.path.join(CASE, "cells.spice")).read()
+    assert DNW_SUBSTRATE in cells
+    (tmp_path / "cells.spice").write_text(cells.replace(DNW_SUBSTRATE + "\n", declaration + "\n" if declaration else ""))
+
+
+def run_declared(tmp_path, declaration, vpw):
+    """Generate with blk's p-well declared by `declaration` and PW held at `vpw`; run ngspice."""
+    edited_cells(tmp_path, declaration)
+    deck = (tmp_path / "tiny.sp").read_text().replace("vpw pw 0 -1", f"vpw pw 0 {vpw}")
+    (tmp_path / "tiny.sp").write_text(deck)
+    done = generate(str(tmp_path / "tiny.sp"), str(tmp_path / "tiny_ratings.inc"),
+                    cells=str(tmp_path / "*.spice"), kit="none")
+    assert done.returncode == 0, done.stderr
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", "tiny.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    log = run.stdout + run.stderr
+    figures = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+_max)\s*=\s*(\S+)", log)}
+    return (tmp_path / "tiny_ratings.inc").read_text(), figures, log
+
+
+def fwd_terms(include):
+    """The vfwd_max section's term expressions."""
+    section = include[include.index("* ---- vfwd_max"):]
+    return re.findall(r"(?m)^let rat_t = vecmax\((.*)\)$", section)
+
+
+def test_pwell_in_deep_nwell_off_the_substrate(tmp_path):
+    # PW at 3.5 V in a deep n-well on VDD (3.3 V): 0.2 V forward into its deep n-well (and into
+    # xm4's drain, also on VDD); held against the substrate it would read 3.5 V
+    include, out, log = run_declared(tmp_path, "* @dnw VDD : PW", 3.5)
+    terms = fwd_terms(include)
+    assert "v(pw) - v(vdd)" in terms       # p-well to its deep n-well
+    assert "-v(vdd)" in terms              # substrate to the deep n-well
+    assert "v(pw)" not in terms            # no p-well term against the substrate
+    assert out["vfwd_max"] == pytest.approx(0.2, abs=1e-3), log
+
+
+def test_pwell_reverse_to_its_deep_nwell_reads_no_forward(tmp_path):
+    # PW at 0.3 V over the substrate but 3.0 V under its deep n-well on VDD: nothing forward (the
+    # same PW with its deep n-well on the substrate reads 0.3 V: test_isolated_pwell_forward_is_flagged)
+    _, out, log = run_declared(tmp_path, "* @dnw VDD : PW", 0.3)
+    assert out["vfwd_max"] == pytest.approx(0.0, abs=1e-3), log
+
+
+@pytest.mark.parametrize("declaration, message", [
+    (None, "no deep n-well holds it"),                                  # missing
+    ("* @dnw VDD PW", "can't be read"),                                 # no colon
+    ("* @dnw VDD :", "can't be read"),                                  # no p-well
+    ("* @dnw VDD : PX", "px is not a node of the cell"),                # a node the cell lacks
+    ("* @dnw VDX : PW", "vdx is not a node of the cell"),
+    ("* @dnw VDD : PW\n* @dnw VSS : PW", "declared twice"),
+    ("* @dnw PW : PW", "on itself"),
+])
+def test_missing_or_garbled_declaration_fails(tmp_path, declaration, message):
+    edited_cells(tmp_path, declaration)
+    done = generate(str(tmp_path / "tiny.sp"), str(tmp_path / "out.inc"), cells=str(tmp_path / "*.spice"), kit="none")
+    assert done.returncode == 1 and message in done.stderr, done.stderr
+    assert not (tmp_path / "out.inc").exists()
+
+
+def test_declaration_outside_a_subckt_fails(tmp_path):
+    edited_cells(tmp_path, DNW_SUBSTRATE)
+    cells = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text("* @dnw VSS : PW\n" + cells)
+    done = generate(str(tmp_path / "tiny.sp"), str(tmp_path / "out.inc"), cells=str(tmp_path / "*.spice"), kit="none")
+    assert done.returncode == 1 and "outside a .subckt" in done.stderr, done.stderr
+
+
+def test_committed_include_holds_ovp_n_wells_on_vref():
+    """R25: ovp_n's p-wells (t1..t13 and the rail end) sit in one deep n-well on VREF: the include
+    holds each against VREF and VREF against the substrate, and none against the substrate."""
+    include = open(os.path.join(ROOT, "benches", "cycle_ratings.inc")).read()
+    terms = fwd_terms(include)
+    for k in range(1, 14):
+        assert f"v(xdut.xovn.t{k}) - v(vref)" in terms
+        assert f"v(xdut.xovn.t{k})" not in terms
+    assert "v(vti2) - v(vref)" in terms and "-v(vref)" in terms

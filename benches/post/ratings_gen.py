@@ -26,14 +26,22 @@ hierarchy down to the kit's devices, and writes an include file (after the deck'
 
   and, not as a figure, the chunk (block and devices) that held the worst of each kind.
 
-The substrate is the node on the circuit's AVSS port. An isolated p-well sits in a deep n-well
-on the substrate unless DEEP_NWELL says otherwise; wells with no device in them (a dummy junction
-drawn for its capacitance) are listed in EXTRA_JUNCTIONS. Node names are those ngspice gives
+The substrate is the node on the circuit's AVSS port. Each leaf states its deep n-wells in the
+netlist itself, one comment line a deep n-well (or more lines for the same one), inside its .subckt:
+
+    * @dnw VREF : t1 t2 t3        the p-wells on nodes t1, t2 and t3 sit in one deep n-well on VREF
+
+(node names of the cell, ports or inner nodes). Every NMOS whose body is not the substrate must
+sit in a declared p-well; each declared p-well gives a p-well to deep n-well junction, and each
+deep n-well its junction to the substrate, whether or not a device sits in it (a dummy well
+drawn for its capacitance is declared the same way). Node names are those ngspice gives
 (xdut.xnp.a1); a name that is not in the circuit leaves ngspice no vector to read, an error
 line ('RHS ... invalid') and no figure, never a zero.
 
-Any subcircuit that can't be found, any kit device with no rating here, or a circuit with no
-instance in the deck is an error (exit 1).
+Any subcircuit that can't be found, any kit device with no rating here, a circuit with no
+instance in the deck, an isolated p-well with no deep n-well declared, or a declaration that
+can't be read (its syntax, a node that is not the cell's, a p-well declared twice or in itself)
+is an error (exit 1).
 """
 import argparse
 import glob
@@ -58,14 +66,51 @@ KINDS = [("vgs_thick_max", "vgs_thick"), ("vgd_thick_max", "vgd_thick"), ("vds_t
          ("vthin_max", "vthin"), ("vmim_max", "vmim"), ("vfwd_max", "vfwd")]
 CHUNK = 8          # terms a chunk holds: the unit whose devices the log names for the worst
 
-# Junctions of wells with no device in them, per cell: (p side, n side) in the cell's node names.
-EXTRA_JUNCTIONS = {
-    # tdis: VTI2's twin on VTI1, a p-well at AVSS in a deep n-well at VTI1 (p-well to deep
-    # n-well, and substrate to deep n-well: the same two nodes)
-    "tdis": [("avss", "vti1")],
-}
-# Deep n-well of each isolated p-well, per cell, where it is not the substrate: {cell: {p-well: dnw}}.
-DEEP_NWELL = {}
+# A deep n-well declaration: '* @dnw NODE : PWELL ...' inside a .subckt (see above).
+DNW_MARK = re.compile(r"^\*\s*@dnw\b", re.I)
+DNW_LINE = re.compile(r"^\*\s*@dnw\s+(?P<dnw>[^\s:]+)\s*:\s*(?P<pwells>[^\s:]+(\s+[^\s:]+)*)\s*$", re.I)
+
+
+def read_deep_nwells(text):
+    """{subckt: [(dnw, [p-wells], line)]} from the '* @dnw' comment lines, in lower case."""
+    out, inside = {}, None
+    for raw in text.split("\n"):
+        line = raw.strip()
+        words = line.lower().split()
+        if words and words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+        elif words and words[0] == ".ends":
+            inside = None
+        elif DNW_MARK.match(line):
+            found = DNW_LINE.match(line)
+            if not found:
+                raise BadInput(f"a deep n-well declaration that can't be read (* @dnw NODE : PWELL ...): {line!r}")
+            if inside is None:
+                raise BadInput(f"a deep n-well declaration outside a .subckt: {line!r}")
+            out.setdefault(inside, []).append((found["dnw"].lower(), found["pwells"].lower().split(), line))
+    return out
+
+
+def check_deep_nwells(subckts, declared):
+    """{cell: {p-well: dnw}} in the cells' own node names, after checking each declaration."""
+    wells = {}
+    for cell, entries in declared.items():
+        if cell not in subckts:
+            raise BadInput(f"a deep n-well declaration in {cell}, which is not read as a subcircuit")
+        ports, body = subckts[cell]
+        nodes = set(ports) | {n for _, inner, _ in body for n in inner}
+        here = wells.setdefault(cell, {})
+        for dnw, pwells, line in entries:
+            for node in [dnw] + pwells:
+                if node not in nodes:
+                    raise BadInput(f"{cell}: {node} is not a node of the cell in {line!r}")
+            for pw in pwells:
+                if pw == dnw:
+                    raise BadInput(f"{cell}: p-well {pw} declared in a deep n-well on itself in {line!r}")
+                if pw in here:
+                    raise BadInput(f"{cell}: p-well {pw} declared twice (deep n-wells {here[pw]} and {dnw})")
+                here[pw] = dnw
+    return wells
 
 
 def read_netlist(text):
@@ -100,10 +145,13 @@ def read_netlist(text):
     return subckts, top
 
 
-def flatten(subckts, top, substrate_port="avss"):
+def flatten(subckts, top, substrate_port="avss", wells=None):
     """[(path, block, model, flat nodes)] for every kit device under the deck's instances of a
-    project subcircuit, and [(path, block, anode, cathode, what)] for the listed extra junctions.
+    project subcircuit (and the flat node of the deep n-well its cell declares for its body, or
+    None), and [(path, block, anode, cathode, cell)] for the declared wells' junctions (p-well to
+    deep n-well, substrate to deep n-well). wells: {cell: {p-well: dnw}} from check_deep_nwells.
     Returns (devices, junctions, substrate node)."""
+    wells = wells or {}
     devices, junctions = [], []
     substrate = None
 
@@ -120,17 +168,19 @@ def flatten(subckts, top, substrate_port="avss"):
             here = f"{prefix}.{name}"
             nodes_here = [flat(n) for n in inner]
             if KIT.match(sub):
-                devices.append((here, block or here, sub, nodes_here, model))
+                # the deep n-well that the cell declares for this device's body (a MOS's fourth
+                # node): a well belongs to the cell that draws it, so two wells on one net (each
+                # in its own deep n-well) stay apart
+                dnw = wells.get(model, {}).get(inner[3]) if len(inner) == 4 else None
+                devices.append((here, block or here, sub, nodes_here, model, flat(dnw) if dnw else None))
             elif sub in subckts:
                 expand(here, sub, nodes_here, block or here)
             else:
                 raise BadInput(f"{here}: no subcircuit {sub}")
-        for p_side, n_side in EXTRA_JUNCTIONS.get(model, []):
-            junctions.append((prefix, block or prefix, flat(p_side), flat(n_side), model))
-        for pwell, dnw in DEEP_NWELL.get(model, {}).items():
-            deep_nwell[flat(pwell)] = flat(dnw)
+        for pwell, dnw in wells.get(model, {}).items():
+            junctions.append((prefix, block or prefix, flat(pwell), flat(dnw), model))
+            junctions.append((prefix, block or prefix, "@substrate", flat(dnw), model))
 
-    deep_nwell = {}
     found = False
     for name, nodes, model in top:
         if model not in subckts:
@@ -150,7 +200,9 @@ def flatten(subckts, top, substrate_port="avss"):
         expand(name, model, nodes, None)
     if not found:
         raise BadInput("no instance of a project subcircuit in the deck")
-    return devices, junctions, substrate, deep_nwell
+    junctions = [(path, block, substrate if a == "@substrate" else a, c, cell)
+                 for path, block, a, c, cell in junctions]
+    return devices, junctions, substrate
 
 
 def ref(node):
@@ -173,7 +225,7 @@ def diff(a, b):
 #   (5, a, b, c, d)  max - min of the four           any two terminals
 
 
-def terms(devices, junctions, substrate, deep_nwell):
+def terms(devices, junctions, substrate):
     """{kind: {term: [(block, device path)]}}, in the order first met."""
     out = {kind: {} for _, kind in KINDS}
 
@@ -188,7 +240,7 @@ def terms(devices, junctions, substrate, deep_nwell):
         if a != b:
             add(kind, (2,) + tuple(sorted((a, b))), block, path)
 
-    for path, block, model, nodes, cell in devices:
+    for path, block, model, nodes, cell, dnw in devices:
         mos = THICK.match(model) or THIN.match(model)
         if mos:
             if len(nodes) != 4:
@@ -198,8 +250,10 @@ def terms(devices, junctions, substrate, deep_nwell):
             if nmos:
                 forward(b, d, block, path)
                 forward(b, s, block, path)
-                if b != substrate:        # an isolated p-well, in its deep n-well
-                    dnw = deep_nwell.get(b, substrate)
+                if b != substrate:        # an isolated p-well, in its declared deep n-well
+                    if dnw is None:
+                        raise BadInput(f"{path}: its p-well {b} is not the substrate and no deep n-well "
+                                       f"holds it (declare it in {cell}: '* @dnw NODE : PWELL')")
                     forward(b, dnw, block, path)
                     forward(substrate, dnw, block, path)
             else:
@@ -345,14 +399,20 @@ def generate(deck, cells, kit, substrate_port="avss"):
         with open(os.path.expandvars(kit)) as f:
             texts.append(f.read())
     subckts, _ = read_netlist("\n".join(texts))
+    declared = read_deep_nwells("\n".join(texts))
     with open(deck) as f:
-        deck_subckts, top = read_netlist(f.read())
+        deck_text = f.read()
+    deck_subckts, top = read_netlist(deck_text)
     for name, value in deck_subckts.items():
         subckts.setdefault(name, value)
-    devices, junctions, substrate, deep_nwell = flatten(subckts, top, substrate_port)
+    for name, value in read_deep_nwells(deck_text).items():
+        if name not in declared:
+            declared[name] = value
+    wells = check_deep_nwells(subckts, declared)
+    devices, junctions, substrate = flatten(subckts, top, substrate_port, wells)
     if not devices:
         raise BadInput("no kit device under the deck's instances")
-    return terms(devices, junctions, substrate, deep_nwell), len(devices)
+    return terms(devices, junctions, substrate), len(devices)
 
 
 def main(argv):

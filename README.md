@@ -196,7 +196,10 @@ file is current). The include saves the voltages of the nodes that the ratings r
 cycle, kept in memory, never written) and, in a .control section run after the deck's own, takes
 each device's stress terms over every time point of the run, largest first by group of devices;
 the six figures are the largest over all, and run.log names the group of devices that held the
-worst of each. Nothing is added to the circuit. A node name that is not in the circuit leaves its
+worst of each. Each leaf states its own deep n-wells in a comment line of its netlist
+(`* @dnw NODE : PWELL ...`); every isolated p-well is rated against the deep n-well that holds it,
+and each deep n-well against the substrate (an undeclared isolated p-well, or a declaration that
+can't be read, stops the generator). Nothing is added to the circuit. A node name that is not in the circuit leaves its
 figures unprinted and an error line in the log, which voids the run. npump_core's extraction keeps the schematic's net
 names, so the include made from its schematic reads the extracted core's nodes.
 

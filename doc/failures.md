@@ -521,3 +521,26 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     tt / ss_cold / ff_hot / ss_cold_lowrc with 128 / 87 / 180 / 115 nA at VREF = 1.2 V (bench
     vrefchk). The resistor term falls at the slow cold corner (VDDH 3.0 V, larger VSG), where
     the NMOS drop rises, so the four corners lie within 32 mV.
+60. **The ratings generator held ovp_n's p-wells against the substrate (R25).** Old treatment:
+    benches/post/ratings_gen.py took every isolated p-well (an NMOS body other than the
+    substrate) to sit in a deep n-well on the substrate unless a hand dictionary in the script
+    (DEEP_NWELL, empty) said otherwise, and a second hand list (EXTRA_JUNCTIONS) held tdis's
+    twin well. ovp_n's stack wells (t1 to t13 and the rail end), in one deep n-well on VREF,
+    were rated against AVSS: with VTI2 at 0 V, t1 sits at 1.2 x 13/14 = 1.11 V over AVSS, a
+    forward bias the cycle's vfwd_cycle would read at every corner from junctions that are
+    reverse-biased (each p-well is below VREF). New treatment: each leaf states its deep
+    n-wells in its own netlist, one comment line a deep n-well, '* @dnw NODE : PWELL ...'
+    (ovp_n: VREF holding t1..t13 and VTI; tdis: AVSS holding VTI2, VTI1 holding the twin's well
+    at AVSS; npump_core: AVSS holding pw1 pw2 pw3). A device's well is looked up in the cell
+    that draws it, so ovp_n's well on VTI2 (in VREF's deep n-well) and tdis's well on the same
+    net (in AVSS's) stay apart. Each declared p-well gives a p-well to deep n-well term and each
+    deep n-well a substrate to deep n-well term, whether or not a device sits in the well. An
+    NMOS body off the substrate with no declaration, a declaration that can't be read, a node
+    that is not the cell's, a p-well declared twice or in itself, all stop the generator
+    (tests/test_ratings_gen.py, with known answers from ngspice: a p-well at 3.5 V in a deep
+    n-well on a 3.3 V node reads 0.2 V forward, 3.5 V against the substrate before; at 0.3 V it
+    reads none). The remade benches/cycle_ratings.inc holds the thirteen terms
+    v(xdut.xovn.tK) - v(vref), v(vti2) - v(vref) and -v(vref), and none of ovp_n's wells
+    against the substrate (the thirteen v(xdut.xovn.tK) terms are gone). State: the cycle bench
+    was not run with the new include (vfwd_cycle stands pending on ppump's and npump_core's
+    pumped nodes, 1.2 to 1.3 V).
