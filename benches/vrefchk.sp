@@ -7,8 +7,8 @@ vrefchk: the VREF over-range check alone (R22): its DC trip point in VREF and it
 *  - vok12_v: VDDH - VOK at VREF = 1.2 V (VOK high: no stop), V
 *  - trip_v: VREF where VOK falls through VDDH/2 on a DC sweep up from 1.0 to 1.8 V (1 mV
 *    steps), V; the loop aims the rails at 5 x VREF, so 1.3 V is +-6.5 V and 1.5 V +-7.5 V
-*  - stop_p18, stop_n18: ovp_p's and ovp_n's STOP at VREF = 1.8 V over VDDH (1 = high), the rails
-*    at 0 V, so only the check can raise them
+*  - stop_p18, stop_n18: 1 if ovp_p's and ovp_n's STOP is over VDDH/2 at VREF = 1.8 V, else 0;
+*    the rails at 0 V, so only the check can raise them
 vdd vddh 0 {vdd}
 vdo vdo 0 {vdd}
 vr vr0 0 1.2
@@ -28,8 +28,9 @@ let vh2 = vecmax(v(vddh)) / 2
 set vh2s = "$&vh2"
 dc vr 1.0 1.8 0.001
 meas dc trip_v when v(vok)=$vh2s fall=1
-let stop_p18 = v(stp)[length(v(stp)) - 1] / v(vddh)[0]
-let stop_n18 = v(stn)[length(v(stn)) - 1] / v(vddh)[0]
+let vh2d = v(vddh)[0] / 2
+let stop_p18 = v(stp)[length(v(stp)) - 1] gt vh2d
+let stop_n18 = v(stn)[length(v(stn)) - 1] gt vh2d
 print trip_v stop_p18 stop_n18
 .endc
 .end
