@@ -8,8 +8,9 @@
 #   make signoff   `signoff run` on each configuration in signoff/ (minutes; see README)
 #   make check     all of the above, then the pending list: the command that CI runs
 #   make cycle     the main job: the cycle bench at the typical corner
-#   make crossings each block's short bench at the four crossings of the specification's ranges
-#                  (crossings/wetrail_crossings.toml; outside CI, results in doc/crossings.md)
+#   make crossings each block's short bench at three crossings of the specification's ranges
+#                  (crossings/wetrail_crossings.toml; outside CI, results in doc/crossings.md;
+#                  the fourth, ss_cold_lowrc, is a corner of signoff/wetrail.toml, run in CI)
 #   make mc30      the cycle at tt over 30 fixed-seed mismatch samples (outside CI, hours)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -57,7 +58,7 @@ check: test
 cycle: build layout ratings
 	signoff sim signoff/wetrail.toml cycle --corner tt --samples 0
 
-CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_plo,ff_hot_phi
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_phi
 crossings: build layout
 	signoff sim crossings/wetrail_crossings.toml cmp pump tapstep lvlsh tdis ovp --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 

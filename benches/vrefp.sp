@@ -2,18 +2,19 @@ vrefp: the positive rail with its loop working and VREF out of range: vrefchk ho
 * The rail's leaf blocks as spice/wetrail.spice wires them (clkgate, cmp_p on div_p's tap against
 * VREF, clkctl, lvlsh, ckstop with OK and ENH on VDDH, ppump, cres, div_p at code 4, ovp_p) with
 * vrefchk on the same VREF, 100 nA load that falls to zero near 0 V. VDDH {vdd}, VDDL {vlogic},
-* CLK 20 MHz and EN (up at 20 ns) through 1 kOhm to each copy, VREF through 1 kOhm. Three copies:
+* CLK 20 MHz and EN (up at 20 ns) through 1 kOhm to each copy, VREF through 1 kOhm. Two copies:
 *  a: VREF at 1.3 V (in range, the loop aims at 6.5 V); the rail preset at 6.0 V (.ic on the rail
 *     and the reservoir's midpoint), so the loop climbs to 6.5 V and regulates there
 *  b: VREF at 1.2 V, then stepped to 1.8 V at 1 us (a reference pin shorted to VDDL while the
 *     rail regulates; the loop would aim at 9 V); the rail preset at 6.0 V
-*  c: a real start: every node from 0 V, VREF rising from 0 to 1.8 V over 1 us from the start
-*     while the loop pumps the rail up from 0 V
-* Printed (V for voltages): vmax_a, vmax_b, vmax_c (highest VTI1 over the run), vend_a (mean of
-* VTI1 over the last 1 us: regulation at 5 x 1.3 V), nstop_a (STOP's rising edges in copy a),
-* stop_b, stop_c (1 if STOP rose over VDDH/2 in that copy, else 0), tstop_b_ns (from VREF's step
-* passing 1.5 V to STOP over VDDH/2), vmax18 and stop18 (the larger of vmax_b and vmax_c, the
-* smaller of stop_b and stop_c: the rows' figures).
+* Printed (V for voltages): vmax_a, vmax_b (highest VTI1 over the run), vend_a (mean of
+* VTI1 over the last 1 us: regulation at 5 x 1.3 V), stop_a, stop_b (1 if STOP rose over VDDH/2
+* in that copy, else 0), tstop_b_ns (from VREF's step passing 1.5 V to STOP over VDDH/2),
+* vmax18 and stop18 (copy b's vmax and stop: the rows' figures).
+* The rails' real start from 0 V is the cycle bench's; a third copy here that started from 0 V
+* with VREF rising to 1.8 V (STOP at VREF near 1.4 V, the rail under 2.2 V at every corner) cost
+* a third of the run and was left out (doc/failures.md 64). 4 us: copy a climbs the 0.5 V from
+* its preset level within about 2 us.
 .subckt railp_vref vti vref vddh vddl clk en stop
 xcg  clk en clk1 vddl 0 clkgate
 xcmp tap vref clk1 out need vddl 0 cmp_p
@@ -47,50 +48,36 @@ vck clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
 ven en_s 0 pulse(0 {vlogic} 20n 1n 1n 100u 200u)
 rcka clk_s clka 1k
 rckb clk_s clkb 1k
-rckc clk_s clkc 1k
 rena en_s ena 1k
 renb en_s enb 1k
-renc en_s enc 1k
 vra vra_s 0 1.3
 rra vra_s vrefa 1k
 vrb vrb_s 0 pwl(0 1.2 1u 1.2 1.01u 1.8)
 rrb vrb_s vrefb 1k
-vrc vrc_s 0 pwl(0 0 1u 1.8)
-rrc vrc_s vrefc 1k
 xa vtia vrefa vddh vddl clka ena stopa railp_vref
 xb vtib vrefb vddh vddl clkb enb stopb railp_vref
-xc vtic vrefc vddh vddl clkc enc stopc railp_vref
 .ic v(vtia)=6 v(xa.xr.m)=3 v(vtib)=6 v(xb.xr.m)=3
 .option noopiter
 .control
-save v(vtia) v(vtib) v(vtic) v(stopa) v(stopb) v(stopc) v(vrefb) v(vddh)
-tran 2n 6u 0 10n
+save v(vtia) v(vtib) v(stopa) v(stopb) v(vrefb) v(vddh)
+tran 2n 4u 0 10n
 let vh2 = vecmax(v(vddh)) / 2
 let vmax_a = vecmax(v(vtia))
 let vmax_b = vecmax(v(vtib))
-let vmax_c = vecmax(v(vtic))
-meas tran vend_a avg v(vtia) from=5u to=6u
-* STOP's rising edges in copy a, from the vectors (a run with none prints 0)
-let sa = v(stopa) gt vh2
-let nstop_a = 0
-let k = 1
-while k < length(sa)
-  if sa[k] > sa[k-1]
-    let nstop_a = nstop_a + 1
-  end
-  let k = k + 1
-end
+meas tran vend_a avg v(vtia) from=3u to=4u
+* STOP over VDDH/2 at any time point of copy a (1) or never (0), by vector operations (no loop
+* over the time points in the interpreter)
+let stop_a = vecmax(v(stopa)) gt vh2
 let stop_b = vecmax(v(stopb)) gt vh2
-let stop_c = vecmax(v(stopc)) gt vh2
-print vmax_a vend_a nstop_a vmax_b stop_b vmax_c stop_c
+print vmax_a vend_a stop_a vmax_b stop_b
 if stop_b > 0
   meas tran tvb when v(vrefb)=1.5 rise=1
   meas tran tsb when v(stopb)=$&vh2 rise=1 from=1u
   let tstop_b_ns = (tsb - tvb) * 1e9
   print tstop_b_ns
 end
-let vmax18 = (vmax_b + vmax_c + abs(vmax_b - vmax_c)) / 2
-let stop18 = (stop_b + stop_c - abs(stop_b - stop_c)) / 2
+let vmax18 = vmax_b
+let stop18 = stop_b
 print vmax18 stop18
 .endc
 .end

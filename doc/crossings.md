@@ -9,7 +9,7 @@ corners), benches cmp, pump, tapstep, lvlsh, tdis and ovp, `--samples 0`. The fo
 |---|---|---|---|---|---|
 | ss_cold_hv | ss | 3.6 V | 1.98 V | -40 C | res high, cap high |
 | ff_hot_lv | ff | 3.0 V | 1.62 V | 85 C | res low, cap low |
-| ss_cold_plo | ss | 3.0 V | 1.62 V | -40 C | res low, cap low (opposite the transistors) |
+| ss_cold_plo | ss | 3.0 V | 1.62 V | -40 C | res low, cap low (opposite the transistors); now the corner ss_cold_lowrc of signoff/wetrail.toml, judged in CI, so `make crossings` runs the other three |
 | ff_hot_phi | ff | 3.6 V | 1.98 V | 85 C | res high, cap high (opposite the transistors) |
 
 ## The run recorded here
