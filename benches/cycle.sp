@@ -59,6 +59,11 @@ fql 0 ql vl 1
 cql ql 0 1n
 rql ql 0 1e18
 .ic v(qh)=0 v(ql)=0
+* clkctl's toggles start at Q = 0 (qn high), the state their power-up reset gives: the supplies are
+* up from the operating point here, so pwrgd's OK is high from the start and the operating point
+* alone left each toggle undecided (qn at 0.74 V at tt); bench pwrup shows the real start (OK low
+* resets both toggles and the pump clocks never leave the idle state, row pwrup_ckp)
+.ic v(xdut.xckp.qn)={vlogic} v(xdut.xckn.qn)={vlogic}
 
 * noopiter: the operating point goes straight to gmin stepping; a plain Newton start overflows
 * a res_xhigh_po body expression (an error that voids the run) before it recovers

@@ -37,6 +37,11 @@ bld1 vti1 0 i = 1u * v(step) * tanh(v(vti1) / 0.05)
 bld2 0 vti2 i = -1u * v(step) * tanh(v(vti2) / 0.05)
 
 .ic v(vti1)=5.95 v(vti2)=-5.95 v(xdut.xrp.m)=2.975 v(xdut.xrn.m)=-2.975
+* clkctl's toggles start at Q = 0 (qn high), the state their power-up reset gives: the supplies are
+* up from the operating point here, so pwrgd's OK is high from the start and the operating point
+* alone left each toggle undecided (qn at 0.74 V at tt); bench pwrup shows the real start (OK low
+* resets both toggles and the pump clocks never leave the idle state, row pwrup_ckp)
+.ic v(xdut.xckp.qn)={vlogic} v(xdut.xckn.qn)={vlogic}
 
 * noopiter: the operating point goes straight to gmin stepping; a plain Newton start overflows
 * a res_xhigh_po body expression (an error that voids the run) before it recovers

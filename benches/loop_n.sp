@@ -24,6 +24,9 @@ vck  clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
 rck  clk_s clk 1k
 ven  en_s 0 pulse(0 {vlogic} 1u 1n 1n 100u 200u)
 ren  en_s en 1k
+* OK (pwrgd's output, VDDH level) rises at 0.5 us: the toggle's power-up reset until then
+vok  ok_s 0 pwl(0 0 0.5u 0 0.501u {vdd})
+rok  ok_s ok 1k
 vref vref_s 0 1.2
 rref vref_s vref 1k
 vth  th_s 0 {vdd}
@@ -33,7 +36,7 @@ rt0  t0 0 1k
 
 xcg  clk en clk1 vddl 0 clkgate
 xcmp tap 0 clk1 out need vddl 0 cmp_n
-xck  en need cka_l ckb_l vddl 0 clkctl
+xck  en need ok cka_l ckb_l vddl 0 clkctl
 xls  cka_l cka ckab vddl vddh 0 lvlsh
 xp   vti vddh 0 cka ckab npump_core
 xr   vti 0 cres

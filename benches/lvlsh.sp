@@ -22,10 +22,12 @@ vddi VDDHI 0 {vdd}
 vddl VDDL 0 {vlogic}
 vnd NDS 0 pulse(0 {vlogic} 28n 1n 1n 21n 50n)
 rnd NDS NEED 1k
-* EN rises after the start (the toggle flip-flop is held reset while EN is low)
+* EN rises after the toggle's power-up reset: OK (pwrgd's output, VDDH level) rises at 10 ns
+vok OKS 0 pwl(0 0 10n 0 11n {vdd})
+rok OKS OK 1k
 ven ENS 0 pulse(0 {vlogic} 20n 1n 1n 10u 20u)
 ren ENS EN 1k
-xc EN NEED CKA CKB VDDL 0 clkctl
+xc EN NEED OK CKA CKB VDDL 0 clkctl
 xla CKA PA PAB VDDL VDDH 0 lvlsh
 xlb CKB PB PBB VDDL VDDH 0 lvlsh
 * the pump's clock input on each output: thick inverter 2/4/0.5

@@ -1,7 +1,7 @@
 needn: the negative rail with its loop failed (the comparator asking for every transfer): ovp_n holds VTI2 above -7.5 V
 * The rail's own leaf blocks as the top wires them, without the comparator: clkctl with NEED pulsing on
-* every 20 MHz clock and EN up at 20 ns (VDDL through 1 kOhm, 1 ns edges), lvlsh, ckstop (OK and ENH tied
-* to VDDH), npump_core, cres, div_n (code 4), ovp_n, 100 nA load that falls to zero near 0 V. The
+* every 20 MHz clock and EN up at 20 ns (VDDL through 1 kOhm, 1 ns edges), lvlsh, ckstop (ENH tied
+* to VDDH; OK up at 10 ns, the toggle's power-up reset), npump_core, cres, div_n (code 4), ovp_n, 100 nA load that falls to zero near 0 V. The
 * rail starts at -6.0 V (the regulated level; .ic on the rail and the reservoir's midpoint) so
 * the pump runs open loop from there.
 * Printed: vstop (V, |rail| where STOP first passes VDDH/2; where STOP never rises within the
@@ -17,19 +17,22 @@ vref vr0 0 1.2
 rref vr0 vref 1k
 vck clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
 rck clk_s clk 1k
-* EN rises after the start (the toggle flip-flop is held reset while EN is low)
+* EN rises after the toggle's power-up reset (OK, below)
 ven ens 0 pulse(0 {vlogic} 20n 1n 1n 100u 200u)
 ren ens en 1k
 * the loop failed: the comparator asks for a transfer on every clock (NEED pulses from 3 ns
 * after each falling edge to the next rising edge)
 vnd nds 0 pulse(0 {vlogic} 28n 1n 1n 21n 50n)
 rnd nds need 1k
-rok vddh ok 1k
+* OK (pwrgd's output, VDDH level) rises at 10 ns through 1 kOhm: the toggle flip-flop's power-up
+* reset holds Q = 0 while it is low
+vok oks 0 pwl(0 0 10n 0 11n {vdd})
+rok oks ok 1k
 renh vddh enh 1k
 rt2 vddh t2 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
-xck en need ckal ckbl vddl 0 clkctl
+xck en need ok ckal ckbl vddl 0 clkctl
 xls ckal cka ckab vddl vddh 0 lvlsh
 xcs cka ckab enh stop ok ckp ckpb dis vddh 0 ckstop
 xnp vti vddh 0 ckp ckpb npump_core
@@ -48,7 +51,9 @@ cw7 stop 0 20f
 cw8 ok 0 40f
 cw9 dis 0 30f
 cw10 vti 0 60f
-.ic v(vti)=-6 v(xrp.m)=-3
+* ckstop's hold starts in the idle state (na high, nb low), the state its power-up preset gives
+* as VDDH rises (bench pwrup, ckstop_preset): the operating point alone leaves the pair undecided
+.ic v(vti)=-6 v(xrp.m)=-3 v(xcs.na)={vdd} v(xcs.nb)=0
 .option noopiter
 .control
 save v(vti) v(stop) v(cka) v(ckab) v(ckp) v(ckpb) v(vddh)

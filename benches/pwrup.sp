@@ -21,6 +21,10 @@ pwrup: power-up of the whole circuit in each order of VDDH, VDDL and VREF, both 
 *   ok_end_low_v VDDH - OK at the end (V): OK high once all three are up (under 0.3 V)
 *   dis_low_v    largest VDDH - DIS1 or VDDH - DIS2 while VDDH is above 2.5 V (V): the
 *                discharge is on whenever VDDH is up, with VDDL or without (under 0.3 V)
+*   ckp_max_v    highest CKP1 or CKP2 (each pump's clock pin, out of ckstop) over the run (V): the
+*                pumps' clocks never leave the idle state (CKA low): ckstop's hold comes up idle
+*                from its power-up preset while OK is low, and clkctl's reset gives the same
+*                state when OK rises, so nothing moves (under 0.4 V)
 .include ../spice/wetrail.spice
 
 .param th=0.5u tl=2u tr=3.5u
@@ -60,6 +64,7 @@ let npw = -10
 let okearly = -10
 let okend = -10
 let dislow = -10
+let ckpmax = -10
 let k = 1
 foreach ord 123 132 213 231 312 321
   * the digits give the place of VDDH, VDDL, VREF in the order
@@ -112,11 +117,17 @@ foreach ord 123 132 213 231 312 321
   let dislow = (dislow + r + abs(dislow - r)) / 2
   let r = vecmax((v(vddh) - v(xdut.dis2)) * up)
   let dislow = (dislow + r + abs(dislow - r)) / 2
+  let r = vecmax(v(xdut.ckp1))
+  let ckpmax = (ckpmax + r + abs(ckpmax - r)) / 2
+  let r = vecmax(v(xdut.ckp2))
+  let ckpmax = (ckpmax + r + abs(ckpmax - r)) / 2
+  let r5 = vecmax(v(xdut.ckp1))
+  let r6 = vecmax(v(xdut.ckp2))
   let r1 = vecmax(abs(v(vti1)))
   let r2 = vecmax(abs(v(vti2)))
   let r3 = vecmax(v(xdut.ok) * early)
   let r4 = vecmax((v(vddh) - v(xdut.dis1)) * up)
-  echo "order $ord (VDDH VDDL VREF places): max |VTI1| $&r1 V, max |VTI2| $&r2 V, OK early $&r3 V, DIS low $&r4 V, well $&rw V, npump p-wells $&rp V"
+  echo "order $ord (VDDH VDDL VREF places): max |VTI1| $&r1 V, max |VTI2| $&r2 V, OK early $&r3 V, DIS low $&r4 V, CKP1 max $&r5 V, CKP2 max $&r6 V, well $&rw V, npump p-wells $&rp V"
   write pw$ord
   let k = k + 1
 end
@@ -126,11 +137,13 @@ let npump_pw_mv = npw * 1000
 let ok_early_v = okearly
 let ok_end_low_v = okend
 let dis_low_v = dislow
+let ckp_max_v = ckpmax
 echo "vrail_mv = $&vrail_mv"
 echo "vwell_mv = $&vwell_mv"
 echo "npump_pw_mv = $&npump_pw_mv"
 echo "ok_early_v = $&ok_early_v"
 echo "ok_end_low_v = $&ok_end_low_v"
 echo "dis_low_v = $&dis_low_v"
+echo "ckp_max_v = $&ckp_max_v"
 .endc
 .end

@@ -42,6 +42,11 @@ bld1 vti1 0 i = 100n * tanh(v(vti1) / 0.05)
 bld2 0 vti2 i = -100n * tanh(v(vti2) / 0.05)
 
 .ic v(vti1)=6 v(vti2)=-6 v(xdut.xrp.m)=3 v(xdut.xrn.m)=-3
+* clkctl's toggles start at Q = 0 (qn high), the state their power-up reset gives: the supplies are
+* up from the operating point here, so pwrgd's OK is high from the start and the operating point
+* alone left each toggle undecided (qn at 0.74 V at tt); bench pwrup shows the real start (OK low
+* resets both toggles and the pump clocks never leave the idle state, row pwrup_ckp)
+.ic v(xdut.xckp.qn)={vlogic} v(xdut.xckn.qn)={vlogic}
 .option noopiter
 .control
 save v(vti1) v(vti2) v(vddl) v(vddh) v(xdut.dis1) v(xdut.dis2) v(xdut.ok)

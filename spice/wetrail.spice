@@ -18,11 +18,12 @@ xcg2   CLK EN2 CLK2 VDDL AVSS clkgate
 * decision (NEED1, a pulse) turns the pump clock over once: one transfer a decision, seen by the
 * next one. CMP1 is the comparator's decision held as a level (observation only).
 xcmpp  TAP1 VREF CLK1 CMP1 NEED1 VDDL AVSS cmp_p
-xckp   EN1 NEED1 CKA1L CKB1L VDDL AVSS clkctl
+xckp   EN1 NEED1 OK CKA1L CKB1L VDDL AVSS clkctl
 * one shifter a rail: its true and complementary outputs feed the pump's two matched plate chains
 xlsa1  CKA1L CKA1 CKA1B VDDL VDDH AVSS lvlsh
-* the stop gate: ovp's STOP or pwrgd's not-OK idles the pump (CKP1 low, CKP1B high) and pwrgd's
-* not-OK turns the discharge on (DIS1 high); nothing of the loop reaches it but the clock
+* the stop gate: ovp's STOP or pwrgd's not-OK holds the pump's clock where it stands (no transfer
+* at the stop, R24) and pwrgd's not-OK turns the discharge on (DIS1 high); nothing of the loop
+* reaches it but the clock. clkctl takes OK too: its toggle's power-up reset (EN low only holds it)
 xcs1   CKA1 CKA1B EN1H STOP1 OK CKP1 CKP1B DIS1 VDDH AVSS ckstop
 xpp    VTI1 VDDH AVSS CKP1 CKP1B ppump
 * over-voltage stop: its own tap and comparator on the rail (trip at about 7.1 V: 6 x VREF less
@@ -36,7 +37,7 @@ xltp0  TRIMP0 TP0 TP0B VDDL VDDH AVSS lvlsh
 
 * ---- negative rail, the mirror image; the divider's top reaches VREF while VDDH is up
 xcmpn  TAP2 AVSS CLK2 CMP2 NEED2 VDDL AVSS cmp_n
-xckn   EN2 NEED2 CKA2L CKB2L VDDL AVSS clkctl
+xckn   EN2 NEED2 OK CKA2L CKB2L VDDL AVSS clkctl
 xlsa2  CKA2L CKA2 CKA2B VDDL VDDH AVSS lvlsh
 xcs2   CKA2 CKA2B EN2H STOP2 OK CKP2 CKP2B DIS2 VDDH AVSS ckstop
 xnp    VTI2 VDDH AVSS CKP2 CKP2B npump_core

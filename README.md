@@ -41,19 +41,24 @@ ovp_p, ovp_n (unclocked over-voltage stops, each with its own tap: a stack of eq
 diode-connected thick devices for the DC ratio and a MIM divider of the same ratio for speed, and
 its own comparator against VREF; STOP at about 7.1 V), pwrgd (VDDL-good detector in the VDDH
 domain), ckstop (each rail's stop gate between its level shifter and its pump: STOP or not-OK
-holds the pump's idle state through two matched paths, and not-OK turns the discharge on),
+holds the pump clock's last state through two matched clocked-inverter paths and one weak
+latch, so a stop makes no transfer (review R24), the latch preset to the idle state as VDDH
+rises; not-OK turns the discharge on),
 cres (10 pF reservoir: two 20 pF MIM halves in series, since a MIM is rated 5 V), div_p, div_n
 (res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step, compensated so that the
 tap follows the rail's start-up within a few mV), cmp_p, cmp_n (preamplifier, self-timed StrongARM
 latch deciding on CLK's falling edge and resetting as soon as it has decided, a need pulse NP for
 the loop and an SR latch holding the decision), clkctl (the project's own thin-oxide transistors:
-an AND of EN and the need pulse, a static toggle flip-flop reset by EN that turns CKA over on each
-need pulse, matched drivers for CKA and CKB), clkgate (each rail's comparator clock, CLK and EN), lvlsh (VDDL to VDDH level shifter), tdis (the matched
+an AND of EN and the need pulse, a static toggle flip-flop that turns CKA over on each need
+pulse and holds its state while EN is low, so a disable makes no transfer (review R24), reset
+only from power-up by pwrgd's OK through a thick-oxide inverter on VDDL, matched drivers for CKA
+and CKB), clkgate (each rail's comparator clock, CLK and EN), lvlsh (VDDL to VDDH level shifter), tdis (the matched
 tracking discharge).
 
 The protection shares nothing with the regulation loop: ovp's STOP and pwrgd's OK live on VDDH
 and act in ckstop, in thick-oxide gates between the level shifters and each pump; no 1.8 V device
-ever sees them (clkctl has no STOP input). div_n's top reaches VREF through a thick switch gated
+ever sees them (clkctl has no STOP input; it takes OK, for its power-up reset, at the gate of one
+thick-oxide inverter on VDDL). div_n's top reaches VREF through a thick switch gated
 by VDDH, so VREF up before VDDH cannot lift VTI2 (review R18).
 
 Parts not built yet (each stands in signoff/pending): the real-number model of both rails, the
@@ -187,7 +192,7 @@ hours on eight cores).
 How the device ratings are measured: benches/post/ratings_gen.py reads the bench deck,
 spice/*.spice and the kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit
 device and writes benches/cycle_ratings.inc (`make ratings`; a test checks that the committed
-file is current). The include saves the voltages of the nodes that the ratings read (379 in the
+file is current). The include saves the voltages of the nodes that the ratings read (389 in the
 cycle, kept in memory, never written) and, in a .control section run after the deck's own, takes
 each device's stress terms over every time point of the run, largest first by group of devices;
 the six figures are the largest over all, and run.log names the group of devices that held the
