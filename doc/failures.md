@@ -502,3 +502,55 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     ns, kick within 0.051 mV). Not merged: the row's figure would not move under 1.98 V. What it
     needs: logic whose inner nodes cannot float (no series stacks in the self-timed paths, or a
     keeper on each stack node), in cmp_p, cmp_n, clkctl and clkgate alike.
+
+## Stops without a transfer (R24)
+
+57. **A stop released one more transfer after its edge.** clkctl's toggle was reset by EN low
+    (CKA low, CKB high), and ckstop forced the same idle state when RUN fell (STOP rising or OK
+    falling); a rail whose pump clock stood high at the edge made one more transfer a few ns
+    after it, which lands in the tracking figure. Bench disable (12 stops: each rail at Q = 1 and
+    Q = 0 at the edge of EN falling, STOP rising and OK falling; schematic netlists, npump_core
+    extracted), run on the netlists before the fix: VTI1 rose 31.9 / 24.4 / 40.8 / 23.9 mV
+    within 100 ns of STOP rising at tt / ss_cold / ff_hot / ss_cold_lowrc, 32.3 / 25.1 / 39.4 /
+    24.7 mV after EN falling and 32.8 / 25.2 / 41.3 / 26.3 mV after OK falling; |VTI2| up to 19.5
+    / 4.9 / 23.2 / 7.5 mV; the pump clocks moved after 8 of the 12 edges at every corner (the
+    toggle's states at the edges differ there from the bench's intended ones, since EN reset
+    it). Fix:
+    EN low only blocks the toggle's clock and the toggle keeps its state; its reset comes from
+    pwrgd's OK (low until VDDL is good) through a thick-oxide inverter on VDDL; ckstop passes the
+    clock through a clocked inverter in each path and holds the last state in a weak
+    cross-coupled pair while RUN is low, preset to the idle state by a MIM on each held node
+    as VDDH rises. The same bench after the fix: no pump clock edge after any of the 12 stops at
+    the four corners; the rises left are tdis's own kick on VTI1 at its DIS edge (0 with tdis
+    taken out of the bench at ff_hot; figures in signoff/wetrail.toml's rows, bench disable).
+58. **With the reset moved to OK, the whole-circuit benches started with the toggles undecided.**
+    The cycle, loadreg and vlost benches have their supplies up from the operating point, so
+    pwrgd's OK is high from the start and nothing resets clkctl (EN low did before): the
+    operating point left each toggle's slave latch between its states (qn at 0.74 V at tt, bench
+    disable's operating point before its OK pulse), so the pump clock would start at a middle
+    level and settle to either side. Fix: those benches preset qn high (Q = 0, the state the reset
+    gives) by .ic, and bench pwrup shows the real start: OK low resets both toggles and the pump
+    clocks stay under 0.24 V through all six supply orders at the four corners (row pwrup_ckp),
+    so ckstop's preset and clkctl's reset agree. Benches needp, needn, loop_p, loop_n, lvlsh and
+    disable bring OK up from a bench source after a real reset.
+58a. **The disable bench's first timeline let the rails drift 1.1 V below their level.** It began
+    with OK and EN low (discharge on in the operating point) and took the discharge stops first;
+    tdis releases its outputs slowly after DIS falls (each output gate holds through its 60 MOhm
+    resistor), so the rails kept falling about 0.5 V/us with DIS low and stood at 4.9 V at the
+    last stop at ff_hot. Fix: the operating point has OK and EN high (discharge off), OK's reset
+    is a 10 ns pulse, the STOP stops come first and the stops are 110 ns long, one every 300 ns:
+    the rails now stand within 6.02 to 6.15 V and -5.98 to -6.08 V at every stop at the four
+    corners.
+58b. **Bench ctot turned a pump over in its sweep once the toggles' start changed.** ctot holds
+    the clock low with both enables high, so each comparator sits in its evaluation phase with
+    a decision the operating point chose (a tie: the rails are preset at their level) and each
+    toggle as the operating point left it. With the netlists of note 57 and the deck unchanged,
+    the operating point at ss_cold came out with the positive toggle at Q = 1 and the negative at
+    Q = 0, the negative pump's clock rose during the sweep, and cmis_pct read 1.421 % against its
+    1 % row (0.758 % with the earlier netlists, where that run moved nothing; tt and ff_hot
+    unchanged). Presetting the toggles alone did not hold it: a need pulse came during the sweep
+    in three of four runs at ss_cold. Fix: the clock is held high (the comparators stay in
+    reset, no need pulse), and the deck runs both pumps preset at Q = 0 and both at Q = 1, the
+    states a disable can now leave them in (R24); row ctot_still holds that no pump clock moves.
+    ctot_match then reads 0.863 / 0.758 / 0.988 / 0.958 % at tt / ss_cold / ff_hot /
+    ss_cold_lowrc, the same in both states, the first three as before.
