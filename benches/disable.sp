@@ -11,9 +11,11 @@ disable: no transfer after a stop, each rail, each toggle state, each cause (rev
 * The operating point has every control up (OK, EN1, EN2 high, STOP1, STOP2 low: the discharge
 * off, so it starts cold as in regulation); OK then falls for 10 ns at 10 ns, the power-up reset
 * of both toggles (Q = 0). Then six stops, one every 300 ns, each with both rails running and
-* each 110 ns long (it ends after the 100 ns window): the discharge stops first, since tdis
-* releases its outputs slowly after each DIS pulse (60 MOhm hold resistors on their gates) and
-* its drain lowers the rails by about 0.1 to 0.2 V a stop:
+* each 110 ns long (it ends after the 100 ns window), the STOP stops first: tdis releases its
+* outputs slowly after each DIS pulse (60 MOhm hold resistors on their gates), and a first
+* timeline with the discharge stops first and 150 ns stops left the rails at 4.9 V by the last
+* stop at ff_hot (doc/failures.md 58a); in this one they stand within 6.02 to 6.15 V and -5.98
+* to -6.08 V at every stop at the four corners:
 *   E1  300 ns  STOP1, STOP2 rise    positive rail at Q = 1, negative rail at Q = 0
 *   E2  600 ns  STOP1, STOP2 rise    positive Q = 0, negative Q = 1
 *   E3  900 ns  EN1, EN2 fall        positive Q = 1, negative Q = 0
@@ -31,7 +33,8 @@ disable: no transfer after a stop, each rail, each toggle state, each cause (rev
 *   states_ok: how many of the 12 stops met the pump clock (CKP, at the pump's input) at the
 *     intended level at the edge (12: every state reached; a bench that never reached Q = 1 reads
 *     less)
-*   moves: pump clock edges (CKP crossing VDDH/2) within the 100 ns after any of the 12 edges (0)
+*   moves: how many of the 12 stops were followed, within 100 ns, by a swing of their pump's
+*     clock (CKP) over half of VDDH (0)
 * What a stop with no transfer still shows: tdis's own kick on VTI1 as DIS rises (EN and OK stops
 * only; up to 1.6 mV at ff_hot, and 0 in a run at ff_hot with tdis taken out of this deck).
 vh vddh 0 {vdd}
