@@ -711,3 +711,9 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     at the comparators' decisions and the pumps' transfers on every clock. Fewer resistor
     instances (a binary trim of three segments a divider instead of the eight-tap string, 15
     instances fewer) is the next measured lever; it changes both dividers and was not done here.
+    The VREF benches vrefp and vrefn first ran three copies of their rail for 6 us and counted
+    STOP's edges in a loop over the time points in ngspice's interpreter: 5.0 and 7.2 minutes at
+    tt beside six other runs. With the copy that started from 0 V left out (its rail stayed under
+    2.2 V at every corner; the rails' real start is the cycle bench's), 4 us and STOP read from
+    the vector's maximum: 1.2 and 1.8 minutes at tt (beside three other runs), copy a's mean over its last 1 us 6.529 /
+    6.519 V against 6.526 / 6.517 V over 5 to 6 us in the 6 us deck.
