@@ -15,12 +15,12 @@ vrefn: the negative rail with its loop working and VREF out of range: vrefchk ho
 * with VREF rising to 1.8 V (STOP at VREF near 1.4 V, the rail under 2.2 V at every corner) cost
 * a third of the run and was left out (doc/failures.md 64). 4 us: copy a climbs the 0.5 V from
 * its preset level within about 2 us.
-.subckt railn_vref vti vref vddh vddl clk en stop
+.subckt railn_vref vti vref vddh vddl clk en ok stop
 xcg  clk en clk1 vddl 0 clkgate
 xcmp tap 0 clk1 out need vddl 0 cmp_n
-xck  en need cka_l ckb_l vddl 0 clkctl
+xck  en need ok cka_l ckb_l vddl 0 clkctl
 xls  cka_l cka ckab vddl vddh 0 lvlsh
-xcs  cka ckab vddh stop vddh ckp ckpb dis vddh 0 ckstop
+xcs  cka ckab vddh stop ok ckp ckpb dis vddh 0 ckstop
 xnp  vti vddh 0 ckp ckpb npump_core
 xr   vti 0 cres
 xd   vti tap vref 0 vddh vddh 0 0 div_n
@@ -43,6 +43,11 @@ cw12 vok 0 40f
 cw13 dis 0 30f
 .ends railn_vref
 vh vddh 0 {vdd}
+* OK (pwrgd's output, VDDH level) rises at 10 ns through 1 kOhm: clkctl's power-up reset holds its
+* toggle at Q = 0 while it is low, and ckstop holds the idle state preset below
+vokp oks 0 pwl(0 0 10n 0 11n {vdd})
+rok oks ok 1k
+cwok ok 0 40f
 vl vddl 0 {vlogic}
 vck clk_s 0 pulse(0 {vlogic} 0 1n 1n 24n 50n)
 ven en_s 0 pulse(0 {vlogic} 20n 1n 1n 100u 200u)
@@ -54,9 +59,9 @@ vra vra_s 0 1.3
 rra vra_s vrefa 1k
 vrb vrb_s 0 pwl(0 1.2 1u 1.2 1.01u 1.8)
 rrb vrb_s vrefb 1k
-xa vtia vrefa vddh vddl clka ena stopa railn_vref
-xb vtib vrefb vddh vddl clkb enb stopb railn_vref
-.ic v(vtia)=-6 v(xa.xr.m)=-3 v(vtib)=-6 v(xb.xr.m)=-3
+xa vtia vrefa vddh vddl clka ena ok stopa railn_vref
+xb vtib vrefb vddh vddl clkb enb ok stopb railn_vref
+.ic v(vtia)=-6 v(xa.xr.m)=-3 v(vtib)=-6 v(xb.xr.m)=-3 v(xa.xcs.na)={vdd} v(xa.xcs.nb)=0 v(xb.xcs.na)={vdd} v(xb.xcs.nb)=0
 .option noopiter
 .control
 save v(vtia) v(vtib) v(stopa) v(stopb) v(vrefb) v(vddh)
