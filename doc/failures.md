@@ -717,3 +717,15 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     2.2 V at every corner; the rails' real start is the cycle bench's), 4 us and STOP read from
     the vector's maximum: 1.2 and 1.8 minutes at tt (beside three other runs), copy a's mean over its last 1 us 6.529 /
     6.519 V against 6.526 / 6.517 V over 5 to 6 us in the 6 us deck.
+
+## The redrawn npump_core in the whole circuit
+
+65. **The core that reaches its open circuit from idle puts more on stage 3's MIMs.** Row
+    vmim_cycle read 5.58 / 5.20 / 4.87 / 5.07 V at ff_hot / tt / ss_cold / ss_cold_lowrc in the
+    clean-clone run of f59b231 (bench cycle; worst in npump_core's xg2, xc3 chunk), against 5.30 V
+    at ff_hot and 4.98 V at tt with the core before note 61's change (clean-clone run of f578fc9).
+    The same change brought ripple2 within its row at every corner (49.6 mV at ff_hot, against
+    68.1 mV) and VTI2 into regulation at ss_cold_lowrc (-5.977 V, settle2 8.8 us, bursts of 1),
+    where the core before it never regulated (design review R26). Cause not analysed: stage 3's
+    larger gate caps (3 x 540 fF) and stage 2's 1 MOhm keepers move the midpoints that note 48
+    found off the pair's mean. Not fixed; the row stands in signoff/pending.
