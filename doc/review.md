@@ -34,4 +34,4 @@ in signoff/pending is unmet, with its reason there.
 | R23 | the charge-per-transfer rows measured continuous pumping | bench pumpskip: each pump clocked once every 20 clocks into its real load held at +-5.94 V, the largest transfer once the inner nodes have taken their skip state; rows ppump_qxfer and npump_qxfer read it, their 480 fC unchanged (doc/failures.md 62) | rows ppump_qxfer, npump_qxfer | ppump 470 fC at ff_hot, met; npump_core 588 fC at ff_hot, missed (signoff/pending), 421 / 389 / 352 fC at tt / ss_cold / ss_cold_lowrc; the old rows read 373 and 420 fC there. ripple2 is met at every corner all the same (49.6 mV at ff_hot, CI run) |
 | R24 | a disable released one more transfer after its edge | clkctl: EN low blocks the toggle's clock and keeps its state, reset only from power-up (OK through a thick inverter on VDDL); ckstop: a stop (STOP rising, OK falling) holds the pump clock where it stands, one bit on a weak cross-coupled pair, preset to the idle state as VDDH rises (doc/failures.md 57, 58) | bench disable (each rail stopped once at each toggle state by each of EN falling, STOP rising and OK falling): rows disable_en_p/_n, disable_stop_p/_n, disable_ok_p/_n (3 mV), disable_states (12), disable_moves (0); cycle: rows burst1, burst2 (1); pwrup: row pwrup_ckp | met at the four corners: largest rise 1.63 mV on VTI1 (the discharge's own switch-on, 0 mV with tdis out of the deck) and 0 on VTI2, no pump clock moving after any stop; bursts of 1 at every corner (CI run) |
 | R25 | the ratings generator put ovp_n's p-wells on the substrate | each leaf declares its deep n-wells in its own netlist (`* @dnw NODE : PWELL ...`); the generator rates each isolated p-well against its deep n-well and each deep n-well against the substrate, and stops on an undeclared isolated p-well or a declaration it can't read (doc/failures.md 60) | tests/test_ratings_gen.py: known answers (a p-well 0.2 V over a deep n-well on a 3.3 V node reads 0.2 V, not 3.5 V) and eight broken declarations that must fail; the include holds ovp_n's terms against VREF | met (make test); vfwd_cycle still missed, on ppump's stage 1 (signoff/pending) |
-| R26 | the locked corners paired slow devices with high capacitance, the pumps' easiest case | the fourth corner ss_cold_lowrc (ss, 3.0 V, 1.62 V, -40 C, resistors and capacitors low) in signoff/wetrail.toml and signoff/npump_core.toml: every row runs there in CI; the redrawn npump_core (R21) gives VTI2 its headroom there | every row at the fourth corner | VTI2 -5.977 V, settle2 8.8 us, ripple2 34 mV, bursts of 1 there (CI run); missed there: npump_voc / voc (-7.196 V), ppump_imean (5.17 uA), cmp_tdec_n (7.48 ns), and the rows missed at every corner (signoff/pending) |
+| R26 | the locked corners paired slow devices with high capacitance, the pumps' easiest case | the fourth corner ss_cold_lowrc (ss, 3.0 V, 1.62 V, -40 C, resistors and capacitors low) in signoff/wetrail.toml and signoff/npump_core.toml: every row runs there in CI; the redrawn npump_core (R21) gives VTI2 its headroom there | every row at the fourth corner | VTI2 -5.977 V, settle2 8.8 us, ripple2 31.7 mV, bursts of 1 there (CI run); missed there: npump_voc / voc (-7.196 V), ppump_imean (5.17 uA), cmp_tdec_n (7.48 ns), and the rows missed at every corner (signoff/pending) |
