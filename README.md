@@ -25,6 +25,7 @@ load is a dual-injector floating-gate cell in Verilog-A (va/fgcell.va, compiled 
    |  tdis: one bias, two equal currents, VTI1 -> AVSS and AVSS -> VTI2                |
    |        (DIS = not (EN and OK), from each rail's ckstop)                           |
    |  pwrgd: OK (VDDH domain), low while VDDL is absent or low                         |
+   |  vrefchk: VOK (VDDH domain), low once VREF passes about 1.4 V: STOP on both rails |
    |                                                                                   |
    |  cmp_n --NEED2--> clkctl --CKA--> lvlsh --> ckstop --> npump_core ------------+---|-- VTI2
    |    ^ TAP2 (0 V)                        STOP2 ^ (ovp_n)       cres             |   |
