@@ -678,7 +678,7 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
 
 ## Whole circuit: simulation cost (fourth pass, review R19)
 
-64. **The kit's res_xhigh_po body is nearly half of the whole circuit's evaluation time, and
+64. **The kit's res_xhigh_po body is two fifths of the whole circuit's evaluation time, and
     the clock's breakpoints a fifth of its time points.** Profile of the cycle at tt (commit
     1e6f220's netlists, `rusage all`, one run beside six others on eight cores): 48,564 time
     points (7,988 rejected, all by the truncation-error test: `itl4=30` gave the same count),
@@ -688,25 +688,29 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     last one), 89 in the first 3 us of the start-up, 75 to 84 up to 12 us, 57 in regulation
     (15 at CLK's rise, 33 in the 7.5 ns after its fall, where both comparators decide and the
     pumps transfer). Where the evaluation time goes, on the first 6 us of the same deck (11,817
-    points, 70,376 iterations, 392 s): with the body of every res_xhigh_po replaced by a linear
-    resistor, as a measurement only, the same points and iterations took 214 s, so the kit's
-    behavioural body expression (ngspice evaluates it and its four derivatives at every
-    iteration for each of the 65 instances) costs 45 % of the run; `perf` on the running
-    ngspice put 28 % of its samples in one expression-evaluation routine. (Note 51 had found no
-    difference with linear resistors on another measurement; this one keeps every other line
-    of the deck.) Options tried on the 6 us deck: abstol 1e-10 (iterations -0.3 %), vntol 1e-5
+    points, 70,376 iterations): with the body of every res_xhigh_po replaced by a linear
+    resistor, as a measurement only, the same points and iterations took 95.7 s against 156.7 s,
+    the two decks run side by side on an otherwise idle machine, so the kit's behavioural body
+    expression (ngspice evaluates it and its derivatives at every iteration for each of the 65
+    instances) costs 39 % of the run; `perf` on the running ngspice put 28 % of its samples in
+    one expression-evaluation routine. (The same deck had taken 392 s beside six other runs an
+    hour before: this machine's speed moved by a factor of 2.5 with what ran beside it, so run
+    times are compared here only between runs made side by side or one after the other; note
+    51 had found no difference with linear resistors on another measurement.) Options tried on the 6 us deck: abstol 1e-10 (iterations -0.3 %), vntol 1e-5
     (-2.5 %), itl4 30 (no change), a 25 ns step limit (-0.5 % points), gear maxord 3 (-1 % points,
     no faster): none kept. Kept: (1) the cycle's clock stops 1 us after both enables fall
-    (benches/cycle.sp): at tt 42,267 points, 243,326 iterations, 1,168 s (-13 %, -8 %, -15 %),
+    (benches/cycle.sp): at tt 42,267 points and 243,326 iterations against 48,564 and 264,878
+    (-13 %, -8 %; the two runs were not made side by side, so their times are not compared),
     every figure the same to the printed digit but track_dev 69.249 against 69.257 mV and the
     ramps 9.985 / 10.135 against 9.981 / 10.131 us; (2) loadreg at steps of at most 10 ns (it
     had 0.5 ns, ngspice's default of the print step) over 10 us instead of 16 (benches/loadreg.sp):
-    9.0 against 17.8 minutes at tt, vti1_pct 0.155 against 0.132 %, vti2_pct 0.164 against
+    15,160 time points against 49,080 at tt (at 10 ns over the old 16 us: 23,910 points, 12.4
+    against 17.8 minutes run side by side with the old deck), vti1_pct 0.155 against 0.132 %, vti2_pct 0.164 against
     0.146 %, levels at 0 A 6.0221 / -6.0146 against 6.0191 / -6.0141 V, within the skip loop's
     phase resolution (about 2 mV). Not reached: CI's simulation at 60 % of the corners landing's
     432 core-minutes with the fourth corner in it. What is left is device evaluation in
     whole-circuit runs whose length the rows fix (settling within 20 us, the regulation window
-    after it, a ramp of up to 14 us): the 65 kit resistors (45 %, one expression each whatever
+    after it, a ramp of up to 14 us): the 65 kit resistors (39 %, one expression each whatever
     its size: the dividers' 20 trim segments are the largest group) and about 600 MOS, stepped
     at the comparators' decisions and the pumps' transfers on every clock. Fewer resistor
     instances (a binary trim of three segments a divider instead of the eight-tap string, 15
@@ -715,8 +719,9 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     STOP's edges in a loop over the time points in ngspice's interpreter: 5.0 and 7.2 minutes at
     tt beside six other runs. With the copy that started from 0 V left out (its rail stayed under
     2.2 V at every corner; the rails' real start is the cycle bench's), 4 us and STOP read from
-    the vector's maximum: 1.2 and 1.8 minutes at tt (beside three other runs), copy a's mean over its last 1 us 6.529 /
-    6.519 V against 6.526 / 6.517 V over 5 to 6 us in the 6 us deck.
+    the vector's maximum: 1.2 and 1.8 minutes at tt beside three other runs (not side by side
+    with the first); copy a's mean over its last 1 us 6.529 / 6.519 V against 6.526 / 6.517 V
+    over 5 to 6 us in the 6 us deck.
 
 ## The redrawn npump_core in the whole circuit
 
