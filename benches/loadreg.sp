@@ -7,7 +7,8 @@ loadreg: load regulation of both rails, 0 A then 1 uA
 * Time step at most 10 ns, as in the cycle bench. Cost (doc/failures.md 64): at tt this deck takes
 * 15,160 time points against 49,080 for the earlier one (0.5 ns steps, 16 us, windows 4 to 8 and
 * 11 to 16 us), whose figures it repeats within the limit cycle's phase resolution (about 2 mV
-* on the levels, 0.03 % on the figures): vti1_pct 0.155 against 0.132, vti2_pct 0.164 against 0.146, levels at 0 A 6.0221 / -6.0146 V against 6.0191 / -6.0141 V.
+* on the levels, 0.03 % on the figures): vti1_pct 0.155 against 0.132, vti2_pct 0.164 against
+* 0.146, levels at 0 A 6.0221 / -6.0146 V against 6.0191 / -6.0141 V.
 * Prints vti1_pct, vti2_pct: |level(1 uA) - level(0 A)| as a share of level(0 A), in %.
 .include ../spice/wetrail.spice
 
