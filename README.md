@@ -75,33 +75,35 @@ programming-search logic and its flow, the planted faults that go with them, and
 The figures below are from the clean-clone `.ci/run` of the commit named in doc/results_table.md
 (configuration signoff/wetrail.toml; npump_core simulated from its C-only extraction, every
 other block from its schematic netlist with estimated wire loads), whose whole row table
-signoff wrote and doc/results_table.md holds. The worst value over the corners tt, ss_cold and
-ff_hot is given, or over ten fixed-seed mismatch samples at tt for the _mm rows and the rows with
-a statistic; "met" means signoff judged the row met, "pending" that it stands in signoff/pending
-with its reason.
+signoff wrote and doc/results_table.md holds. The worst value over the corners tt, ss_cold,
+ff_hot and ss_cold_lowrc is given (ss_cold_lowrc: slow devices, 3.0 V, 1.62 V, -40 C, resistors
+and capacitors at their low corner, the pumps' least headroom; review R26), or over ten
+fixed-seed mismatch samples at tt for the _mm rows and the rows with a statistic; "met" means
+signoff judged the row met, "pending" that it stands in signoff/pending with its reason.
 
-The run: `.ci/run` on a clean clone of commit f578fc9 with ../shared beside it, CI=true and an
-empty HOME, on 8 cores, 13:45 to 15:23 UTC (5894 s): npump_core SIGNOFF PASS, wetrail SIGNOFF OPEN
-(every failing item stands in signoff/pending, and every row there failed). The commits after it
-change only signoff/pending's reasons (figures of this run and the attempts since) and the docs. The table below was
-written from that run's report.json by `python3 doc/results.py` (each row's text is signoff's own):
+The run: `.ci/run` on a clean clone of commit 32fae49 with ../shared beside it, CI=true and an
+empty HOME, on 8 cores, 22:09 to 22:43 UTC (2047 s): npump_core SIGNOFF OPEN (its one row, voc,
+missed at ss_cold_lowrc and pending), wetrail SIGNOFF OPEN (every failing item stands in
+signoff/pending, and every row there failed). The commits after it change only comments, the
+docs and signoff/pending's reasons. The table below was written from that run's report.json by
+`python3 doc/results.py` (each row's text is signoff's own):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
-| main_tt | 69.2565 mV (at most 250) at tt | met |
-| vti1 | 6.027772 V (at least 5.82, at most 6.18) at ss_cold; 3 values from 5.9759 to 6.0278 | met |
-| vti1_mm | 5.979907 V (at least 5.82, at most 6.18) at tt sample 9; 10 values from 5.9799 to 6.0075 | met |
-| vti2 | -6.021373 V (at least -6.18, at most -5.82) at ff_hot; 3 values from -6.0214 to -5.9976 | met |
-| vti2_mm | -6.041883 V (at least -6.18, at most -5.82) at tt sample 10; 10 values from -6.0419 to -5.9833 | met |
-| ripple1 | 53.49243 mV (at most 60) at ff_hot; 3 values from 40.925 to 53.492 | met |
-| ripple2 | 68.10183 mV (at most 60) at ff_hot; 3 values from 34.421 to 68.102, 1 outside | missed (pending) |
-| loadreg1 | 0.1410045 % (at most 1) at ff_hot; 3 values from 0.1107 to 0.141 | met |
-| loadreg2 | 0.1458241 % (at most 1) at tt; 3 values from 0.048722 to 0.14582 | met |
-| track | 71.1458 mV (at most 250) at ss_cold; 3 values from 67.446 to 71.146 | met |
-| track_mm | 183.493 mV (at most 250) at tt sample 1; 10 values from 52.984 to 183.49 | met |
-| settle1 | 12.7349 us (at most 20) at ss_cold; 3 values from 8.8791 to 12.735 | met |
-| settle2 | 8.37962 us (at most 20) at ff_hot; 3 values from 6.031 to 8.3796 | met |
-| idd | 29.36783 uA (at most 60) at tt | met |
+| main_tt | 77.443 mV (at most 250) at tt | met |
+| vti1 | 5.965373 V (at least 5.82, at most 6.18) at ss_cold_lowrc; 4 values from 5.9654 to 6.027 | met |
+| vti1_mm | 5.978966 V (at least 5.82, at most 6.18) at tt sample 2; 10 values from 5.979 to 6.005 | met |
+| vti2 | -5.976908 V (at least -6.18, at most -5.82) at ss_cold_lowrc; 4 values from -6.017 to -5.9769 | met |
+| vti2_mm | -6.018896 V (at least -6.18, at most -5.82) at tt sample 2; 10 values from -6.0189 to -5.9843 | met |
+| ripple1 | 53.51706 mV (at most 60) at ff_hot; 4 values from 34.03 to 53.517 | met |
+| ripple2 | 49.62065 mV (at most 60) at ff_hot; 4 values from 31.673 to 49.621 | met |
+| loadreg1 | 0.2905937 % (at most 1) at ff_hot; 4 values from 0.11806 to 0.29059 | met |
+| loadreg2 | 0.1121193 % (at most 1) at ss_cold; 4 values from 0.0097074 to 0.11212 | met |
+| track | 87.955 mV (at most 250) at ff_hot; 4 values from 77.443 to 87.955 | met |
+| track_mm | 124.594 mV (at most 250) at tt sample 5; 10 values from 22.663 to 124.59 | met |
+| settle1 | 13.5827 us (at most 20) at ss_cold_lowrc; 4 values from 8.8794 to 13.583 | met |
+| settle2 | 9.02932 us (at most 20) at ff_hot; 4 values from 6.2802 to 9.0293 | met |
+| idd | 31.89193 uA (at most 60) at tt | met |
 | model_settle | there is no [[bench]] named model yet | missed (pending) |
 | search_bench | there is no [[bench]] named search yet | missed (pending) |
 | search_reset | there is no [[bench]] named reset yet | missed (pending) |
@@ -110,90 +112,117 @@ written from that run's report.json by `python3 doc/results.py` (each row's text
 | flow_setup_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_hold_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_route | there is no [[bench]] named flow yet | missed (pending) |
-| ramp1 | 7.33104 us (at least 7, at most 14) at ff_hot; 3 values from 7.331 to 13.47 | met |
-| ramp2 | 13.6362 us (at least 7, at most 14) at ss_cold; 3 values from 7.4962 to 13.636 | met |
-| delta0 | -53.4166 mV (at least -150, at most 150) at ff_hot; 3 values from -53.417 to 3.7749 | met |
-| tap2_min | -0.0115906 V (at least -0.1) at ff_hot; 3 values from -0.011591 to -0.0017692 | met |
-| vgs_cycle | 4.767395 V (at most 5.5) at ff_hot; 3 values from 3.9041 to 4.7674 | met |
-| vgd_cycle | 5.713948 V (at most 10.5) at ss_cold; 3 values from 5.5808 to 5.7139 | met |
-| vds_cycle | 9.180775 V (at most 10.5) at ff_hot; 3 values from 8.3287 to 9.1808 | met |
-| vthin_cycle | 3.279846 V (at most 1.98) at ff_hot; 3 values from 2.2711 to 3.2798, 3 outside | missed (pending) |
-| vmim_cycle | 5.300874 V (at most 5) at ff_hot; 3 values from 4.9568 to 5.3009, 1 outside | missed (pending) |
-| vfwd_cycle | 1.32758 V (at most 0) at ss_cold; 3 values from 1.2191 to 1.3276, 3 outside | missed (pending) |
-| ctot_match | 0.9876928 % (at most 1) at ff_hot; 3 values from 0.75822 to 0.98769 | met |
-| tdis_track | 36.4959 mV (at most 145) at ff_hot; 3 values from 23.397 to 36.496 | met |
-| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 3 values from -18 to 4 | met |
+| ramp1 | 7.315 us (at least 7, at most 14) at ff_hot; 4 values from 7.315 to 13.475 | met |
+| ramp2 | 13.695 us (at least 7, at most 14) at ss_cold; 4 values from 7.465 to 13.695 | met |
+| delta0 | -36.1627 mV (at least -150, at most 150) at ff_hot; 4 values from -36.163 to 7.6753 | met |
+| tap2_min | -0.00814712 V (at least -0.1) at ff_hot; 4 values from -0.0081471 to -0.00074961 | met |
+| vgs_cycle | 4.748042 V (at most 5.5) at ff_hot; 4 values from 3.6774 to 4.748 | met |
+| vgd_cycle | 5.716163 V (at most 10.5) at ss_cold_lowrc; 4 values from 5.4323 to 5.7162 | met |
+| vds_cycle | 9.168593 V (at most 10.5) at ff_hot; 4 values from 8.3355 to 9.1686 | met |
+| vthin_cycle | 3.448551 V (at most 1.98) at ff_hot; 4 values from 2.261 to 3.4486, 4 outside | missed (pending) |
+| vmim_cycle | 5.576535 V (at most 5) at ff_hot; 4 values from 4.8717 to 5.5765, 3 outside | missed (pending) |
+| vfwd_cycle | 1.341037 V (at most 0) at ss_cold_lowrc; 4 values from 1.196 to 1.341, 4 outside | missed (pending) |
+| ctot_match | 0.9884633 % (at most 1) at ff_hot; 4 values from 0.75881 to 0.98846 | met |
+| tdis_track | 36.4959 mV (at most 145) at ff_hot; 4 values from 23.397 to 36.496 | met |
+| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 4 values from -18 to 4 | met |
 | tdis_imatch | 3.298421 % (at most 1.5) at tt, 3sigma of 10 samples; 2 values from -1.1809 to 3.2984, 1 outside | missed (pending) |
-| tdis_vend1 | -0.00217699 mV (at least -10, at most 10) at ff_hot; 3 values from -0.002177 to -0.0009634 | met |
-| tdis_vend2 | 8.53437 mV (at least -10, at most 10) at ff_hot; 3 values from 4.873 to 8.5344 | met |
-| tdis_leak | 0.0613935 nA (at most 1) at ss_cold; 3 values from 0.053328 to 0.061393 | met |
-| tdis_fwd | 0.1244 V (at most 0.25) at ss_cold; 3 values from 0.1002 to 0.1244 | met |
-| tdis_mim | 3.699 V (at most 5) at ff_hot; 3 values from 3.031 to 3.699 | met |
-| tdis_vgs | 3.677 V (at most 5.5) at ff_hot; 3 values from 3.089 to 3.677 | met |
-| tdis_vgd | 5.464 V (at most 10.5) at ff_hot; 3 values from 5.345 to 5.464 | met |
-| tdis_vds | 8.914 V (at most 10.5) at ff_hot; 3 values from 8.117 to 8.914 | met |
-| lvlsh_delay | 0.886487 ns (at most 5) at ss_cold; 3 values from 0.5286 to 0.88649 | met |
-| lvlsh_duty | 0.487673 % (at most 5) at ss_cold; 3 values from 0.32628 to 0.48767 | met |
+| tdis_vend1 | -0.00217699 mV (at least -10, at most 10) at ff_hot; 4 values from -0.002177 to -0.00052366 | met |
+| tdis_vend2 | 8.53437 mV (at least -10, at most 10) at ff_hot; 4 values from 4.873 to 8.5344 | met |
+| tdis_leak | 0.0614475 nA (at most 1) at ss_cold_lowrc; 4 values from 0.053328 to 0.061448 | met |
+| tdis_fwd | 0.1244 V (at most 0.25) at ss_cold; 4 values from 0.09693 to 0.1244 | met |
+| tdis_mim | 3.699 V (at most 5) at ff_hot; 4 values from 3.031 to 3.699 | met |
+| tdis_vgs | 3.677 V (at most 5.5) at ff_hot; 4 values from 3.07 to 3.677 | met |
+| tdis_vgd | 5.464 V (at most 10.5) at ff_hot; 4 values from 5.207 to 5.464 | met |
+| tdis_vds | 8.914 V (at most 10.5) at ff_hot; 4 values from 8.117 to 8.914 | met |
+| lvlsh_delay | 0.886487 ns (at most 5) at ss_cold; 4 values from 0.5286 to 0.88649 | met |
+| lvlsh_duty | 0.487632 % (at most 5) at ss_cold; 4 values from 0.32626 to 0.48763 | met |
 | cmp_offset_p | 1.018148 mV (at most 1.5) at tt, sigma of 10 samples | met |
 | cmp_offset_n | 1.76876 mV (at most 1.5) at tt, sigma of 10 samples | missed (pending) |
-| cmp_kick_p | 0.05 mV (at most 0.5) at ff_hot; 3 values from 0.023 to 0.05 | met |
-| cmp_kick_n | 0.082133 mV (at most 0.5) at ff_hot; 3 values from 0.060543 to 0.082133 | met |
-| cmp_tdec_p | 3.4881 ns (at most 5) at ss_cold; 3 values from 1.2461 to 3.4881 | met |
-| cmp_tdec_n | 5.9211 ns (at most 5) at ss_cold; 3 values from 1.3835 to 5.9211, 1 outside | missed (pending) |
-| cmp_nflip_p | 1 (at most 1) at tt; 3 values from 1 to 1 | met |
-| decide_count | 30 (at least 30, at most 30) at tt; 3 values from 30 to 30 | met |
-| decide_p | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| decide_n | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| cmp_nflip_n | 2 (at most 1) at tt; 3 values from 2 to 2, 3 outside | missed (pending) |
-| cmp_ipre_p | 1.86707 uA (at most 2) at ff_hot; 3 values from 0.66416 to 1.8671 | met |
-| cmp_ipre_n | 1.942508 uA (at most 2) at ff_hot; 3 values from 0.66581 to 1.9425 | met |
-| tap_settle_p | 0.0427591 us (at most 1) at ss_cold; 3 values from 0.032098 to 0.042759 | met |
-| tap_settle_n | 0.0064507 us (at most 1) at ss_cold; 3 values from 0.0056925 to 0.0064507 | met |
-| npump_voc | -7.566753 V (at most -7.5) at ss_cold; 3 values from -8.7345 to -7.5668 | met |
-| ppump_imean | 6.84384 uA (at least 6) at ss_cold; 3 values from 6.8438 to 8.1225 | met |
-| npump_imean | 12.5365 uA (at least 6) at ss_cold; 3 values from 12.537 to 14.828 | met |
-| ppump_qxfer | 373.2091 fC (at most 480) at ff_hot; 3 values from 300.59 to 373.21 | met |
-| npump_qxfer | 420.0701 fC (at most 480) at ff_hot; 3 values from 275.05 to 420.07 | met |
-| ppump_gap | -0 ns (at most 0.1) at tt; 3 values from -0 to -0 | met |
-| ppump_overlap | 0.076 ns (at most 0.1) at ss_cold; 3 values from 0.033 to 0.076 | met |
-| npump_gap | -0 ns (at most 0.1) at tt; 3 values from -0 to -0 | met |
-| npump_overlap | 0.073 ns (at most 0.1) at tt; 3 values from 0.069 to 0.073 | met |
-| ovp_trip_p | 7.16135 V (at least 6.6, at most 7.5) at ss_cold; 3 values from 7.118 to 7.1613 | met |
-| ovp_trip_n | 7.21969 V (at least 6.6, at most 7.5) at ff_hot; 3 values from 7.1173 to 7.2197 | met |
-| ovp_dq | -3.61637 fF (at least -5, at most 5) at ff_hot; 3 values from -3.6164 to 3.307 | met |
-| ovp_irail_p | 0.0593274 nA (at most 2.5) at ff_hot; 3 values from 0.00050067 to 0.059327 | met |
-| ovp_irail_n | 1.82828 nA (at most 2.5) at ff_hot; 3 values from 0.0034847 to 1.8283 | met |
-| divn_rtop | 0.460757 kOhm (at most 30) at ss_cold; 3 values from 0.3928 to 0.46076 | met |
-| needp_vmax | 7.234171 V (at most 7.5) at ss_cold; 3 values from 7.1843 to 7.2342 | met |
-| needp_vstop | 7.18344 V (at least 6.6) at ff_hot; 3 values from 7.1834 to 7.2116 | met |
-| needn_vmax | 7.245126 V (at most 7.5) at ff_hot; 3 values from 6.9259 to 7.2451 | met |
-| needn_vstop | 6.925919 V (at least 6.6) at ss_cold; 3 values from 6.9259 to 7.2203 | met |
-| pwrup_vrail | 39.1982 mV (at most 100) at ff_hot; 3 values from 37.288 to 39.198 | met |
-| pwrup_vwell | 85.6455 mV (at most 100) at ff_hot; 3 values from 66.235 to 85.645 | met |
-| pwrup_npw | 263.989 mV (at most 100) at ff_hot; 3 values from 202.15 to 263.99, 3 outside | missed (pending) |
-| pwrup_vfwd | 1.069 V (at most 0.1) at ss_cold; 10 values from 0.8095 to 1.069, 10 outside | missed (pending) |
-| pwrup_ok_early | 0.269912 V (at most 0.4) at ss_cold; 3 values from 0.235 to 0.26991 | met |
-| pwrup_ok_end | 1.12916e-06 V (at most 0.3) at ff_hot; 3 values from 1.2792e-08 to 1.1292e-06 | met |
-| pwrup_dis | 0.0192663 V (at most 0.3) at ss_cold; 3 values from 0.014778 to 0.019266 | met |
-| vlost_vend | 8.32591 mV (at most 50) at ff_hot; 3 values from 4.8427 to 8.3259 | met |
-| vlost_dis | 0.8 us (at most 2) at ss_cold; 3 values from 0.46329 to 0.8 | met |
-| pwrgd_trip | 1.3325 V (at least 1, at most 1.5) at ss_cold; 3 values from 1.2425 to 1.3325 | met |
-| ckstop_skew_p | 0.0262 ns (at most 0.1) at tt; 3 values from 0.0039 to 0.0262 | met |
-| ckstop_skew_n | 0.0274 ns (at most 0.1) at tt; 3 values from 0.0083 to 0.0274 | met |
+| cmp_kick_p | 0.05 mV (at most 0.5) at ff_hot; 4 values from 0.023 to 0.05 | met |
+| cmp_kick_n | 0.082133 mV (at most 0.5) at ff_hot; 4 values from 0.060543 to 0.082133 | met |
+| cmp_tdec_p | 3.4881 ns (at most 5) at ss_cold; 4 values from 1.2461 to 3.4881 | met |
+| cmp_tdec_n | 7.4795 ns (at most 5) at ss_cold_lowrc; 4 values from 1.3835 to 7.4795, 2 outside | missed (pending) |
+| cmp_nflip_p | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
+| decide_count | 30 (at least 30, at most 30) at tt; 4 values from 30 to 30 | met |
+| decide_p | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| decide_n | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| cmp_nflip_n | 2 (at most 1) at tt; 4 values from 2 to 2, 4 outside | missed (pending) |
+| cmp_ipre_p | 1.86707 uA (at most 2) at ff_hot; 4 values from 0.66416 to 1.8671 | met |
+| cmp_ipre_n | 1.942508 uA (at most 2) at ff_hot; 4 values from 0.66581 to 1.9425 | met |
+| tap_settle_p | 0.0427591 us (at most 1) at ss_cold; 4 values from 0.030287 to 0.042759 | met |
+| tap_settle_n | 0.0064507 us (at most 1) at ss_cold; 4 values from 0.0042526 to 0.0064507 | met |
+| npump_voc | -7.195518 V (at most -7.5) at ss_cold_lowrc; 4 values from -8.5754 to -7.1955, 1 outside | missed (pending) |
+| ppump_imean | 5.167155 uA (at least 6) at ss_cold_lowrc; 4 values from 5.1672 to 8.1273, 1 outside | missed (pending) |
+| npump_imean | 8.898005 uA (at least 6) at ss_cold_lowrc; 4 values from 8.898 to 14.534 | met |
+| ppump_qxfer | 470.2497 fC (at most 480) at ff_hot; 4 values from 316.14 to 470.25 | met |
+| npump_qxfer | 588.0444 fC (at most 480) at ff_hot; 4 values from 352.2 to 588.04, 1 outside | missed (pending) |
+| ppump_gap | -0 ns (at most 0.1) at tt; 4 values from -0 to -0 | met |
+| ppump_overlap | 0.092 ns (at most 0.1) at tt; 4 values from 0.051 to 0.092 | met |
+| npump_gap | -0 ns (at most 0.1) at tt; 4 values from -0 to -0 | met |
+| npump_overlap | 0.076 ns (at most 0.1) at ff_hot; 4 values from 0.067 to 0.076 | met |
+| ovp_trip_p | 7.16954 V (at least 6.6, at most 7.5) at ss_cold_lowrc; 4 values from 7.1195 to 7.1695 | met |
+| ovp_trip_n | 7.22175 V (at least 6.6, at most 7.5) at ff_hot; 4 values from 7.1186 to 7.2218 | met |
+| ovp_dq | -3.61637 fF (at least -5, at most 5) at ff_hot; 4 values from -3.6164 to 3.307 | met |
+| ovp_irail_p | 0.0593274 nA (at most 2.5) at ff_hot; 4 values from 0.00050067 to 0.059327 | met |
+| ovp_irail_n | 1.82828 nA (at most 2.5) at ff_hot; 4 values from 0.0034847 to 1.8283 | met |
+| divn_rtop | 0.460757 kOhm (at most 30) at ss_cold; 4 values from 0.3928 to 0.46076 | met |
+| needp_vmax | 7.218035 V (at most 7.5) at tt; 4 values from 7.1849 to 7.218 | met |
+| needp_vstop | 7.183774 V (at least 6.6) at ff_hot; 4 values from 7.1838 to 7.2118 | met |
+| needn_vmax | 7.221877 V (at most 7.5) at ff_hot; 4 values from 6.6418 to 7.2219 | met |
+| needn_vstop | 6.64176 V (at least 6.6) at ss_cold_lowrc; 4 values from 6.6418 to 7.221 | met |
+| pwrup_vrail | 39.5552 mV (at most 100) at ss_cold_lowrc; 4 values from 37.478 to 39.555 | met |
+| pwrup_vwell | 85.6712 mV (at most 100) at ff_hot; 4 values from 66.268 to 85.671 | met |
+| pwrup_npw | 261.633 mV (at most 100) at ff_hot; 4 values from 223.42 to 261.63, 4 outside | missed (pending) |
+| pwrup_vfwd | 1.112 V (at most 0.1) at ss_cold; 13 values from 0.8776 to 1.112, 13 outside | missed (pending) |
+| pwrup_ok_early | 0.245441 V (at most 0.4) at ss_cold; 4 values from 0.21917 to 0.24544 | met |
+| pwrup_ok_end | 1.12916e-06 V (at most 0.3) at ff_hot; 4 values from 1.28e-08 to 1.1292e-06 | met |
+| pwrup_dis | 0.017138 V (at most 0.3) at ss_cold; 4 values from 0.0077281 to 0.017138 | met |
+| vlost_vend | 8.33134 mV (at most 50) at ff_hot; 4 values from 4.5548 to 8.3313 | met |
+| vlost_dis | 0.8 us (at most 2) at ss_cold; 4 values from 0.43063 to 0.8 | met |
+| pwrgd_trip | 1.3475 V (at least 1, at most 1.5) at ss_cold_lowrc; 4 values from 1.2425 to 1.3475 | met |
+| ckstop_skew_p | 0.0399 ns (at most 0.1) at ss_cold; 4 values from 0.0155 to 0.0399 | met |
+| ckstop_skew_n | 0.041 ns (at most 0.1) at ss_cold; 4 values from 0.0166 to 0.041 | met |
+| vrefchk_trip | 1.4195 V (at least 1.3, at most 1.5) at ff_hot; 4 values from 1.3875 to 1.4195 | met |
+| vrefchk_idd | 180.423 nA (at most 300) at ff_hot; 4 values from 86.765 to 180.42 | met |
+| vrefchk_stop_p | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
+| vrefchk_stop_n | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
+| vrefp_vmax13 | 6.595034 V (at most 7.5) at ff_hot; 4 values from 6.5421 to 6.595 | met |
+| vrefp_stop13 | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| vrefp_vmax18 | 6.364605 V (at most 7.5) at ff_hot; 4 values from 6.1634 to 6.3646 | met |
+| vrefp_stop18 | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
+| vrefn_vmax13 | 6.528647 V (at most 7.5) at tt; 4 values from 6.3759 to 6.5286 | met |
+| vrefn_stop13 | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| vrefn_vmax18 | 6.118503 V (at most 7.5) at ff_hot; 4 values from 6.0805 to 6.1185 | met |
+| vrefn_stop18 | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
+| disable_en_p | 1.438 mV (at most 3) at ff_hot; 4 values from 0.34 to 1.438 | met |
+| disable_stop_p | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
+| disable_ok_p | 1.631 mV (at most 3) at ff_hot; 4 values from 0.381 to 1.631 | met |
+| disable_en_n | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
+| disable_stop_n | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
+| disable_ok_n | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
+| disable_states | 12 (at least 12, at most 12) at tt; 4 values from 12 to 12 | met |
+| disable_moves | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+| pwrup_ckp | 0.235996 V (at most 0.4) at ss_cold_lowrc; 4 values from 0.13623 to 0.236 | met |
+| burst1 | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
+| burst2 | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
+| ctot_still | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
 
 The negative pump core's own configuration, signoff/npump_core.toml (kind analog: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, C-only extraction, the
-open circuit of the extracted core at every corner, and the planted layout fault
-tests/faults/npump_pwell_on_vout.patch), reads SIGNOFF PASS in the same run. Its layout:
-doc/npump_core_layout.png (`make layout-plot`), 349.4 x 88.7 um.
+open circuit of the extracted core at every corner from its idle state, and the planted layout
+fault tests/faults/npump_pwell_on_vout.patch), reads SIGNOFF OPEN in the same run: DRC, LVS,
+extraction and the fault pass; its row voc reads -8.09 / -7.53 / -8.59 V at tt / ss_cold /
+ff_hot and misses at ss_cold_lowrc (-7.198 V against -7.5 V, pending). Its layout:
+doc/npump_core_layout.png (`make layout-plot`), 377.4 x 88.7 um.
 
 The planted faults: tests/faults/tdis_dummy_leg_off.patch (the dummy leg's output left off VTI1)
 fails row tdis_track, and tests/faults/npump_pwell_on_vout.patch (stage 3's p-well ring tied to
 VOUT in the layout script) fails LVS; both are caught in the same run.
 
 Outside CI (make targets whose results are recorded): the crossings of the specification's
-ranges, doc/crossings.md; the cycle over 30 mismatch samples (make mc30) was not run (about two
-hours on eight cores).
+ranges, doc/crossings.md (three of them; the fourth, slow and cold with the passives' low
+corner, is the corner ss_cold_lowrc of both configurations since this run); the cycle over 30
+mismatch samples (make mc30) was not run.
 
 How the device ratings are measured: benches/post/ratings_gen.py reads the bench deck,
 spice/*.spice and the kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit
@@ -238,28 +267,58 @@ the locked rows in signoff/wetrail.limits.toml. Its last line is the verdict, an
 
 The whole-circuit benches rely on the solver options in signoff/wetrail.toml deciding the
 comparators right; bench decide checks that on the two comparators alone (rows decide_p,
-decide_n): change the options or a comparator, and run it at the three corners first.
+decide_n): change the options or a comparator, and run it at the four corners first.
 
 ### Run times (R13, R19)
 
-- One cycle run (40 us of transient, the whole circuit): 40 to 42 minutes of wall time with eight
-  at once on eight cores in the clean-clone run of f578fc9 above (bench cycle at tt and the
-  first five samples 13:45 to 14:25-14:27; ss_cold, the slowest, about 53 minutes); 38 minutes
-  for one run at tt beside that run's start (`signoff sim ... cycle --corner tt --samples 0`,
-  2274 s). The goal was 10 minutes: not met. Where the time goes (doc/failures.md 51; first
-  12 us at tt, four runs at once): device evaluation is 81 % of it, over the MOS (the kit's
-  res_xhigh_po no longer shows); gear integration costs 1.7 times the time points of
-  trapezoidal steps, and stays, because the cheaper settings turn the comparators' decisions
-  over (bench decide); the device ratings are taken after the run from saved node voltages,
-  which costs nothing in the transient (as compiled probes in the circuit they cost 21 %).
-  Over the whole run at tt (gear, 48.6k time points): 27 a clock before enable and through the
-  ramp (the clock's edges alone, the pumps and comparators idle), 64 to 89 a clock through the
-  start-up and 56 in regulation.
-- CI's whole run (.ci/run on a clean clone, 8 cores): 98 minutes for f578fc9 (5894 s), against
-  CI's limit of 120 and the goal of 40: thirteen cycle runs (three corners and ten samples) in two
-  rounds of about 41 minutes, loadreg (a whole-circuit bench, three corners) beside the second,
-  then the short benches; the last to end were needn (40 us) and pwrup. The goal of 40 minutes
-  is not met: it needs a cycle run near 15 minutes with eight at once.
+Each bench's runs in the clean-clone run of 32fae49 above (`python3 doc/runtimes.py` on its
+build/signoff/npump_core and build/signoff/wetrail: a run's wall time is its last log's time
+less its deck's; eight runs at once on eight cores):
+
+| configuration | bench | runs | sum of wall times (min) | longest run (min) |
+|---|---|---|---|---|
+| npump_core | npcore | 4 | 2.3 | 0.6 |
+| wetrail | cmp | 14 | 18.4 | 1.6 |
+| wetrail | ctot | 4 | 4.7 | 1.7 |
+| wetrail | cycle | 14 | 152.2 | 15.9 |
+| wetrail | decide | 4 | 1.5 | 0.4 |
+| wetrail | disable | 4 | 0.5 | 0.1 |
+| wetrail | fault:tdis_dummy_leg_off | 4 | 0.5 | 0.1 |
+| wetrail | loadreg | 4 | 21.2 | 7.5 |
+| wetrail | lvlsh | 4 | 0.6 | 0.1 |
+| wetrail | needn | 4 | 9.7 | 2.7 |
+| wetrail | needp | 4 | 1.0 | 0.2 |
+| wetrail | ovp | 4 | 0.3 | 0.1 |
+| wetrail | pump | 4 | 1.1 | 0.3 |
+| wetrail | pumpskip | 4 | 7.2 | 1.8 |
+| wetrail | pwrup | 4 | 10.7 | 2.8 |
+| wetrail | tapstep | 4 | 4.3 | 1.3 |
+| wetrail | tdis | 14 | 1.9 | 0.2 |
+| wetrail | vlost | 4 | 7.4 | 2.0 |
+| wetrail | vrefchk | 4 | 0.7 | 0.2 |
+| wetrail | vrefn | 4 | 7.5 | 2.2 |
+| wetrail | vrefp | 4 | 5.5 | 1.5 |
+| all | all | | 259.5 | |
+
+- CI's whole run: 34 minutes (2047 s), against CI's limit of 120 and the plan's 60.
+- Against the tree before this work: a clean clone of 1e6f220 run the same way on the same
+  machine just before (21:38 to 22:05 UTC) took 24 minutes (1457 s) and 187.9 core-minutes with
+  three corners (13 cycle runs 124.5, loadreg 23.0, the rest 40.4). This tree takes 259.5 with
+  the fourth corner and the new benches (pumpskip, disable, vrefchk, vrefp, vrefn, npcore from
+  the idle state): 138 % of it. The aim, at most 60 % with the fourth corner in, is not met.
+  (The review's 432 core-minutes for 1e6f220 were measured on another occasion; run times here
+  moved by a factor of up to 2.5 with what ran beside them, doc/failures.md 64, so only runs
+  made one after the other are compared.)
+- Where it went: one cycle run at tt took 605 s with 34,538 time points, against 572 s with
+  40,576 for 1e6f220's (the clock stopped after the disable: 15 % fewer points; the same 6 us of
+  the cycle run side by side on both netlists took 11 % more time an iteration on this tree's,
+  whose stop gates, clock controls, VREF check and pump core carry more devices); loadreg 230
+  against 420 s at tt (steps of at most 10 ns over 10 us). Device evaluation is most of a run:
+  the kit's res_xhigh_po body expression is 39 % of it (65 instances in 1e6f220, 67 here;
+  doc/failures.md 64), the rest the MOS, stepped at the comparators' decisions and the pumps'
+  transfers on every clock.
+  Gear integration stays (the cheaper settings turn the comparators' decisions over, bench
+  decide), and the device ratings are taken after the run from saved node voltages.
 
 ## What is not modelled
 
