@@ -708,7 +708,11 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     against 17.8 minutes run side by side with the old deck), vti1_pct 0.155 against 0.132 %, vti2_pct 0.164 against
     0.146 %, levels at 0 A 6.0221 / -6.0146 against 6.0191 / -6.0141 V, within the skip loop's
     phase resolution (about 2 mV). Not reached: CI's simulation at 60 % of the corners landing's
-    432 core-minutes with the fourth corner in it. What is left is device evaluation in
+    with the fourth corner in it. Clean clones of 1e6f220 and 32fae49 run one after the other on
+    this machine (doc/runtimes.py): 187.9 core-minutes with three corners against 259.5 with
+    four and the new benches, 138 %; a cycle run at tt 572 s with 40,576 points against 605 s
+    with 34,538 (15 % fewer points, but 11 % more time an iteration on the newer netlists, the
+    first 6 us of the cycle run side by side on both). What is left is device evaluation in
     whole-circuit runs whose length the rows fix (settling within 20 us, the regulation window
     after it, a ramp of up to 14 us): the 65 kit resistors (39 %, one expression each whatever
     its size: the dividers' 20 trim segments are the largest group) and about 600 MOS, stepped

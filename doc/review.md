@@ -27,7 +27,7 @@ in signoff/pending is unmet, with its reason there.
 | R16 | tdis's GB node was kicked above AVSS at every enable | GB held by RG and driven by MZ2 in both states; CK kicked from a DIS2 inverter; the tdis bench enables from 0 V before it ramps | tdis bench: rows tdis_fwd, tdis_mim, tdis_vgs, tdis_vgd, tdis_vds | met at the three corners and the four crossings (tdis) |
 | R17 | the pumps' plates did not switch together | P1 and P2 from two matched inverter chains on the shifter's true and complementary outputs | pump bench: rows ppump_gap, ppump_overlap, npump_gap, npump_overlap (0.1 ns) | met at the three corners (gap 0, overlap 0.003 to 0.058 ns); ppump_overlap 0.122 ns at the crossing ss_cold_hv (doc/crossings.md); the plates switch together, but in skip mode the pumped nodes still cross their wells at transfers after an idle gap (row vfwd_cycle, signoff/pending; doc/failures.md 47, 50) |
 | R18 | VREF before VDDH lifted VTI2 | div_n's top reaches VREF through a thick NMOS gated by VDDH | bench ovp: row divn_rtop; bench pwrup | met (divn_rtop); pwrup: R7's row |
-| R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings taken after the run from the saved voltages of the nodes they read (no probe in the circuit: the same time points and iterations as without ratings); gear integration kept, as the cheaper settings turn the comparators' decisions over (doc/failures.md 51); profiled again (doc/failures.md 64): the kit's res_xhigh_po body expression is 39 % of the evaluation time and the clock's breakpoints a fifth of the time points, so the cycle's clock stops 1 us after both enables fall and loadreg steps at 10 ns over 10 us | README, run times; bench decide: rows decide_count, decide_p, decide_n | README: CI's cost with the fourth corner against the corners landing's tree on the same machine |
+| R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings taken after the run from the saved voltages of the nodes they read (no probe in the circuit: the same time points and iterations as without ratings); gear integration kept, as the cheaper settings turn the comparators' decisions over (doc/failures.md 51); profiled again (doc/failures.md 64): the kit's res_xhigh_po body expression is 39 % of the evaluation time and the clock's breakpoints a fifth of the time points, so the cycle's clock stops 1 us after both enables fall and loadreg steps at 10 ns over 10 us | README, run times; bench decide: rows decide_count, decide_p, decide_n | not met: CI's clean-clone run of 32fae49 took 34 minutes and 259.5 core-minutes with four corners, against 24 minutes and 187.9 for 1e6f220 with three, run just before on the same machine (README, run times) |
 | R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp | cycle: vti1_avg, vti2_avg at every corner | VTI1 5.996 V, VTI2 -5.998 V at tt (within 0.5 %), every corner and sample within 3 % (CI run); the 30-sample run (R15) was not run |
 | R21 | npump_core's open circuit read met only from the bench's preset state | benches npcore (npump_core's configuration) and pumpskip start the core from the idle state with no node preset and average over 24 to 25 us; the slow mode found and removed: stage 2's gate caps (2 x 80 fF swung its return devices' gates by 1.5 V, weak inversion) now 2 x 160 fF, stage 2's main-pair keepers 1 MOhm, stage 3's gate caps 3 x 540 fF; drawn, DRC and LVS clean (doc/failures.md 61) | rows npump_voc (pumpskip) and voc (npcore); the npcore deck run to 35 us read -7.5332 V at ss_cold against -7.5318 V at 25 us | met at tt, ss_cold and ff_hot (-8.09 / -7.53 / -8.59 V, CI run); missed at ss_cold_lowrc, -7.196 V (signoff/pending, both configurations) |
 | R22 | the over-voltage stops took their threshold from the loop's own VREF | vrefchk: VREF's only load is one thick NMOS gate, against a reference of its own (its gate-source drop plus a resistor ratio times a VDDH-derived current); VOK low forces STOP on both rails through ovp_p's and ovp_n's output gates (doc/failures.md 59) | bench vrefchk: rows vrefchk_trip (1.3 to 1.5 V), vrefchk_idd, vrefchk_stop_p, vrefchk_stop_n; benches vrefp, vrefn (each rail's loop working, VREF at 1.3 V and stepped to 1.8 V through 1 kOhm): rows vref*_vmax13, vref*_stop13, vref*_vmax18, vref*_stop18 | met at the four corners: trip 1.388 to 1.420 V; at VREF 1.3 V the rails reach 6.38 to 6.60 V with no stop, at 1.8 V STOP rises 343 to 466 ns after VREF passes 1.5 V and the rails stay under 6.37 V (signoff sim vrefchk, vrefp, vrefn on d2d06f2; CI run) |
