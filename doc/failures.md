@@ -731,7 +731,7 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
 
 65. **The core that reaches its open circuit from idle puts more on stage 3's MIMs.** Row
     vmim_cycle read 5.58 / 5.20 / 4.87 / 5.07 V at ff_hot / tt / ss_cold / ss_cold_lowrc in the
-    clean-clone run of f59b231 (bench cycle; worst in npump_core's xg2, xc3 chunk), against 5.30 V
+    clean-clone runs of f59b231 and 32fae49 (the same figures) (bench cycle; worst in npump_core's xg2, xc3 chunk), against 5.30 V
     at ff_hot and 4.98 V at tt with the core before note 61's change (clean-clone run of f578fc9).
     The same change brought ripple2 within its row at every corner (49.6 mV at ff_hot, against
     68.1 mV) and VTI2 into regulation at ss_cold_lowrc (-5.977 V, settle2 8.8 us, bursts of 1),
