@@ -9,8 +9,8 @@ vrefn: the negative rail with its loop working and VREF out of range: vrefchk ho
 *     rail regulates; the loop would aim at -9 V); the rail preset at -6.0 V
 * Printed (V for voltages): vmax_a, vmax_b (highest |VTI2| over the run), vend_a (mean of
 * |VTI2| over the last 1 us: regulation at 5 x 1.3 V), stop_a, stop_b (1 if STOP rose over VDDH/2
-* in that copy, else 0), tstop_b_ns (from VREF's step passing 1.5 V to STOP over VDDH/2),
-* vmax18 and stop18 (copy b's vmax and stop: the rows' figures).
+* in that copy, else 0), tstop_b_ns (from VREF's step passing 1.5 V to STOP over VDDH/2).
+* The rows read vmax_a, stop_a (VREF 1.3 V) and vmax_b, stop_b (VREF stepped to 1.8 V).
 * The rails' real start from 0 V is the cycle bench's; a third copy here that started from 0 V
 * with VREF rising to 1.8 V (STOP at VREF near 1.4 V, the rail under 2.2 V at every corner) cost
 * a third of the run and was left out (doc/failures.md 64). 4 us: copy a climbs the 0.5 V from
@@ -82,8 +82,5 @@ if stop_b > 0
   let tstop_b_ns = (tsb - tvb) * 1e9
   print tstop_b_ns
 end
-let vmax18 = vmax_b
-let stop18 = stop_b
-print vmax18 stop18
 .endc
 .end
