@@ -81,12 +81,13 @@ and capacitors at their low corner, the pumps' least headroom; review R26), or o
 fixed-seed mismatch samples at tt for the _mm rows and the rows with a statistic; "met" means
 signoff judged the row met, "pending" that it stands in signoff/pending with its reason.
 
-The run: `.ci/run` on a clean clone of commit 32fae49 with ../shared beside it, CI=true and an
-empty HOME, on 8 cores, 22:09 to 22:43 UTC (2047 s): npump_core SIGNOFF OPEN (its one row, voc,
+The run: `.ci/run` on a clean clone of commit 4aa252e with ../shared beside it, CI=true and an
+empty HOME, on 8 cores, 22:47 to 23:26 UTC (2298 s): npump_core SIGNOFF OPEN (its one row, voc,
 missed at ss_cold_lowrc and pending), wetrail SIGNOFF OPEN (every failing item stands in
-signoff/pending, and every row there failed). The commits after it change only comments, the
-docs and signoff/pending's reasons. The table below was written from that run's report.json by
-`python3 doc/results.py` (each row's text is signoff's own):
+signoff/pending, and every row there failed). The commits after it change only the docs. The
+clean-clone run of 32fae49 (the same netlists; the VREF benches then printed copy b's figures
+under other names) gave every figure the same. The table below was written from 4aa252e's
+report.json by `python3 doc/results.py` (each row's text is signoff's own):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
@@ -271,7 +272,7 @@ decide_n): change the options or a comparator, and run it at the four corners fi
 
 ### Run times (R13, R19)
 
-Each bench's runs in the clean-clone run of 32fae49 above (`python3 doc/runtimes.py` on its
+Each bench's runs in the clean-clone run of 32fae49 (`python3 doc/runtimes.py` on its
 build/signoff/npump_core and build/signoff/wetrail: a run's wall time is its last log's time
 less its deck's; eight runs at once on eight cores):
 
@@ -300,7 +301,9 @@ less its deck's; eight runs at once on eight cores):
 | wetrail | vrefp | 4 | 5.5 | 1.5 |
 | all | all | | 259.5 | |
 
-- CI's whole run: 34 minutes (2047 s), against CI's limit of 120 and the plan's 60.
+- CI's whole run: 34 minutes (2047 s) for 32fae49, and 38 minutes (2298 s, 294.0 core-minutes,
+  cycle runs 182.5) for 4aa252e with the same netlists and figures, run an hour later: the same
+  work moved by 13 % with the machine. CI's limit is 120 minutes, the plan's 60.
 - Against the tree before this work: a clean clone of 1e6f220 run the same way on the same
   machine just before (21:38 to 22:05 UTC) took 24 minutes (1457 s) and 187.9 core-minutes with
   three corners (13 cycle runs 124.5, loadreg 23.0, the rest 40.4). This tree takes 259.5 with

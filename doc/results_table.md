@@ -1,7 +1,7 @@
 # Row table of the clean-clone run
 
 Written by `signoff run signoff/wetrail.toml` (its spec/table.md) in the clean-clone `.ci/run` of commit
-32fae49; copied here unchanged below this paragraph by `python3 doc/results.py`. The rows' names are in
+4aa252e; copied here unchanged below this paragraph by `python3 doc/results.py`. The rows' names are in
 README.md's table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
