@@ -55,16 +55,17 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def settle_us(t, v):
-    """Last time in [EN_RISE, FALL) that v is outside +-1% of the regulation mean, from EN_RISE."""
-    mean = float(np.mean(v[window(t, *REG)]))
+def settle_us(t, v, final=REG, rise=EN_RISE, fall=FALL):
+    """Last time in [rise, fall) that v is outside +-1% of its mean over the window 'final',
+    counted from rise (the cycle's enable edge, disable edge and regulation window by default)."""
+    mean = float(np.mean(v[window(t, *final)]))
     if abs(mean) < 1e-3:
         raise BadInput("the rail has no level in the regulation window")
-    span = (t >= EN_RISE) & (t < FALL)
+    span = (t >= rise) & (t < fall)
     outside = span & (np.abs(v - mean) > 0.01 * abs(mean))
     if not outside.any():
         return 0.0
-    return (t[np.nonzero(outside)[0][-1]] - EN_RISE) * 1e6
+    return (t[np.nonzero(outside)[0][-1]] - rise) * 1e6
 
 
 def ramp_us(t, v):
