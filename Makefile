@@ -12,12 +12,14 @@
 #                  (crossings/wetrail_crossings.toml; outside CI, results in doc/crossings.md;
 #                  the fourth, ss_cold_lowrc, is a corner of signoff/wetrail.toml, run in CI)
 #   make mc30      the cycle at tt over 30 fixed-seed mismatch samples (outside CI, hours)
+#   make settle-mc the settle bench at tt over CI's ten fixed-seed mismatch samples
+#                  (sweeps/wetrail_settle_mc.toml; outside CI, about an hour on eight cores)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: build ratings layout layout-plot test signoff check cycle crossings mc30 clean
+.PHONY: build ratings layout layout-plot test signoff check cycle crossings mc30 settle-mc clean
 
 build: build/fgcell.osdi
 
@@ -64,6 +66,9 @@ crossings: build layout
 
 mc30: build layout ratings
 	signoff sim signoff/wetrail.toml cycle --corner tt --samples 30 -j 8 --out build/mc30
+
+settle-mc: build layout
+	signoff sim sweeps/wetrail_settle_mc.toml settle --corner tt --samples 10 -j 8 --out build/settle_mc
 
 clean:
 	rm -rf build

@@ -21,8 +21,9 @@
 * Compensation: a MIM across each 5-unit section (n0-n5-...-n25-n30), each seeing 1.2 V (1.45 V
 * at -7.5 V; at n25 the caps sit on TAP itself, the tree's output, as in div_p); none sees more
 * than 5 V, the 6 V from VTI to TAP being split over five of them, each midpoint held by the
-* string. For a step on VTI, VREF is the quiet end: the caps grow toward VTI
-* by each section node's capacitance to AVSS times its share of the step (set in a transient).
+* string. For a step on VTI, VREF is the quiet end: the caps grow toward VTI by each section
+* node's capacitance to AVSS times its share of the step; the base and the taper's factors are
+* set against the start-up (see the caps below).
 * Simulation cost: each res_xhigh_po instance costs as much as about five transistors at every
 * time point of the whole-circuit run, so the plain units between the nodes that a capacitor, a
 * tap or a port uses are drawn as one piece each (the same total length, less the heads that the
@@ -78,26 +79,26 @@ xin0a T0L T0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd
 xip0b T0H T0L VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6   $ T0H = T0
 xin0b T0H T0L AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2   $ T0H = T0
 * ---- compensation (top plate c0 on the higher node)
-* Tuned on the whole startup step, not a small one: the string's sections and these caps settle a
-* ratio error with time constants of 10 to 25 us, so an error in the instant ratio left from the
-* 0 to -6 V fall of start-up was still on TAP in the regulation window (-33 mV at 21 us, 3.3 % of
-* the level, at tt), and the loop both regulated short and crept toward its level for microseconds
-* (settle2). With the cap at VREF 25 % up (the comparator's input pair is a large share of TAP's
-* capacitance) and the cap at VTI 5 % down from the plain section sizing, TAP tracks its DC value
-* within -0.9 to -2.3 mV from 13 to 40 us after a 12 us ramp of VTI to -6 V (deck of the tapstep
-* bench's circuit, comparator in reset, tt).
-xc1 VREF TAP sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0   $ 1.25 pF, across n25-n30; see the note above
-cc1b TAP AVSS 21.9f   $ its bottom plate: 625 um2 of metal3 at 0.035 fF/um2
-xc2 TAP n20 sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64   $ 1.64 pF, across n20-n25
-cc2b n20 AVSS 28.7f   $ its bottom plate: 820 um2 of metal3 at 0.035 fF/um2
-xc3 n20 n15 sky130_fd_pr__cap_mim_m3_1 w=32.8 l=32.8   $ 2.15 pF, across n15-n20
-cc3b n15 AVSS 37.7f   $ its bottom plate: 1076 um2 of metal3 at 0.035 fF/um2
-xc4 n15 n10 sky130_fd_pr__cap_mim_m3_1 w=38.21 l=38.21   $ 2.92 pF, across n10-n15
-cc4b n10 AVSS 51.1f   $ its bottom plate: 1460 um2 of metal3 at 0.035 fF/um2
-xc5 n10 n5 sky130_fd_pr__cap_mim_m3_1 w=44.41 l=44.41   $ 3.94 pF, across n5-n10
-cc5b n5 AVSS 69.0f   $ its bottom plate: 1972 um2 of metal3 at 0.035 fF/um2
-xc6 n5 VTI sky130_fd_pr__cap_mim_m3_1 w=49.82 l=49.82   $ 4.96 pF, across n0-n5; see the note above
-cc6b VTI AVSS 86.8f   $ its bottom plate: 2482 um2 of metal3 at 0.035 fF/um2
+* As in div_p: the caps' taper carries the string's own capacitance current (poly, MIM bottom
+* plates, and at TAP the comparator's large PMOS gate), and the poly's capacitance moves by 19 %
+* against the MIM's 11 % between the kit's capacitance corners, so the base (xc1, at the quiet VREF
+* end) is 2 pF above what the taper alone needs, which dilutes that share, and the taper's factors
+* are set against the start-up at the four corners together. Bench divramp (VTI ramped 0 to -6 V in
+* 6 us, comparator clocking): from 6 us after the ramp on, TAP moves by at most 0.38 / 0.88 / 1.07 /
+* 1.06 mV (tt / ss_cold / ff_hot / ss_cold_lowrc), 6.4 mV on VTI2. The chain adds about 0.75 pF
+* to the rail, which cres allows for.
+xc1 VREF TAP sky130_fd_pr__cap_mim_m3_1 w=39.65 l=39.65   $ 3.17 pF, across n25-n30: the base
+cc1b TAP AVSS 55.0f   $ its bottom plate: 1572 um2 of metal3 at 0.035 fF/um2
+xc2 TAP n20 sky130_fd_pr__cap_mim_m3_1 w=42.2 l=42.2   $ 3.59 pF, across n20-n25
+cc2b n20 AVSS 62.3f   $ its bottom plate: 1781 um2 of metal3 at 0.035 fF/um2
+xc3 n20 n15 sky130_fd_pr__cap_mim_m3_1 w=45.54 l=45.54   $ 4.18 pF, across n15-n20
+cc3b n15 AVSS 72.6f   $ its bottom plate: 2074 um2 of metal3 at 0.035 fF/um2
+xc4 n15 n10 sky130_fd_pr__cap_mim_m3_1 w=50.07 l=50.07   $ 5.04 pF, across n10-n15
+cc4b n10 AVSS 87.7f   $ its bottom plate: 2507 um2 of metal3 at 0.035 fF/um2
+xc5 n10 n5 sky130_fd_pr__cap_mim_m3_1 w=55.52 l=55.52   $ 6.20 pF, across n5-n10
+cc5b n5 AVSS 107.9f   $ its bottom plate: 3082 um2 of metal3 at 0.035 fF/um2
+xc6 n5 VTI sky130_fd_pr__cap_mim_m3_1 w=60.51 l=60.51   $ 7.36 pF, across n0-n5
+cc6b VTI AVSS 128.2f   $ its bottom plate: 3661 um2 of metal3 at 0.035 fF/um2
 * ---- estimated wire loads (metal1 over field, about 0.1 fF/um)
 cwvti VTI AVSS 10f   $ rail into the string and the top MIM, about 100 um
 cwtap TAP AVSS 5f   $ tree output to the comparator's gate, about 50 um

@@ -15,12 +15,12 @@
 * touches a VDDL well. The tree passes no DC current (TAP drives a gate only).
 * Compensation: a MIM across each 6-unit section (n0-n6-n12-n18-n24-n30), each seeing 1.2 V
 * (1.5 V at 7.5 V). At n6 the caps sit on TAP itself, the tree's output: the node that the
-* comparator reads is the compensated one, its kicks land on 2.4 pF, and the tree's 60 kOhm adds
+* comparator reads is the compensated one, its kicks land on 6.6 pF, and the tree's 60 kOhm adds
 * only to the string's 1 MOhm units (codes other than 4 read 0.03 to 0.12 unit away). Equal caps
 * would be spoiled by each section node's capacitance to AVSS (poly to substrate, 6 x 38 fF; MIM
-* bottom plates; at TAP also the switches and the comparator's gate):
-* the caps grow toward VTI, C(i+1) = C(i) + Cnode(i) x i, so the capacitive divide equals the
-* resistive one at every section node (the taper is set in a transient of a step on VTI).
+* bottom plates; at TAP also the switches and the comparator's gate): the caps grow toward VTI,
+* C(i+1) = C(i) + Cnode(i) x i, so the capacitive divide equals the resistive one at every section
+* node; the base and the taper's factors are set against the start-up (see the caps below).
 * Simulation cost: each res_xhigh_po instance costs as much as about five transistors at every
 * time point of the whole-circuit run, so the plain units between the nodes that a capacitor, a
 * tap or a port uses are drawn as one piece each (the same total length, less the heads that the
@@ -73,22 +73,26 @@ xin0a T0L T0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd
 xip0b T0H T0L VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6   $ T0H = T0
 xin0b T0H T0L AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2   $ T0H = T0
 * ---- compensation (top plate c0 on the higher node)
-* Tuned on the whole startup step, not a small one: the string's sections and these caps settle a
-* ratio error with time constants of 10 to 25 us, so an error in the instant ratio left from the
-* 0 to 6 V rise of start-up was still on TAP in the regulation window (+20 mV at 21 us, 1.7 % of
-* the level, at tt) and the loop regulated short of its design ratio. With the bottom cap 7 % up
-* and the cap at VTI 5 % down from the plain section sizing, TAP tracks its DC value within -4.8 to
-* +3.8 mV from 13 to 40 us after a 12 us ramp of VTI to 6 V (deck of the tapstep bench's circuit,
-* comparator in reset, tt).
-xc1 TAP AVSS sky130_fd_pr__cap_mim_m3_1 w=23.13 l=23.13   $ 1.07 pF, across n0-n6 (its bottom plate on AVSS); see the note above
-xc2 n12 TAP sky130_fd_pr__cap_mim_m3_1 w=25.96 l=25.96   $ 1.35 pF, across n6-n12
-cc2b TAP AVSS 23.6f   $ its bottom plate: 674 um2 of metal3 at 0.035 fF/um2
-xc3 n18 n12 sky130_fd_pr__cap_mim_m3_1 w=31.51 l=31.51   $ 1.99 pF, across n12-n18
-cc3b n12 AVSS 34.8f   $ its bottom plate: 993 um2 of metal3 at 0.035 fF/um2
-xc4 n24 n18 sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55   $ 2.97 pF, across n18-n24
-cc4b n18 AVSS 52.0f   $ its bottom plate: 1486 um2 of metal3 at 0.035 fF/um2
-xc5 VTI n24 sky130_fd_pr__cap_mim_m3_1 w=45.23 l=45.23   $ 4.09 pF, across n24-n30; see the note above
-cc5b n24 AVSS 71.6f   $ its bottom plate: 2046 um2 of metal3 at 0.035 fF/um2
+* The caps' taper carries the string's own capacitance current (each section node's poly, MIM bottom
+* plates and, at TAP, the switches and the comparator's gate), and the kit moves the poly's
+* capacitance by 19 % but the MIM's by 11 % between its capacitance corners: the larger the share of
+* each cap that carries that current, the further the instant ratio leaves the DC ratio at the
+* corners, an error that the string then settles with time constants of tens of microseconds while
+* the loop holds TAP at VREF and the rail creeps by the same share. The base (xc1) is 2 pF above
+* what the taper alone needs, which dilutes that share, and the taper's factors are set against the
+* start-up at the four corners together. Bench divramp (VTI ramped 0 to 6 V in 6 us, comparator
+* clocking): from 6 us after the ramp on, TAP moves by at most 0.79 / 1.58 / 1.62 / 1.42 mV (tt /
+* ss_cold / ff_hot / ss_cold_lowrc), 8 mV on VTI1. The chain adds about 0.83 pF to the rail, which
+* cres allows for.
+xc1 TAP AVSS sky130_fd_pr__cap_mim_m3_1 w=39.18 l=39.18   $ 3.09 pF, across n0-n6 (its bottom plate on AVSS): the base
+xc2 n12 TAP sky130_fd_pr__cap_mim_m3_1 w=41.92 l=41.92   $ 3.54 pF, across n6-n12
+cc2b TAP AVSS 61.5f   $ its bottom plate: 1757 um2 of metal3 at 0.035 fF/um2
+xc3 n18 n12 sky130_fd_pr__cap_mim_m3_1 w=45.18 l=45.18   $ 4.11 pF, across n12-n18
+cc3b n12 AVSS 71.4f   $ its bottom plate: 2041 um2 of metal3 at 0.035 fF/um2
+xc4 n24 n18 sky130_fd_pr__cap_mim_m3_1 w=50.47 l=50.47   $ 5.13 pF, across n18-n24
+cc4b n18 AVSS 89.2f   $ its bottom plate: 2547 um2 of metal3 at 0.035 fF/um2
+xc5 VTI n24 sky130_fd_pr__cap_mim_m3_1 w=56.13 l=56.13   $ 6.34 pF, across n24-n30
+cc5b n24 AVSS 110.3f   $ its bottom plate: 3151 um2 of metal3 at 0.035 fF/um2
 * ---- estimated wire loads (metal1 over field, about 0.1 fF/um)
 cwvti VTI AVSS 10f   $ rail into the string and the top MIM, about 100 um
 cwtap TAP AVSS 5f   $ tree output to the comparator's gate, about 50 um

@@ -738,3 +738,41 @@ Each failure met while building wetrail, with its cause and its fix. Figures nam
     where the core before it never regulated (design review R26). Cause not analysed: stage 3's
     larger gate caps (3 x 540 fF) and stage 2's 1 MOhm keepers move the midpoints that note 48
     found off the pair's mean. Not fixed; the row stands in signoff/pending.
+
+## Settling against the true final level (review R27)
+
+66. **VTI1 settled 22.7 us after the enable at ff_hot, against its true final level.** The cycle
+    bench read "final" 20 to 23 us after the enable; at ff_hot the rails rise in about 6 us and
+    VTI1 then crept for tens of microseconds: 5.973 V at 10 to 13 us after the enable, 5.974 V
+    at 19 to 22 us and 6.015 V at 55 to 58 us (bench settle on the netlists of 8c29e55: settle1
+    22.68 / 10.33 / 15.66 / 13.68 us and settle2 18.03 / 6.28 / 7.58 / 8.98 us at ff_hot / tt /
+    ss_cold / ss_cold_lowrc). Cause: the dividers' compensation was tuned on the start-up ramp
+    at tt alone. Its taper carries the string's own capacitance current (each unit's poly, about
+    38 fF, to the substrate), and the kit's capacitance corners move the poly's capacitance by
+    19 % but the MIM's by 11 %: with the caps of that tuning, the poly corner alone (low) put
+    TAP1 53 mV above its DC value 2 us after a 6 us ramp and the MIM corner alone (low) 51 mV
+    below, so the low corner with both left TAP1 8 to 11 mV above from 2 to 20 us after it
+    (scratch decks of the divramp circuit with the comparators in reset, one parameter file
+    changed at a time). Bench divramp on the netlists of 8c29e55 (6 us ramp, comparators
+    clocking): TAP moved by up to 3.56 / 8.50 / 10.10 / 9.91 mV (div_p) and 2.56 / 1.95 / 7.61 /
+    5.31 mV (div_n) from 6 us after the ramp on at tt / ss_cold / ff_hot / ss_cold_lowrc. Re-
+    tuning the five or six caps against the four corners together could not go below about 4.5
+    mV for div_p (a least-squares fit of the caps on those scratch decks, 6 and 12 us ramps):
+    the spread between corners is set by the share of each cap that carries the poly's current.
+    Fix: each divider's base cap 2 pF larger, which dilutes that share, and the taper fitted
+    against the four corners and both ramp lengths together (div_p 3.09 to 6.34 pF, div_n 3.17
+    to 7.36 pF). The series chains then add about 0.46 / 0.37 pF to VTI1 / VTI2, so cres went
+    from 10.06 to 9.58 pF (units 48.8 um against 50 um square), which keeps each rail's charge
+    over 0 to 6 V within 0.4 % of what it was (bench ctot: 62.28 / 62.80 pC at ff_hot against
+    62.30 / 62.91, 78.17 / 78.56 pC at ss_cold against 78.25 / 78.85; ctot_match 0.83 % against
+    0.99 % at ff_hot). Bench divramp: 0.79 / 1.58 / 1.62 / 1.42 mV (div_p) and 0.38 / 0.88 /
+    1.07 / 1.06 mV (div_n). Bench settle: settle1 10.33 / 12.73 / 8.93 / 13.73 us and settle2
+    6.28 / 7.53 / 8.33 / 8.93 us at tt / ss_cold / ff_hot / ss_cold_lowrc, each the same as the
+    cycle bench's figure within 0.06 us; at ff_hot VTI1 reads 6.0095 / 6.0158 / 6.0211 V at 10
+    to 13, 19 to 22 and 55 to 58 us after the enable. Moved by the larger chains, from signoff
+    sim of the short benches at the four corners on these netlists: pwrup_vrail 69.4 to 70.1 mV
+    against 37.5 to 39.6 mV (limit 100 mV; VREF's power-up step couples through div_n's chain,
+    now 0.75 pF against 0.37 pF, onto VTI2); cmp_tdec_n 8.34 ns against 7.48 ns at ss_cold_lowrc
+    (already missed, signoff/pending); cmp_offset_n 1.728 mV against 1.769 mV at tt. In the
+    cycle (signoff sim at the four corners), vmim_cycle 5.68 V against 5.58 V at ff_hot (already
+    missed). Every other row of those benches and of the cycle that was met is met.

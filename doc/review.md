@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the plan's design review (R1 to R13), of the review of the first cut (R14 to
-R20) and of the review of the corners landing (R21 to R26), what in the project handles it, the bench, row, figure or fault that shows it, and its
+R20) and of the review of the corners landing (R21 to R26) and after it (R27), what in the project handles it, the bench, row, figure or fault that shows it, and its
 state. The second review's cases are in doc/design_review.rst. Figures name their run; "CI run"
 is the clean-clone `.ci/run` whose figures README.md lists (configuration signoff/wetrail.toml,
 npump_core from its C-only extraction, every other block from its schematic). A row that stands
@@ -28,10 +28,11 @@ in signoff/pending is unmet, with its reason there.
 | R17 | the pumps' plates did not switch together | P1 and P2 from two matched inverter chains on the shifter's true and complementary outputs | pump bench: rows ppump_gap, ppump_overlap, npump_gap, npump_overlap (0.1 ns) | met at the three corners (gap 0, overlap 0.003 to 0.058 ns); ppump_overlap 0.122 ns at the crossing ss_cold_hv (doc/crossings.md); the plates switch together, but in skip mode the pumped nodes still cross their wells at transfers after an idle gap (row vfwd_cycle, signoff/pending; doc/failures.md 47, 50) |
 | R18 | VREF before VDDH lifted VTI2 | div_n's top reaches VREF through a thick NMOS gated by VDDH | bench ovp: row divn_rtop; bench pwrup | met (divn_rtop); pwrup: R7's row |
 | R19 | CI's cost left no room | KLU; npump_core's keepers drawn as one device each (8 res_xhigh_po in its extraction, not 144); device ratings taken after the run from the saved voltages of the nodes they read (no probe in the circuit: the same time points and iterations as without ratings); gear integration kept, as the cheaper settings turn the comparators' decisions over (doc/failures.md 51); profiled again (doc/failures.md 64): the kit's res_xhigh_po body expression is 39 % of the evaluation time and the clock's breakpoints a fifth of the time points, so the cycle's clock stops 1 us after both enables fall and loadreg steps at 10 ns over 10 us | README, run times; bench decide: rows decide_count, decide_p, decide_n | not met: CI's clean-clone run of 32fae49 took 34 minutes and 259.5 core-minutes with four corners, against 24 minutes and 187.9 for 1e6f220 with three, run just before on the same machine (README, run times) |
-| R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp | cycle: vti1_avg, vti2_avg at every corner | VTI1 5.996 V, VTI2 -5.998 V at tt (within 0.5 %), every corner and sample within 3 % (CI run); the 30-sample run (R15) was not run |
+| R20 | both dividers regulated about 2 % short | cause found: the compensation's instant ratio was set on small steps and missed the start-up step's by 3 % (div_p) and 10 % (div_n), an error that settles in 10 to 25 us; re-tuned on the start-up ramp, at the four corners together since R27 | cycle: vti1_avg, vti2_avg at every corner | VTI1 5.996 V, VTI2 -5.998 V at tt (within 0.5 %), every corner and sample within 3 % (CI run); the 30-sample run (R15) was not run |
 | R21 | npump_core's open circuit read met only from the bench's preset state | benches npcore (npump_core's configuration) and pumpskip start the core from the idle state with no node preset and average over 24 to 25 us; the slow mode found and removed: stage 2's gate caps (2 x 80 fF swung its return devices' gates by 1.5 V, weak inversion) now 2 x 160 fF, stage 2's main-pair keepers 1 MOhm, stage 3's gate caps 3 x 540 fF; drawn, DRC and LVS clean (doc/failures.md 61) | rows npump_voc (pumpskip) and voc (npcore); the npcore deck run to 35 us read -7.5332 V at ss_cold against -7.5318 V at 25 us | met at tt, ss_cold and ff_hot (-8.09 / -7.53 / -8.59 V, CI run); missed at ss_cold_lowrc, -7.196 V (signoff/pending, both configurations) |
 | R22 | the over-voltage stops took their threshold from the loop's own VREF | vrefchk: VREF's only load is one thick NMOS gate, against a reference of its own (its gate-source drop plus a resistor ratio times a VDDH-derived current); VOK low forces STOP on both rails through ovp_p's and ovp_n's output gates (doc/failures.md 59) | bench vrefchk: rows vrefchk_trip (1.3 to 1.5 V), vrefchk_idd, vrefchk_stop_p, vrefchk_stop_n; benches vrefp, vrefn (each rail's loop working, VREF at 1.3 V and stepped to 1.8 V through 1 kOhm): rows vref*_vmax13, vref*_stop13, vref*_vmax18, vref*_stop18 | met at the four corners: trip 1.388 to 1.420 V; at VREF 1.3 V the rails reach 6.38 to 6.60 V with no stop, at 1.8 V STOP rises 343 to 466 ns after VREF passes 1.5 V and the rails stay under 6.37 V (signoff sim vrefchk, vrefp, vrefn on d2d06f2; CI run) |
 | R23 | the charge-per-transfer rows measured continuous pumping | bench pumpskip: each pump clocked once every 20 clocks into its real load held at +-5.94 V, the largest transfer once the inner nodes have taken their skip state; rows ppump_qxfer and npump_qxfer read it, their 480 fC unchanged (doc/failures.md 62) | rows ppump_qxfer, npump_qxfer | ppump 470 fC at ff_hot, met; npump_core 588 fC at ff_hot, missed (signoff/pending), 421 / 389 / 352 fC at tt / ss_cold / ss_cold_lowrc; the old rows read 373 and 420 fC there. ripple2 is met at every corner all the same (49.6 mV at ff_hot, CI run) |
 | R24 | a disable released one more transfer after its edge | clkctl: EN low blocks the toggle's clock and keeps its state, reset only from power-up (OK through a thick inverter on VDDL); ckstop: a stop (STOP rising, OK falling) holds the pump clock where it stands, one bit on a weak cross-coupled pair, preset to the idle state as VDDH rises (doc/failures.md 57, 58) | bench disable (each rail stopped once at each toggle state by each of EN falling, STOP rising and OK falling): rows disable_en_p/_n, disable_stop_p/_n, disable_ok_p/_n (3 mV), disable_states (12), disable_moves (0); cycle: rows burst1, burst2 (1); pwrup: row pwrup_ckp | met at the four corners: largest rise 1.63 mV on VTI1 (the discharge's own switch-on, 0 mV with tdis out of the deck) and 0 on VTI2, no pump clock moving after any stop; bursts of 1 at every corner (CI run) |
 | R25 | the ratings generator put ovp_n's p-wells on the substrate | each leaf declares its deep n-wells in its own netlist (`* @dnw NODE : PWELL ...`); the generator rates each isolated p-well against its deep n-well and each deep n-well against the substrate, and stops on an undeclared isolated p-well or a declaration it can't read (doc/failures.md 60) | tests/test_ratings_gen.py: known answers (a p-well 0.2 V over a deep n-well on a 3.3 V node reads 0.2 V, not 3.5 V) and eight broken declarations that must fail; the include holds ovp_n's terms against VREF | met (make test); vfwd_cycle still missed, on ppump's stage 1 (signoff/pending) |
 | R26 | the locked corners paired slow devices with high capacitance, the pumps' easiest case | the fourth corner ss_cold_lowrc (ss, 3.0 V, 1.62 V, -40 C, resistors and capacitors low) in signoff/wetrail.toml and signoff/npump_core.toml: every row runs there in CI; the redrawn npump_core (R21) gives VTI2 its headroom there | every row at the fourth corner | VTI2 -5.977 V, settle2 8.8 us, ripple2 31.7 mV, bursts of 1 there (CI run); missed there: npump_voc / voc (-7.196 V), ppump_imean (5.17 uA), cmp_tdec_n (7.48 ns), and the rows missed at every corner (signoff/pending) |
+| R27 | settling was judged against a level the rail had not yet reached | bench settle holds the enables 59 us; each divider's base 2 pF larger, its taper set at the four corners together; cres 9.6 pF (doc/failures.md 66) | rows settle1_final, settle2_final | met at the four corners (CI run) |
