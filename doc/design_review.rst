@@ -16,7 +16,9 @@ far less than 250 mV, and ``track_dev`` alone would pass ``main_tt``, ``track`` 
 What the project does: ``benches/post/cycle.py`` prints ``track_dev`` only when both rails come
 within 50 mV of 0 V and stay there to the end of the window, with each rail's ramp time inside
 the planned 7 to 14 us; otherwise the figure is absent and the rows fail. ``ramp1_us`` and
-``ramp2_us`` are rows of the project's own (``ramp1``, ``ramp2``, 7 to 14 us, every corner).
+``ramp2_us`` are rows of the project's own (``ramp1``, ``ramp2``, 7 to 14 us, every corner),
+which hold for the cycle's disable 23 us after the enable; after a longer enable (59 us) the
+cycle deck at ss_cold was seen to ramp in more than 14 us.
 The measurement code's tests hold a rail that loses only 0.7 V and a 4 us ramp to this.
 
 2. MIM capacitors above their 5 V rating

@@ -36,6 +36,17 @@ load is a dual-injector floating-gate cell in Verilog-A (va/fgcell.va, compiled 
 
 Top cell `wetrail` (spice/wetrail.spice), ports
 `VTI1 VTI2 VDDH VDDL AVSS CLK EN1 EN2 VREF TRIMP2 TRIMP1 TRIMP0 TRIMN2 TRIMN1 TRIMN0`.
+How the pins must be driven for the figures below to hold:
+- CLK (20 MHz, VDDL level) as in the cycle bench: through about 1 kOhm, with edges of about 1 ns.
+  With a sharper edge (a clock buffer driving the pin directly) VTI2's ripple was seen above
+  60 mV at ff_hot.
+- EN1 and EN2 rise no sooner than 100 us after VDDH and VREF have reached their values: the
+  dividers' taps recover from VREF's power-up step with time constants of tens of microseconds.
+  An enable right after power-up was seen to settle VTI2 far later than 20 us, and a disable or a
+  loss of VDDL soon after power-up to ramp slowly and track poorly.
+- EN1 and EN2 fall on the same edge; the tracking figures hold only then (a skew between them adds
+  tdis's current times the skew, over the rail's capacitance, to the departure: about 0.6 mV a
+  nanosecond, 7 uA into 11.7 pF).
 Leaf blocks, one file each in spice/: ppump, npump_core (the negative pump core, drawn by
 layout/npump_core.py and simulated from its C-only extraction everywhere),
 ovp_p, ovp_n (unclocked over-voltage stops, each with its own tap: a stack of equal
@@ -43,7 +54,8 @@ diode-connected thick devices for the DC ratio and a MIM divider of the same rat
 its own comparator against VREF; STOP at about 7.1 V, or whenever vrefchk's VOK is low),
 vrefchk (VREF over-range check in the VDDH domain against a reference of its own, a thick NMOS
 drop plus a resistor ratio: VOK falls at VREF 1.39 to 1.42 V over the four corners, which
-raises STOP on both rails), pwrgd (VDDL-good detector in the VDDH
+raises STOP on both rails; at two crossings of the supply ranges its trip was seen outside 1.3 to
+1.5 V, doc/crossings.md), pwrgd (VDDL-good detector in the VDDH
 domain), ckstop (each rail's stop gate between its level shifter and its pump: STOP or not-OK
 holds the pump clock's last state through two matched clocked-inverter paths and one weak
 latch, so a stop makes no transfer (review R24), the latch preset to the idle state as VDDH
@@ -67,7 +79,10 @@ ever sees them (clkctl has no STOP input; it takes OK, for its power-up reset, a
 thick-oxide inverter on VDDL). div_n's top reaches VREF through a thick switch gated
 by VDDH, so VREF up before VDDH cannot lift VTI2 (review R18). Both stops' thresholds follow VREF,
 as the loop's aim does (VTI1 = 5 x VREF), so a high VREF is caught by vrefchk, which shares
-nothing with VREF but the gate it reads (review R22: benches vrefchk, vrefp, vrefn).
+nothing with VREF but the gate it reads (review R22: benches vrefchk, vrefp, vrefn), at the four
+corners; at two crossings of the supply ranges the trip was seen outside its window (above 1.5 V
+with slow devices, -40 C, VDDH 3.6 V and VDDL 1.98 V; below 1.3 V with fast devices, 85 C and
+VDDH 3.0 V; doc/crossings.md).
 
 Parts not built yet (each stands in signoff/pending): the real-number model of both rails, the
 programming-search logic and its flow, the planted faults that go with them, and the datasheet.
@@ -209,6 +224,9 @@ report.json by `python3 doc/results.py` (each row's text is signoff's own):
 | burst1 | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
 | burst2 | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
 | ctot_still | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
+
+ramp1 and ramp2 (7 to 14 us) hold for the cycle bench's disable 23 us after the enable; after a
+longer enable (59 us) the cycle deck at ss_cold was seen to ramp in more than 14 us.
 
 The negative pump core's own configuration, signoff/npump_core.toml (kind analog: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, C-only extraction, the

@@ -65,5 +65,9 @@ worst of the four corners:
   was not rerun at the crossings.
 - **lvlsh** was not measured at the crossings (above); its bench was mended afterwards and runs
   at the locked corners in CI.
+- **vrefchk** (bench vrefchk, row vrefchk_trip, 1.3 to 1.5 V; not part of `make crossings`):
+  failing at two crossings. Its trip was seen above 1.5 V at ss_cold_hv (slow devices, -40 C,
+  VDDH 3.6 V, VDDL 1.98 V) and below 1.3 V with fast devices at 85 C and VDDH 3.0 V (ff_hot_lv);
+  it is met at the four corners of signoff/wetrail.toml. Not mended; listed.
 - Not run at the crossings: the whole-circuit benches (cycle, loadreg), ctot, the loop benches and
-  the protection benches other than ovp.
+  the protection benches other than ovp and vrefchk.

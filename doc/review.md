@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the plan's design review (R1 to R13), of the review of the first cut (R14 to
-R20) and of the review of the corners landing (R21 to R26) and after it (R27), what in the project handles it, the bench, row, figure or fault that shows it, and its
+R20) and of the review of the corners landing (R21 to R26) and after it (R27, R28), what in the project handles it, the bench, row, figure or fault that shows it, and its
 state. The second review's cases are in doc/design_review.rst. Figures name their run; "CI run"
 is the clean-clone `.ci/run` whose figures README.md lists (configuration signoff/wetrail.toml,
 npump_core from its C-only extraction, every other block from its schematic). A row that stands
@@ -13,7 +13,7 @@ in signoff/pending is unmet, with its reason there.
 | R2 | the start difference was missing from the track budget | preamp before each StrongARM; divider ratio from 380 um2 units; the loop's last transfer at most at the disable edge | cycle prints delta0_mv; row delta0 (150 mV); rows cmp_offset_p, cmp_offset_n; track_mm | README (CI run) |
 | R3 | loop latency gave bursts of transfers | superseded by R14: one transfer a decision, the comparator deciding on CLK's falling edge and the transfer landing within a few ns of it | cycle prints burst1_max, burst2_max | bursts of 1 transfer at every corner (CI run) |
 | R4 | tdis's outputs started through unequal paths | both outputs the same circuit from one mirror, switched on the same edge; a dummy leg on VTI1 | tdis bench: rows tdis_skew, tdis_track, tdis_vend1, tdis_vend2, tdis_imatch; planted fault tests/faults/tdis_dummy_leg_off.patch fails tdis_track | met but tdis_imatch (signoff/pending); the fault is caught (CI run) |
-| R5 | the ramp took 5 to 19 us over the corners | I_B = VREF / R_B through VGS-cancelling followers | rows ramp1, ramp2 (7 to 14 us) on the cycle | README (CI run) |
+| R5 | the ramp took 5 to 19 us over the corners | I_B = VREF / R_B through VGS-cancelling followers | rows ramp1, ramp2 (7 to 14 us) on the cycle, whose disable comes 23 us after the enable | README (CI run); after a 59 us enable the cycle deck at ss_cold was seen to ramp in more than 14 us |
 | R6 | nothing limits a rail if the loop fails | ovp_p, ovp_n: unclocked stops with their own taps and comparators, acting in ckstop's VDDH gates between each shifter and its pump | bench ovp: rows ovp_trip_p, ovp_trip_n (6.6 to 7.5 V), ovp_dq, ovp_irail_*; benches needp, needn (the comparator asking for every transfer): rows needp_vmax, needn_vmax (7.5 V), needp_vstop, needn_vstop (6.6 V) | trips 7.10 to 7.24 V over the three corners and the four crossings (bench ovp); needp at tt 7.20 V; README (CI run) |
 | R7 | the disabled state is undefined without VDDL | pwrgd (VDDH domain) drives OK; ckstop holds the pumps' idle state and turns the discharge on (DIS = not (ENH and OK)) while OK is low; trim switches thick-oxide in the VDDH domain | bench ovp: row pwrgd_trip; bench pwrup (each order of VDDH, VDDL, VREF): rows pwrup_*; bench vlost (VDDL lost at +-6 V): rows vlost_vend, vlost_dis | pwrup_vrail, pwrup_npw, pwrup_vfwd missed (npump_core's start from 0 V, signoff/pending); the rest met in the protection benches' runs; README |
 | R8 | comparator kickback on a high-impedance tap | a preamplifier, switches that join the latch to the preamp only while it is reset, compensated dividers | cmp bench: rows cmp_kick_p, cmp_kick_n (0.5 mV), cmp_offset_*; tapstep: rows tap_settle_p, tap_settle_n (1 us) | met at the three corners and the four crossings (cmp, tapstep) |
@@ -36,3 +36,4 @@ in signoff/pending is unmet, with its reason there.
 | R25 | the ratings generator put ovp_n's p-wells on the substrate | each leaf declares its deep n-wells in its own netlist (`* @dnw NODE : PWELL ...`); the generator rates each isolated p-well against its deep n-well and each deep n-well against the substrate, and stops on an undeclared isolated p-well or a declaration it can't read (doc/failures.md 60) | tests/test_ratings_gen.py: known answers (a p-well 0.2 V over a deep n-well on a 3.3 V node reads 0.2 V, not 3.5 V) and eight broken declarations that must fail; the include holds ovp_n's terms against VREF | met (make test); vfwd_cycle still missed, on ppump's stage 1 (signoff/pending) |
 | R26 | the locked corners paired slow devices with high capacitance, the pumps' easiest case | the fourth corner ss_cold_lowrc (ss, 3.0 V, 1.62 V, -40 C, resistors and capacitors low) in signoff/wetrail.toml and signoff/npump_core.toml: every row runs there in CI; the redrawn npump_core (R21) gives VTI2 its headroom there | every row at the fourth corner | VTI2 -5.977 V, settle2 8.8 us, ripple2 31.7 mV, bursts of 1 there (CI run); missed there: npump_voc / voc (-7.196 V), ppump_imean (5.17 uA), cmp_tdec_n (7.48 ns), and the rows missed at every corner (signoff/pending) |
 | R27 | settling was judged against a level the rail had not yet reached | bench settle holds the enables 59 us; each divider's base 2 pF larger, its taper set at the four corners together; cres 9.6 pF (doc/failures.md 66) | rows settle1_final, settle2_final | met at the four corners (CI run) |
+| R28 | the documents left out how CLK and the enables must be driven and where vrefchk's window and the ramp times hold | README's pin notes; the vrefchk_trip and ramp rows' texts; doc/crossings.md lists vrefchk failing at two crossings | README | documented |
