@@ -29,7 +29,7 @@ capacitors of the negative pump and the compensation capacitor of ``div_n``'s lo
 each hold about 6 V, and up to 7.5 V before an over-voltage stop acts.
 
 What the project does: every capacitor that would see more than 5 V is two equal capacitors in
-series, each of twice the value, with a defined midpoint (``cres``: two 20 pF halves with a pair of
+series, each of twice the value, with a defined midpoint (``cres``: two 19.2 pF halves with a pair of
 res_xhigh_po keepers holding the midpoint at half the rail). The cycle bench prints
 ``vmim_max``, the largest voltage between the plates of any MIM of the circuit over the whole
 run, computed in ngspice at every time point (``benches/cycle_ratings.inc``, generated from the
