@@ -14,7 +14,7 @@ import os
 import sys
 
 from cycle import burst_max, settle_us
-from rawfile import BadInput, read_raw
+from rawfile import BadInput, print_figures
 
 NEEDED = ["v(vti)", "v(cka)", "v(ckab)"]
 
@@ -31,14 +31,7 @@ def figures(cols):
 
 
 def main(folder):
-    try:
-        values = figures(read_raw(os.path.join(folder, "loop.raw")))
-    except BadInput as error:
-        print(f"loop.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("loop.py", folder, "loop.raw", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
 """Reading ngspice's binary raw files (the benches `write` them in their run folders)."""
+import os
+import sys
+
 import numpy as np
 
 
@@ -39,3 +42,16 @@ def read_raw(path):
     if not np.all(np.isfinite(data)):
         raise BadInput(f"{path}: a value is not finite")
     return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def print_figures(script, folder, raw, figures):
+    """Prints figures(columns of folder/raw) as 'name = number' lines and returns 0; on a file that
+    can't be read or lacks what a figure needs, says why on stderr and returns 1."""
+    try:
+        values = figures(read_raw(os.path.join(folder, raw)))
+    except BadInput as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

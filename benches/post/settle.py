@@ -17,7 +17,7 @@ import sys
 import numpy as np
 
 from cycle import settle_us, window
-from rawfile import BadInput, read_raw
+from rawfile import BadInput, print_figures
 
 EN_RISE = 1e-6
 DISABLE = 60e-6
@@ -42,14 +42,7 @@ def figures(cols):
 
 
 def main(folder):
-    try:
-        values = figures(read_raw(os.path.join(folder, "settle.raw")))
-    except BadInput as error:
-        print(f"settle.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("settle.py", folder, "settle.raw", figures)
 
 
 if __name__ == "__main__":
