@@ -4,8 +4,9 @@ settle: both rails from the enable to their true final level, the settling rows'
 * would come, with CLK running throughout. The cycle bench reads settling against the rails'
 * mean over 20 to 23 us after the enable; a rail still creeping there (a divider tap that has not
 * yet reached its DC ratio) looks settled against a level it has not reached. Here "final" is
-* each rail's mean over the last 3 us before the disable (57 to 60 us), by then 56 us after the
-* enable, more than twice the dividers' longest time constant (25 us).
+* each rail's mean over the last 3 us before the disable (57 to 60 us), 56 us after the enable:
+* the dividers' taps relax toward their DC ratio with time constants of tens of microseconds, so
+* a rail that still creeps at the end of the cycle's window shows here.
 * Prints (benches/post/settle.py, from settle.raw): settle1_us, settle2_us (last time before
 * 60 us that the rail is outside +-1% of its final mean, counted from the enable edge), and
 * vti1_final, vti2_final (V, those means).
