@@ -3,8 +3,8 @@ divramp: each divider's tap through a start-up ramp of its rail, comparators clo
 * linear ramp to +6.0 V / -6.0 V over 6 us (the rails' rise at ff_hot; 12 us at tt), then held
 * for 50 us. The dividers (trim code 4) feed their comparators, which clock at 20 MHz as in the
 * product. A divider whose capacitive divide differs from its resistive one leaves TAP off its DC
-* value after the ramp, and the string settles that error with its own 10 to 75 us time
-* constants; in the loop, which holds TAP at VREF, the rail creeps by the same share.
+* value after the ramp, and the string settles that error with its own time constants of tens
+* of microseconds; in the loop, which holds TAP at VREF, the rail creeps by the same share.
 * Prints, in mV at the tap (x5 on VTI1, x6 on VTI2):
 *   creep_p_mv, creep_n_mv  largest |TAP(t) - TAP(57 us)| from 6 us after the ramp (13 us) on:
 *                           how far the tap still moves after the loop has brought the rail up
