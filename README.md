@@ -243,7 +243,10 @@ VOUT in the layout script) fails LVS; both are caught in the same run.
 Outside CI (make targets whose results are recorded): the crossings of the specification's
 ranges, doc/crossings.md (three of them; the fourth, slow and cold with the passives' low
 corner, is the corner ss_cold_lowrc of both configurations since this run); the cycle over 30
-mismatch samples (make mc30) was not run.
+mismatch samples (make mc30) was not run; bench settle over CI's ten fixed-seed mismatch samples
+at tt (make settle-mc, sweeps/wetrail_settle_mc.toml, on the netlists of deb941d, npump_core
+extracted): settle1 10.23 to 10.43 us and settle2 6.23 to 6.33 us from the true final level,
+every sample within the 20 us row.
 
 How the device ratings are measured: benches/post/ratings_gen.py reads the bench deck,
 spice/*.spice and the kit's sky130_fd_sc_hd cell netlists, expands the hierarchy down to every kit
