@@ -98,30 +98,29 @@ and capacitors at their low corner, the pumps' least headroom; review R26), or o
 fixed-seed mismatch samples at tt for the _mm rows and the rows with a statistic; "met" means
 signoff judged the row met, "pending" that it stands in signoff/pending with its reason.
 
-The run: `.ci/run` on a clean clone of commit 4aa252e with ../shared beside it, CI=true and an
-empty HOME, on 8 cores, 22:47 to 23:26 UTC (2298 s): npump_core SIGNOFF OPEN (its one row, voc,
+The run: `.ci/run` on a clean clone of commit 81474d9 with ../shared beside it, CI=true and an
+empty HOME, on 8 cores, 05:27 to 06:25 UTC (3478 s): npump_core SIGNOFF OPEN (its one row, voc,
 missed at ss_cold_lowrc and pending), wetrail SIGNOFF OPEN (every failing item stands in
 signoff/pending, and every row there failed). The commits after it change only the docs. The
-clean-clone run of 32fae49 (the same netlists; the VREF benches then printed copy b's figures
-under other names) gave every figure the same. The table below was written from 4aa252e's
-report.json by `python3 doc/results.py` (each row's text is signoff's own):
+table below was written from its report.json by `python3 doc/results.py` (each row's text is
+signoff's own):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
-| main_tt | 77.443 mV (at most 250) at tt | met |
-| vti1 | 5.965373 V (at least 5.82, at most 6.18) at ss_cold_lowrc; 4 values from 5.9654 to 6.027 | met |
-| vti1_mm | 5.978966 V (at least 5.82, at most 6.18) at tt sample 2; 10 values from 5.979 to 6.005 | met |
-| vti2 | -5.976908 V (at least -6.18, at most -5.82) at ss_cold_lowrc; 4 values from -6.017 to -5.9769 | met |
-| vti2_mm | -6.018896 V (at least -6.18, at most -5.82) at tt sample 2; 10 values from -6.0189 to -5.9843 | met |
-| ripple1 | 53.51706 mV (at most 60) at ff_hot; 4 values from 34.03 to 53.517 | met |
-| ripple2 | 49.62065 mV (at most 60) at ff_hot; 4 values from 31.673 to 49.621 | met |
-| loadreg1 | 0.2905937 % (at most 1) at ff_hot; 4 values from 0.11806 to 0.29059 | met |
-| loadreg2 | 0.1121193 % (at most 1) at ss_cold; 4 values from 0.0097074 to 0.11212 | met |
-| track | 87.955 mV (at most 250) at ff_hot; 4 values from 77.443 to 87.955 | met |
-| track_mm | 124.594 mV (at most 250) at tt sample 5; 10 values from 22.663 to 124.59 | met |
-| settle1 | 13.5827 us (at most 20) at ss_cold_lowrc; 4 values from 8.8794 to 13.583 | met |
-| settle2 | 9.02932 us (at most 20) at ff_hot; 4 values from 6.2802 to 9.0293 | met |
-| idd | 31.89193 uA (at most 60) at tt | met |
+| main_tt | 79.9011 mV (at most 250) at tt | met |
+| vti1 | 6.029653 V (at least 5.82, at most 6.18) at ss_cold; 4 values from 6.0072 to 6.0297 | met |
+| vti1_mm | 6.035922 V (at least 5.82, at most 6.18) at tt sample 4; 10 values from 6.0094 to 6.0359 | met |
+| vti2 | -6.036867 V (at least -6.18, at most -5.82) at ff_hot; 4 values from -6.0369 to -6.0008 | met |
+| vti2_mm | -6.031154 V (at least -6.18, at most -5.82) at tt sample 2; 10 values from -6.0312 to -6.0023 | met |
+| ripple1 | 51.91115 mV (at most 60) at ff_hot; 4 values from 31.87 to 51.911 | met |
+| ripple2 | 49.50803 mV (at most 60) at ff_hot; 4 values from 34.552 to 49.508 | met |
+| loadreg1 | 0.1434833 % (at most 1) at tt; 4 values from 0.069323 to 0.14348 | met |
+| loadreg2 | 0.1060982 % (at most 1) at ss_cold; 4 values from 0.050634 to 0.1061 | met |
+| track | 83.584 mV (at most 250) at ff_hot; 4 values from 56.8 to 83.584 | met |
+| track_mm | 134.903 mV (at most 250) at tt sample 5; 10 values from 25.021 to 134.9 | met |
+| settle1 | 13.6833 us (at most 20) at ss_cold_lowrc; 4 values from 8.9298 to 13.683 | met |
+| settle2 | 8.93417 us (at most 20) at ss_cold_lowrc; 4 values from 6.2805 to 8.9342 | met |
+| idd | 31.8419 uA (at most 60) at tt | met |
 | model_settle | there is no [[bench]] named model yet | missed (pending) |
 | search_bench | there is no [[bench]] named search yet | missed (pending) |
 | search_reset | there is no [[bench]] named reset yet | missed (pending) |
@@ -130,22 +129,24 @@ report.json by `python3 doc/results.py` (each row's text is signoff's own):
 | flow_setup_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_hold_fast | there is no [[bench]] named flow yet | missed (pending) |
 | flow_route | there is no [[bench]] named flow yet | missed (pending) |
-| ramp1 | 7.315 us (at least 7, at most 14) at ff_hot; 4 values from 7.315 to 13.475 | met |
-| ramp2 | 13.695 us (at least 7, at most 14) at ss_cold; 4 values from 7.465 to 13.695 | met |
-| delta0 | -36.1627 mV (at least -150, at most 150) at ff_hot; 4 values from -36.163 to 7.6753 | met |
-| tap2_min | -0.00814712 V (at least -0.1) at ff_hot; 4 values from -0.0081471 to -0.00074961 | met |
-| vgs_cycle | 4.748042 V (at most 5.5) at ff_hot; 4 values from 3.6774 to 4.748 | met |
-| vgd_cycle | 5.716163 V (at most 10.5) at ss_cold_lowrc; 4 values from 5.4323 to 5.7162 | met |
-| vds_cycle | 9.168593 V (at most 10.5) at ff_hot; 4 values from 8.3355 to 9.1686 | met |
-| vthin_cycle | 3.448551 V (at most 1.98) at ff_hot; 4 values from 2.261 to 3.4486, 4 outside | missed (pending) |
-| vmim_cycle | 5.576535 V (at most 5) at ff_hot; 4 values from 4.8717 to 5.5765, 3 outside | missed (pending) |
-| vfwd_cycle | 1.341037 V (at most 0) at ss_cold_lowrc; 4 values from 1.196 to 1.341, 4 outside | missed (pending) |
-| ctot_match | 0.9884633 % (at most 1) at ff_hot; 4 values from 0.75881 to 0.98846 | met |
-| tdis_track | 36.4959 mV (at most 145) at ff_hot; 4 values from 23.397 to 36.496 | met |
-| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 4 values from -18 to 4 | met |
+| ramp1 | 7.335 us (at least 7, at most 14) at ff_hot; 4 values from 7.335 to 13.485 | met |
+| ramp2 | 13.585 us (at least 7, at most 14) at ss_cold; 4 values from 7.465 to 13.585 | met |
+| delta0 | -23.7164 mV (at least -150, at most 150) at ff_hot; 4 values from -23.716 to 20.414 | met |
+| tap2_min | -0.00813885 V (at least -0.1) at ff_hot; 4 values from -0.0081388 to -0.0012308 | met |
+| settle1_final | 13.7311 us (at most 20) at ss_cold_lowrc; 4 values from 8.9309 to 13.731 | met |
+| settle2_final | 8.93407 us (at most 20) at ss_cold_lowrc; 4 values from 6.2806 to 8.9341 | met |
+| vgs_cycle | 4.742611 V (at most 5.5) at ff_hot; 4 values from 3.6825 to 4.7426 | met |
+| vgd_cycle | 5.754191 V (at most 10.5) at ss_cold_lowrc; 4 values from 5.4635 to 5.7542 | met |
+| vds_cycle | 9.188804 V (at most 10.5) at ff_hot; 4 values from 8.3279 to 9.1888 | met |
+| vthin_cycle | 3.303862 V (at most 1.98) at ff_hot; 4 values from 2.259 to 3.3039, 4 outside | missed (pending) |
+| vmim_cycle | 5.678946 V (at most 5) at ff_hot; 4 values from 4.8626 to 5.6789, 3 outside | missed (pending) |
+| vfwd_cycle | 1.341041 V (at most 0) at ss_cold_lowrc; 4 values from 1.2096 to 1.341, 4 outside | missed (pending) |
+| ctot_match | 0.8263212 % (at most 1) at ff_hot; 4 values from 0.49559 to 0.82632 | met |
+| tdis_track | 38.1007 mV (at most 145) at ff_hot; 4 values from 24.25 to 38.101 | met |
+| tdis_skew | -18 ns (at least -20, at most 20) at ss_cold; 4 values from -18 to 2 | met |
 | tdis_imatch | 3.298421 % (at most 1.5) at tt, 3sigma of 10 samples; 2 values from -1.1809 to 3.2984, 1 outside | missed (pending) |
-| tdis_vend1 | -0.00217699 mV (at least -10, at most 10) at ff_hot; 4 values from -0.002177 to -0.00052366 | met |
-| tdis_vend2 | 8.53437 mV (at least -10, at most 10) at ff_hot; 4 values from 4.873 to 8.5344 | met |
+| tdis_vend1 | -0.00217033 mV (at least -10, at most 10) at ff_hot; 4 values from -0.0021703 to -0.00052198 | met |
+| tdis_vend2 | 8.53435 mV (at least -10, at most 10) at ff_hot; 4 values from 4.873 to 8.5343 | met |
 | tdis_leak | 0.0614475 nA (at most 1) at ss_cold_lowrc; 4 values from 0.053328 to 0.061448 | met |
 | tdis_fwd | 0.1244 V (at most 0.25) at ss_cold; 4 values from 0.09693 to 0.1244 | met |
 | tdis_mim | 3.699 V (at most 5) at ff_hot; 4 values from 3.031 to 3.699 | met |
@@ -154,26 +155,26 @@ report.json by `python3 doc/results.py` (each row's text is signoff's own):
 | tdis_vds | 8.914 V (at most 10.5) at ff_hot; 4 values from 8.117 to 8.914 | met |
 | lvlsh_delay | 0.886487 ns (at most 5) at ss_cold; 4 values from 0.5286 to 0.88649 | met |
 | lvlsh_duty | 0.487632 % (at most 5) at ss_cold; 4 values from 0.32626 to 0.48763 | met |
-| cmp_offset_p | 1.018148 mV (at most 1.5) at tt, sigma of 10 samples | met |
-| cmp_offset_n | 1.76876 mV (at most 1.5) at tt, sigma of 10 samples | missed (pending) |
-| cmp_kick_p | 0.05 mV (at most 0.5) at ff_hot; 4 values from 0.023 to 0.05 | met |
-| cmp_kick_n | 0.082133 mV (at most 0.5) at ff_hot; 4 values from 0.060543 to 0.082133 | met |
-| cmp_tdec_p | 3.4881 ns (at most 5) at ss_cold; 4 values from 1.2461 to 3.4881 | met |
-| cmp_tdec_n | 7.4795 ns (at most 5) at ss_cold_lowrc; 4 values from 1.3835 to 7.4795, 2 outside | missed (pending) |
+| cmp_offset_p | 1.046076 mV (at most 1.5) at tt, sigma of 10 samples | met |
+| cmp_offset_n | 1.728269 mV (at most 1.5) at tt, sigma of 10 samples | missed (pending) |
+| cmp_kick_p | 0.02 mV (at most 0.5) at ff_hot; 4 values from 0.01 to 0.02 | met |
+| cmp_kick_n | 0.063724 mV (at most 0.5) at ff_hot; 4 values from 0.046324 to 0.063724 | met |
+| cmp_tdec_p | 3.4515 ns (at most 5) at ss_cold; 4 values from 1.2441 to 3.4515 | met |
+| cmp_tdec_n | 8.3419 ns (at most 5) at ss_cold_lowrc; 4 values from 1.373 to 8.3419, 2 outside | missed (pending) |
 | cmp_nflip_p | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
 | decide_count | 30 (at least 30, at most 30) at tt; 4 values from 30 to 30 | met |
 | decide_p | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
 | decide_n | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
 | cmp_nflip_n | 2 (at most 1) at tt; 4 values from 2 to 2, 4 outside | missed (pending) |
-| cmp_ipre_p | 1.86707 uA (at most 2) at ff_hot; 4 values from 0.66416 to 1.8671 | met |
-| cmp_ipre_n | 1.942508 uA (at most 2) at ff_hot; 4 values from 0.66581 to 1.9425 | met |
-| tap_settle_p | 0.0427591 us (at most 1) at ss_cold; 4 values from 0.030287 to 0.042759 | met |
-| tap_settle_n | 0.0064507 us (at most 1) at ss_cold; 4 values from 0.0042526 to 0.0064507 | met |
+| cmp_ipre_p | 1.868131 uA (at most 2) at ff_hot; 4 values from 0.66416 to 1.8681 | met |
+| cmp_ipre_n | 1.943711 uA (at most 2) at ff_hot; 4 values from 0.6658 to 1.9437 | met |
+| tap_settle_p | 0.0101185 us (at most 1) at ss_cold; 4 values from 0.0066423 to 0.010119 | met |
+| tap_settle_n | 0.0074738 us (at most 1) at ss_cold; 4 values from 0.0057368 to 0.0074738 | met |
 | npump_voc | -7.195518 V (at most -7.5) at ss_cold_lowrc; 4 values from -8.5754 to -7.1955, 1 outside | missed (pending) |
-| ppump_imean | 5.167155 uA (at least 6) at ss_cold_lowrc; 4 values from 5.1672 to 8.1273, 1 outside | missed (pending) |
-| npump_imean | 8.898005 uA (at least 6) at ss_cold_lowrc; 4 values from 8.898 to 14.534 | met |
-| ppump_qxfer | 470.2497 fC (at most 480) at ff_hot; 4 values from 316.14 to 470.25 | met |
-| npump_qxfer | 588.0444 fC (at most 480) at ff_hot; 4 values from 352.2 to 588.04, 1 outside | missed (pending) |
+| ppump_imean | 5.167152 uA (at least 6) at ss_cold_lowrc; 4 values from 5.1672 to 8.1273, 1 outside | missed (pending) |
+| npump_imean | 8.898002 uA (at least 6) at ss_cold_lowrc; 4 values from 8.898 to 14.534 | met |
+| ppump_qxfer | 470.1233 fC (at most 480) at ff_hot; 4 values from 316.11 to 470.12 | met |
+| npump_qxfer | 588.0807 fC (at most 480) at ff_hot; 4 values from 351.83 to 588.08, 1 outside | missed (pending) |
 | ppump_gap | -0 ns (at most 0.1) at tt; 4 values from -0 to -0 | met |
 | ppump_overlap | 0.092 ns (at most 0.1) at tt; 4 values from 0.051 to 0.092 | met |
 | npump_gap | -0 ns (at most 0.1) at tt; 4 values from -0 to -0 | met |
@@ -184,18 +185,18 @@ report.json by `python3 doc/results.py` (each row's text is signoff's own):
 | ovp_irail_p | 0.0593274 nA (at most 2.5) at ff_hot; 4 values from 0.00050067 to 0.059327 | met |
 | ovp_irail_n | 1.82828 nA (at most 2.5) at ff_hot; 4 values from 0.0034847 to 1.8283 | met |
 | divn_rtop | 0.460757 kOhm (at most 30) at ss_cold; 4 values from 0.3928 to 0.46076 | met |
-| needp_vmax | 7.218035 V (at most 7.5) at tt; 4 values from 7.1849 to 7.218 | met |
-| needp_vstop | 7.183774 V (at least 6.6) at ff_hot; 4 values from 7.1838 to 7.2118 | met |
-| needn_vmax | 7.221877 V (at most 7.5) at ff_hot; 4 values from 6.6418 to 7.2219 | met |
-| needn_vstop | 6.64176 V (at least 6.6) at ss_cold_lowrc; 4 values from 6.6418 to 7.221 | met |
-| pwrup_vrail | 39.5552 mV (at most 100) at ss_cold_lowrc; 4 values from 37.478 to 39.555 | met |
-| pwrup_vwell | 85.6712 mV (at most 100) at ff_hot; 4 values from 66.268 to 85.671 | met |
-| pwrup_npw | 261.633 mV (at most 100) at ff_hot; 4 values from 223.42 to 261.63, 4 outside | missed (pending) |
-| pwrup_vfwd | 1.112 V (at most 0.1) at ss_cold; 13 values from 0.8776 to 1.112, 13 outside | missed (pending) |
-| pwrup_ok_early | 0.245441 V (at most 0.4) at ss_cold; 4 values from 0.21917 to 0.24544 | met |
+| needp_vmax | 7.219056 V (at most 7.5) at tt; 4 values from 7.1852 to 7.2191 | met |
+| needp_vstop | 7.184074 V (at least 6.6) at ff_hot; 4 values from 7.1841 to 7.2131 | met |
+| needn_vmax | 7.223146 V (at most 7.5) at ff_hot; 4 values from 6.6418 to 7.2231 | met |
+| needn_vstop | 6.641839 V (at least 6.6) at ss_cold_lowrc; 4 values from 6.6418 to 7.2229 | met |
+| pwrup_vrail | 70.1182 mV (at most 100) at ff_hot; 4 values from 69.413 to 70.118 | met |
+| pwrup_vwell | 85.6728 mV (at most 100) at ff_hot; 4 values from 69.413 to 85.673 | met |
+| pwrup_npw | 261.633 mV (at most 100) at ff_hot; 4 values from 223.41 to 261.63, 4 outside | missed (pending) |
+| pwrup_vfwd | 1.112 V (at most 0.1) at ss_cold; 12 values from 0.8777 to 1.112, 12 outside | missed (pending) |
+| pwrup_ok_early | 0.245619 V (at most 0.4) at ss_cold; 4 values from 0.21917 to 0.24562 | met |
 | pwrup_ok_end | 1.12916e-06 V (at most 0.3) at ff_hot; 4 values from 1.28e-08 to 1.1292e-06 | met |
-| pwrup_dis | 0.017138 V (at most 0.3) at ss_cold; 4 values from 0.0077281 to 0.017138 | met |
-| vlost_vend | 8.33134 mV (at most 50) at ff_hot; 4 values from 4.5548 to 8.3313 | met |
+| pwrup_dis | 0.0146268 V (at most 0.3) at ss_cold; 4 values from 0.011461 to 0.014627 | met |
+| vlost_vend | 8.33264 mV (at most 50) at ff_hot; 4 values from 4.558 to 8.3326 | met |
 | vlost_dis | 0.8 us (at most 2) at ss_cold; 4 values from 0.43063 to 0.8 | met |
 | pwrgd_trip | 1.3475 V (at least 1, at most 1.5) at ss_cold_lowrc; 4 values from 1.2425 to 1.3475 | met |
 | ckstop_skew_p | 0.0399 ns (at most 0.1) at ss_cold; 4 values from 0.0155 to 0.0399 | met |
@@ -204,23 +205,23 @@ report.json by `python3 doc/results.py` (each row's text is signoff's own):
 | vrefchk_idd | 180.423 nA (at most 300) at ff_hot; 4 values from 86.765 to 180.42 | met |
 | vrefchk_stop_p | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
 | vrefchk_stop_n | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
-| vrefp_vmax13 | 6.595034 V (at most 7.5) at ff_hot; 4 values from 6.5421 to 6.595 | met |
+| vrefp_vmax13 | 6.589405 V (at most 7.5) at ff_hot; 4 values from 6.5384 to 6.5894 | met |
 | vrefp_stop13 | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| vrefp_vmax18 | 6.364605 V (at most 7.5) at ff_hot; 4 values from 6.1634 to 6.3646 | met |
+| vrefp_vmax18 | 6.434609 V (at most 7.5) at ff_hot; 4 values from 6.1627 to 6.4346 | met |
 | vrefp_stop18 | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
-| vrefn_vmax13 | 6.528647 V (at most 7.5) at tt; 4 values from 6.3759 to 6.5286 | met |
+| vrefn_vmax13 | 6.526338 V (at most 7.5) at tt; 4 values from 6.3751 to 6.5263 | met |
 | vrefn_stop13 | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| vrefn_vmax18 | 6.118503 V (at most 7.5) at ff_hot; 4 values from 6.0805 to 6.1185 | met |
+| vrefn_vmax18 | 6.114747 V (at most 7.5) at ff_hot; 4 values from 6.0806 to 6.1147 | met |
 | vrefn_stop18 | 1 (at least 1) at tt; 4 values from 1 to 1 | met |
-| disable_en_p | 1.438 mV (at most 3) at ff_hot; 4 values from 0.34 to 1.438 | met |
+| disable_en_p | 1.436 mV (at most 3) at ff_hot; 4 values from 0.339 to 1.436 | met |
 | disable_stop_p | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
-| disable_ok_p | 1.631 mV (at most 3) at ff_hot; 4 values from 0.381 to 1.631 | met |
+| disable_ok_p | 1.627 mV (at most 3) at ff_hot; 4 values from 0.38 to 1.627 | met |
 | disable_en_n | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
 | disable_stop_n | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
 | disable_ok_n | 0 mV (at most 3) at tt; 4 values from 0 to 0 | met |
 | disable_states | 12 (at least 12, at most 12) at tt; 4 values from 12 to 12 | met |
 | disable_moves | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| pwrup_ckp | 0.235996 V (at most 0.4) at ss_cold_lowrc; 4 values from 0.13623 to 0.236 | met |
+| pwrup_ckp | 0.235997 V (at most 0.4) at ss_cold_lowrc; 4 values from 0.13623 to 0.236 | met |
 | burst1 | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
 | burst2 | 1 (at most 1) at tt; 4 values from 1 to 1 | met |
 | ctot_still | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
@@ -295,56 +296,48 @@ decide_n): change the options or a comparator, and run it at the four corners fi
 
 ### Run times (R13, R19)
 
-Each bench's runs in the clean-clone run of 32fae49 (`python3 doc/runtimes.py` on its
+Each bench's runs in the clean-clone run of 81474d9 (`python3 doc/runtimes.py` on its
 build/signoff/npump_core and build/signoff/wetrail: a run's wall time is its last log's time
 less its deck's; eight runs at once on eight cores):
 
 | configuration | bench | runs | sum of wall times (min) | longest run (min) |
 |---|---|---|---|---|
-| npump_core | npcore | 4 | 2.3 | 0.6 |
-| wetrail | cmp | 14 | 18.4 | 1.6 |
-| wetrail | ctot | 4 | 4.7 | 1.7 |
-| wetrail | cycle | 14 | 152.2 | 15.9 |
-| wetrail | decide | 4 | 1.5 | 0.4 |
-| wetrail | disable | 4 | 0.5 | 0.1 |
-| wetrail | fault:tdis_dummy_leg_off | 4 | 0.5 | 0.1 |
-| wetrail | loadreg | 4 | 21.2 | 7.5 |
-| wetrail | lvlsh | 4 | 0.6 | 0.1 |
-| wetrail | needn | 4 | 9.7 | 2.7 |
-| wetrail | needp | 4 | 1.0 | 0.2 |
+| npump_core | npcore | 4 | 1.5 | 0.4 |
+| wetrail | cmp | 14 | 14.3 | 1.2 |
+| wetrail | ctot | 4 | 4.0 | 1.4 |
+| wetrail | cycle | 14 | 166.3 | 16.1 |
+| wetrail | decide | 4 | 1.0 | 0.3 |
+| wetrail | disable | 4 | 0.4 | 0.1 |
+| wetrail | fault:tdis_dummy_leg_off | 4 | 0.4 | 0.1 |
+| wetrail | loadreg | 4 | 24.2 | 7.6 |
+| wetrail | lvlsh | 4 | 0.4 | 0.1 |
+| wetrail | needn | 4 | 8.0 | 2.2 |
+| wetrail | needp | 4 | 0.8 | 0.2 |
 | wetrail | ovp | 4 | 0.3 | 0.1 |
-| wetrail | pump | 4 | 1.1 | 0.3 |
-| wetrail | pumpskip | 4 | 7.2 | 1.8 |
-| wetrail | pwrup | 4 | 10.7 | 2.8 |
-| wetrail | tapstep | 4 | 4.3 | 1.3 |
-| wetrail | tdis | 14 | 1.9 | 0.2 |
-| wetrail | vlost | 4 | 7.4 | 2.0 |
-| wetrail | vrefchk | 4 | 0.7 | 0.2 |
-| wetrail | vrefn | 4 | 7.5 | 2.2 |
-| wetrail | vrefp | 4 | 5.5 | 1.5 |
-| all | all | | 259.5 | |
+| wetrail | pump | 4 | 0.9 | 0.2 |
+| wetrail | pumpskip | 4 | 5.2 | 1.4 |
+| wetrail | pwrup | 4 | 10.8 | 2.8 |
+| wetrail | settle | 4 | 117.3 | 34.4 |
+| wetrail | tapstep | 4 | 3.3 | 0.9 |
+| wetrail | tdis | 14 | 1.3 | 0.1 |
+| wetrail | vlost | 4 | 7.1 | 1.9 |
+| wetrail | vrefchk | 4 | 0.4 | 0.1 |
+| wetrail | vrefn | 4 | 9.1 | 2.7 |
+| wetrail | vrefp | 4 | 4.8 | 1.3 |
+| all | all | | 382.0 | |
 
-- CI's whole run: 34 minutes (2047 s) for 32fae49, and 38 minutes (2298 s, 294.0 core-minutes,
-  cycle runs 182.5) for 4aa252e with the same netlists and figures, run an hour later: the same
-  work moved by 13 % with the machine. CI's limit is 120 minutes, the plan's 60.
-- Against the tree before this work: a clean clone of 1e6f220 run the same way on the same
-  machine just before (21:38 to 22:05 UTC) took 24 minutes (1457 s) and 187.9 core-minutes with
-  three corners (13 cycle runs 124.5, loadreg 23.0, the rest 40.4). This tree takes 259.5 with
-  the fourth corner and the new benches (pumpskip, disable, vrefchk, vrefp, vrefn, npcore from
-  the idle state): 138 % of it. The aim, at most 60 % with the fourth corner in, is not met.
-  (The review's 432 core-minutes for 1e6f220 were measured on another occasion; run times here
-  moved by a factor of up to 2.5 with what ran beside them, doc/failures.md 64, so only runs
-  made one after the other are compared.)
-- Where it went: one cycle run at tt took 605 s with 34,538 time points, against 572 s with
-  40,576 for 1e6f220's (the clock stopped after the disable: 15 % fewer points; the same 6 us of
-  the cycle run side by side on both netlists took 11 % more time an iteration on this tree's,
-  whose stop gates, clock controls, VREF check and pump core carry more devices); loadreg 230
-  against 420 s at tt (steps of at most 10 ns over 10 us). Device evaluation is most of a run:
-  the kit's res_xhigh_po body expression is 39 % of it (65 instances in 1e6f220, 67 here;
-  doc/failures.md 64), the rest the MOS, stepped at the comparators' decisions and the pumps'
-  transfers on every clock.
-  Gear integration stays (the cheaper settings turn the comparators' decisions over, bench
-  decide), and the device ratings are taken after the run from saved node voltages.
+- CI's whole run: 58 minutes (3478 s, 382.0 core-minutes) for 81474d9, against 38 minutes (2298 s,
+  294.0 core-minutes) for 4aa252e. Bench settle (four runs of 59 us of the whole circuit, 117.3
+  core-minutes, the longest 34.4 minutes at ss_cold) is most of the difference: its runs started
+  22 minutes into the run, after the cycle's, and its two slowest were the last simulations to
+  end. CI's limit is 120 minutes, the plan's 60; the specification aims at 30.
+- Where it goes: the whole-circuit runs (cycle 166.3, settle 117.3, loadreg 24.2 core-minutes),
+  whose lengths the rows fix (settling within 20 us and its true final level, the regulation
+  window, a ramp of up to 14 us). Device evaluation is most of a run: the kit's res_xhigh_po
+  body expression was 39 % of it in the profile of doc/failures.md 64 (67 instances), the rest
+  the MOS, stepped at the comparators' decisions and the pumps' transfers on every clock. Gear
+  integration stays (the cheaper settings turn the comparators' decisions over, bench decide),
+  and the device ratings are taken after the run from saved node voltages.
 
 ## What is not modelled
 
@@ -359,7 +352,7 @@ less its deck's; eight runs at once on eight cores):
 
 ## Documents
 
-- doc/review.md: the design reviews' findings R1 to R20, each with the bench, figure or fault that
+- doc/review.md: the design reviews' findings R1 to R28, each with the bench, figure or fault that
   shows it handled, and its state.
 - doc/results_table.md: signoff's table of every row from the clean-clone run, and the README's
   results table: both written by doc/results.py from that run's build folder.
