@@ -35,5 +35,5 @@ in signoff/pending is unmet, with its reason there.
 | R24 | a disable released one more transfer after its edge | clkctl: EN low blocks the toggle's clock and keeps its state, reset only from power-up (OK through a thick inverter on VDDL); ckstop: a stop (STOP rising, OK falling) holds the pump clock where it stands, one bit on a weak cross-coupled pair, preset to the idle state as VDDH rises (doc/failures.md 57, 58) | bench disable (each rail stopped once at each toggle state by each of EN falling, STOP rising and OK falling): rows disable_en_p/_n, disable_stop_p/_n, disable_ok_p/_n (3 mV), disable_states (12), disable_moves (0); cycle: rows burst1, burst2 (1); pwrup: row pwrup_ckp | met at the four corners: largest rise 1.63 mV on VTI1 (the discharge's own switch-on, 0 mV with tdis out of the deck) and 0 on VTI2, no pump clock moving after any stop; bursts of 1 at every corner (CI run) |
 | R25 | the ratings generator put ovp_n's p-wells on the substrate | each leaf declares its deep n-wells in its own netlist (`* @dnw NODE : PWELL ...`); the generator rates each isolated p-well against its deep n-well and each deep n-well against the substrate, and stops on an undeclared isolated p-well or a declaration it can't read (doc/failures.md 60) | tests/test_ratings_gen.py: known answers (a p-well 0.2 V over a deep n-well on a 3.3 V node reads 0.2 V, not 3.5 V) and eight broken declarations that must fail; the include holds ovp_n's terms against VREF | met (make test); vfwd_cycle still missed, on ppump's stage 1 (signoff/pending) |
 | R26 | the locked corners paired slow devices with high capacitance, the pumps' easiest case | the fourth corner ss_cold_lowrc (ss, 3.0 V, 1.62 V, -40 C, resistors and capacitors low) in signoff/wetrail.toml and signoff/npump_core.toml: every row runs there in CI; the redrawn npump_core (R21) gives VTI2 its headroom there | every row at the fourth corner | VTI2 -5.977 V, settle2 8.8 us, ripple2 31.7 mV, bursts of 1 there (CI run); missed there: npump_voc / voc (-7.196 V), ppump_imean (5.17 uA), cmp_tdec_n (7.48 ns), and the rows missed at every corner (signoff/pending) |
-| R27 | settling was judged against a level the rail had not yet reached | bench settle holds the enables 59 us; each divider's base 2 pF larger, its taper set at the four corners together; cres 9.6 pF (doc/failures.md 66) | rows settle1_final, settle2_final | met at the four corners (CI run) |
-| R28 | the documents left out how CLK and the enables must be driven and where vrefchk's window and the ramp times hold | README's pin notes; the vrefchk_trip and ramp rows' texts; doc/crossings.md lists vrefchk failing at two crossings | README | documented |
+| R27 | settling was judged against a level the rail had not reached | bench settle (enables held 59 us); dividers' bases 2 pF larger, tapers set at four corners; cres 9.6 pF (doc/failures.md 66) | rows settle1_final, settle2_final | met, four corners (CI run) |
+| R28 | the documents omitted how CLK and the enables must be driven, and where vrefchk's window and the ramp times hold | README's pin notes; vrefchk_trip's and the ramp rows' texts; doc/crossings.md | README | documented |
