@@ -1,7 +1,7 @@
 * cres: the reservoir of one rail, 9.6 pF. Ports: P (the rail), N (AVSS).
 * The rail's storage is shared with its divider's compensation chain (the caps in series from the
 * rail, about 0.8 pF): with both and the rest of the rail, each rail holds 11.7 pF as charge over
-* 0 to 6 V at tt (bench ctot, 70.0 / 70.5 pC), the capacitance that the discharge ramps, the
+* 0 to 6 V at tt (bench ctot on these netlists, 70.0 / 70.5 pC), the capacitance that the discharge ramps, the
 * ripple and the settling budget are set on.
 * One per rail, identical, both with N on AVSS so that the bottom plates of both rails sit at
 * the same place. A cap_mim_m3_1 is rated 0 to 5 V between its plates, and a rail holds 6 V

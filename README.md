@@ -61,10 +61,10 @@ holds the pump clock's last state through two matched clocked-inverter paths and
 latch, so a stop makes no transfer (review R24), the latch preset to the idle state as VDDH
 rises; not-OK turns the discharge on),
 cres (9.6 pF reservoir: two 19.2 pF MIM halves in series, since a MIM is rated 5 V; with its
-divider's compensation chain each rail holds 11.7 pF at tt, bench ctot), div_p, div_n
+divider's compensation chain each rail holds 11.7 pF at tt, bench ctot in the CI run of 81474d9), div_p, div_n
 (res_xhigh_po dividers with 3-bit trims, code 4 nominal, 0.5% a step, compensated so that the
 tap follows the rail's start-up: from 6 us after a 6 us ramp on, it moves by at most 1.6 mV at
-the four corners, bench divramp), cmp_p, cmp_n (preamplifier, self-timed StrongARM
+the four corners, signoff sim divramp on the netlists of deb941d), cmp_p, cmp_n (preamplifier, self-timed StrongARM
 latch deciding on CLK's falling edge and resetting as soon as it has decided, a need pulse NP for
 the loop and an SR latch holding the decision), clkctl (the project's own thin-oxide transistors:
 an AND of EN and the need pulse, a static toggle flip-flop that turns CKA over on each need
