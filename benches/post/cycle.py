@@ -60,7 +60,7 @@ def settle_us(t, v, final=REG, rise=EN_RISE, fall=FALL):
     counted from rise (the cycle's enable edge, disable edge and regulation window by default)."""
     mean = float(np.mean(v[window(t, *final)]))
     if abs(mean) < 1e-3:
-        raise BadInput("the rail has no level in the window its final level is read in")
+        raise BadInput("the rail has no level in the regulation window")
     span = (t >= rise) & (t < fall)
     outside = span & (np.abs(v - mean) > 0.01 * abs(mean))
     if not outside.any():
