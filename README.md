@@ -101,10 +101,9 @@ signoff judged the row met, "pending" that it stands in signoff/pending with its
 The run: `.ci/run` on a clean clone of commit 81474d9 with ../shared beside it, CI=true and an
 empty HOME, on 8 cores, 05:27 to 06:25 UTC (3478 s): npump_core SIGNOFF OPEN (its one row, voc,
 missed at ss_cold_lowrc and pending), wetrail SIGNOFF OPEN (every failing item stands in
-signoff/pending, and every row there failed). The commits after it change only the docs, one comment
-line in spice/cres.spice and the
-reasons' text (not the keys) in signoff/pending. The table below was written from its
-report.json by `python3 doc/results.py` (each row's text is signoff's own):
+signoff/pending, and every row there failed). The commits after it change only the docs, one
+comment line in spice/cres.spice and the reasons' text (not the keys) in signoff/pending. The
+table below was written from its report.json by `python3 doc/results.py` (each row's text is signoff's own):
 
 | row | figure (worst, where; range over the runs) | state |
 |---|---|---|
